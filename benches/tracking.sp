@@ -1,0 +1,109 @@
+regata tracking of DC inputs from power-up
+* ============================================================================
+* tracking.sp  Whole modulator, bitstream mean against DC input
+* ============================================================================
+
+.include ../spice/regata.spice
+
+.param tclk   = 976.5625n
+.param vcm_in = 0.6
+.param tramp  = 10u
+.param tstart = 20u
+.param nsettle = 64
+.param nmeas   = 512
+.param tlevel  = {(nsettle + nmeas) * tclk}
+
+* ----------------------------------------------------------------------------
+* Supplies, references and bias from the bench
+* ----------------------------------------------------------------------------
+vdd   vdd   0 pwl(0 0 {tramp} {vdd})
+vrefp refp  0 pwl(0 0 {tramp} {vrefp})
+vrefn refn  0 pwl(0 0 {tramp} {vrefn})
+rrefp refp  vrefp 10
+rrefn refn  vrefn 10
+iib   vdd   ibias pwl(0 0 {tramp} {ibias})
+
+* ----------------------------------------------------------------------------
+* Differential DC input, -0.4, 0, +0.4 V, through 100 ohm per leg
+* ----------------------------------------------------------------------------
+.param t1 = {tstart}
+.param t2 = {tstart + tlevel}
+.param t3 = {tstart + 2 * tlevel}
+vinp sinp 0 pwl(0 0 {tramp} {vcm_in - 0.2} {t2} {vcm_in - 0.2} {t2 + 1u} {vcm_in}
++ {t3} {vcm_in} {t3 + 1u} {vcm_in + 0.2})
+vinn sinn 0 pwl(0 0 {tramp} {vcm_in + 0.2} {t2} {vcm_in + 0.2} {t2 + 1u} {vcm_in}
++ {t3} {vcm_in} {t3 + 1u} {vcm_in - 0.2})
+rinp sinp inp 100
+rinn sinn inn 100
+
+* ----------------------------------------------------------------------------
+* Clock through 50 ohm with 1 ns edges, static controls
+* ----------------------------------------------------------------------------
+vclk sclk 0 pulse(0 {vdd} {tramp} 1n 1n {tclk / 2 - 1n} {tclk})
+rclk sclk clk 50
+
+* trim code 14 puts C1 at its nominal value
+vt1 t_hi 0 pwl(0 0 {tramp} {vdd})
+rt0 0    trim0 1k
+rt1 t_hi trim1 1k
+rt2 t_hi trim2 1k
+rt3 t_hi trim3 1k
+rt4 0    trim4 1k
+rex  0   excite    1k
+rexe 0   excite_en 1k
+
+* ----------------------------------------------------------------------------
+* Modulator, loaded by the logic's input
+* ----------------------------------------------------------------------------
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite excite_en vrefp vrefn ibias
++ bit bitb vdd 0 regata
+xload_bit  bit  0 cparasitic c=10f
+xload_bitb bitb 0 cparasitic c=10f
+
+.tran 5n {tstart + 3 * tlevel} 0 50n
+.save v(bit) v(bitb) v(vdd) v(vrefp) v(vrefn) i(vdd) i(vrefp) i(vrefn)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+* ----------------------------------------------------------------------------
+* Measures, one window per level after the settling clocks
+* ----------------------------------------------------------------------------
+.param w0 = {tstart + nsettle * tclk}
+.param w1 = {w0 + tlevel}
+.param w2 = {w0 + 2 * tlevel}
+.param wlen = {nmeas * tclk}
+.meas tran mean0 avg par('(v(bit) - v(bitb)) / v(vdd)') from={w0} to={w0 + wlen}
+.meas tran mean1 avg par('(v(bit) - v(bitb)) / v(vdd)') from={w1} to={w1 + wlen}
+.meas tran mean2 avg par('(v(bit) - v(bitb)) / v(vdd)') from={w2} to={w2 + wlen}
+.meas tran pwr avg par('-(v(vdd) * i(vdd) + v(vrefp) * i(vrefp) + v(vrefn) * i(vrefn))') from={w0} to={w2 + wlen}
+.meas tran x1p_lo min v(xdut.x1p) from={w0} to={w2 + wlen}
+.meas tran x1p_hi max v(xdut.x1p) from={w0} to={w2 + wlen}
+.meas tran x1n_lo min v(xdut.x1n) from={w0} to={w2 + wlen}
+.meas tran x1n_hi max v(xdut.x1n) from={w0} to={w2 + wlen}
+.meas tran x2p_lo min v(xdut.x2p) from={w0} to={w2 + wlen}
+.meas tran x2p_hi max v(xdut.x2p) from={w0} to={w2 + wlen}
+.meas tran x2n_lo min v(xdut.x2n) from={w0} to={w2 + wlen}
+.meas tran x2n_hi max v(xdut.x2n) from={w0} to={w2 + wlen}
+
+.control
+run
+* full scale is VREFP - VREFN = 0.8 V differential
+let err0 = abs(mean0 + 0.5) * 100
+let err1 = abs(mean1) * 100
+let err2 = abs(mean2 - 0.5) * 100
+echo "vin -0.4 V: bit mean $&mean0, error $&err0 %FS"
+echo "vin  0.0 V: bit mean $&mean1, error $&err1 %FS"
+echo "vin +0.4 V: bit mean $&mean2, error $&err2 %FS"
+let worst = max(err0, max(err1, err2))
+let power = pwr * 1e6
+echo "error_pct = $&worst"
+echo "power_uw = $&power"
+echo "x1p_min_v = $&x1p_lo"
+echo "x1p_max_v = $&x1p_hi"
+echo "x1n_min_v = $&x1n_lo"
+echo "x1n_max_v = $&x1n_hi"
+echo "x2p_min_v = $&x2p_lo"
+echo "x2p_max_v = $&x2p_hi"
+echo "x2n_min_v = $&x2n_lo"
+echo "x2n_max_v = $&x2n_hi"
+.endc
+.end
