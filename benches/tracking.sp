@@ -21,6 +21,8 @@ vrefp refp  0 pwl(0 0 {tramp} {vrefp})
 vrefn refn  0 pwl(0 0 {tramp} {vrefn})
 rrefp refp  vrefp 10
 rrefn refn  vrefn 10
+cdecp vrefp 0     1n
+cdecn vrefn 0     1n
 iib   vdd   ibias pwl(0 0 {tramp} {ibias})
 
 * ----------------------------------------------------------------------------
