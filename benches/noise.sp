@@ -5,6 +5,14 @@ Integrator 1 input-referred noise, 1 Hz to 4 kHz
 
 .param vcm = {(vrefp + vrefn) / 2}
 
+* neighbouring blocks
+* The drawn block's own configuration lists integrator 1 alone, so the blocks
+* around it come from their netlists. Where a configuration lists them too,
+* signoff drops these copies and simulates its own.
+.include ../build/netlist/bias.spice
+.include ../build/netlist/dac.spice
+.include ../build/netlist/integrator2.spice
+
 * supplies, references and bias
 vdd    vdd    0  {vdd}
 vrefp  vrefp  0  {vrefp}

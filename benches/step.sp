@@ -8,7 +8,9 @@ regata first integrator step per clock at trim codes 0, 16 and 31
 * point and carry no current within the few microseconds of the run.
 
 .param tclk  = 976.5625n
-.param tedge = 4u
+* CMFB1 needs about 100 us to recover at slow_cold when the operating point
+* fails and the run starts with OTA1's outputs at the supply
+.param tedge = 150u
 
 * ----------------------------------------------------------------------------
 * Supplies, references, bias and shorted input
@@ -18,62 +20,90 @@ vrefp refp 0 {vrefp}
 vrefn refn 0 {vrefn}
 rrefp refp vrefp 10
 rrefn refn vrefn 10
+cdecp vrefp 0    1n
+cdecn vrefn 0    1n
 vin   sin  0 {(vrefp + vrefn) / 2}
 rin   sin  vin 100
 vlo   lo   0 0
 vhi   hi   0 {vdd}
 
-* bit pattern from the bench, toggling at every rising clock edge
-vq  sq  0 pulse(0 {vdd} {tedge} 1n 1n {tclk - 1n} {2 * tclk})
-vqb sqb 0 pulse({vdd} 0 {tedge} 1n 1n {tclk - 1n} {2 * tclk})
+* bit pattern from the bench: both levels at mid-rail for the operating
+* point, then two clocks high, two low and two high
+vq  sq  0 pwl(
++ 0 {vdd / 2} {tedge} {vdd / 2} {tedge + 0 * tclk + 1n} {vdd} {tedge + 2 * tclk} {vdd}
++ {tedge + 2 * tclk + 1n} 0 {tedge + 4 * tclk} 0 {tedge + 4 * tclk + 1n} {vdd} {tedge + 6 * tclk} {vdd})
+vqb sqb 0 pwl(
++ 0 {vdd / 2} {tedge} {vdd / 2} {tedge + 0 * tclk + 1n} 0 {tedge + 2 * tclk} 0
++ {tedge + 2 * tclk + 1n} {vdd} {tedge + 4 * tclk} {vdd} {tedge + 4 * tclk + 1n} 0 {tedge + 6 * tclk} 0)
 rq  sq  q  50
 rqb sqb qb 50
 
 * ----------------------------------------------------------------------------
 * One copy per code: trim bits t0..t4
 * ----------------------------------------------------------------------------
-.subckt stepcopy q qb vin vrefp vrefn outp outn t0 t1 t2 t3 t4 vdd lo
+.subckt stepcopy q qb vin vrefp vrefn outp outn c0 c1 c2 c3 c4 vdd lo
+* trim bits driven as a logic output would drive them
+rt0 c0 t0 1k
+rt1 c1 t1 1k
+rt2 c2 t2 1k
+rt3 c3 t3 1k
+rt4 c4 t4 1k
 iib   vdd ibias {ibias}
 xbias ibias ib_ota ib_cmfb ib2_ota ib2_cmfb vdd lo bias
 xdac  q qb lo lo vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd lo dac
 xint  vin vin dac1n dac1p outp outn t0 t1 t2 t3 t4 vcm vcmt ib_ota ib_cmfb vdd lo integrator1
-lfixp outp xint.vgp 1e12
-lfixn outn xint.vgn 1e12
-* integrator 2's input resistors as the load
-rl2p  outp vcml 122k
-rl2n  outn vcml 122k
-vcml  vcml lo 0.6
-dummy2 dac2p lo 301k
-dummy3 dac2n lo 301k
+rleakp outp xint.vgp 1G
+rleakn outn xint.vgn 1G
+* integrator 2's input and DAC resistors as loads, into its virtual ground
+xr2ap outp  vcml lo rppd w=0.5u l=240.0u b=0 m=1
+xr2an outn  vcml lo rppd w=0.5u l=240.0u b=0 m=1
+xr2dp dac2p vcml lo rppd w=0.5u l=592.5u b=0 m=1
+xr2dn dac2n vcml lo rppd w=0.5u l=592.5u b=0 m=1
+vcml  vcml  lo 0.6
 .ends stepcopy
 
 xc0  q qb vin vrefp vrefn x1p_c0  x1n_c0  lo lo lo lo lo vdd lo stepcopy
 xc16 q qb vin vrefp vrefn x1p_c16 x1n_c16 lo lo lo lo hi vdd lo stepcopy
 xc31 q qb vin vrefp vrefn x1p_c31 x1n_c31 hi hi hi hi hi vdd lo stepcopy
 
+* start the operating point with the outputs at mid-rail
+.nodeset v(x1p_c0)=0.6 v(x1n_c0)=0.6 v(x1p_c16)=0.6 v(x1n_c16)=0.6 v(x1p_c31)=0.6 v(x1n_c31)=0.6
+
 .tran 2n {tedge + 6 * tclk} 0 20n
 .save v(x1p_c0) v(x1n_c0) v(x1p_c16) v(x1n_c16) v(x1p_c31) v(x1n_c31)
 
-* x1 at the clock edges 2 to 4 after the first toggle
-.param ta = {tedge + 2 * tclk - 2n}
-.param tb = {tedge + 3 * tclk - 2n}
-.param tc = {tedge + 4 * tclk - 2n}
-.meas tran c0a  find par('v(x1p_c0) - v(x1n_c0)')   at={ta}
-.meas tran c0b  find par('v(x1p_c0) - v(x1n_c0)')   at={tb}
-.meas tran c0c  find par('v(x1p_c0) - v(x1n_c0)')   at={tc}
-.meas tran c16a find par('v(x1p_c16) - v(x1n_c16)') at={ta}
-.meas tran c16b find par('v(x1p_c16) - v(x1n_c16)') at={tb}
-.meas tran c16c find par('v(x1p_c16) - v(x1n_c16)') at={tc}
-.meas tran c31a find par('v(x1p_c31) - v(x1n_c31)') at={ta}
-.meas tran c31b find par('v(x1p_c31) - v(x1n_c31)') at={tb}
-.meas tran c31c find par('v(x1p_c31) - v(x1n_c31)') at={tc}
+* ----------------------------------------------------------------------------
+* x1 at three clock edges after the first toggles
+* ----------------------------------------------------------------------------
+* Control-block measures only: a .meas card makes batch ngspice run the whole
+* transient a second time. The times repeat tedge and tclk.
 
 .control
 run
-* mean of one rising and one falling step, volts differential
-let step0  = (abs(c0b - c0a) + abs(c0c - c0b)) / 2
-let step16 = (abs(c16b - c16a) + abs(c16c - c16b)) / 2
-let step31 = (abs(c31b - c31a) + abs(c31c - c31b)) / 2
+let tclk = 976.5625e-9
+* one clock of steady ramp in the middle of the second and third pairs
+let ta = 150e-6 + 2.5 * tclk
+let tb = ta + tclk
+let tc = 150e-6 + 4.5 * tclk
+let td = tc + tclk
+let x1_c0  = v(x1p_c0) - v(x1n_c0)
+let x1_c16 = v(x1p_c16) - v(x1n_c16)
+let x1_c31 = v(x1p_c31) - v(x1n_c31)
+meas tran c0a  find x1_c0  at=$&ta
+meas tran c0b  find x1_c0  at=$&tb
+meas tran c0c  find x1_c0  at=$&tc
+meas tran c0d  find x1_c0  at=$&td
+meas tran c16a find x1_c16 at=$&ta
+meas tran c16b find x1_c16 at=$&tb
+meas tran c16c find x1_c16 at=$&tc
+meas tran c16d find x1_c16 at=$&td
+meas tran c31a find x1_c31 at=$&ta
+meas tran c31b find x1_c31 at=$&tb
+meas tran c31c find x1_c31 at=$&tc
+meas tran c31d find x1_c31 at=$&td
+let step0  = (c0d - c0c - (c0b - c0a)) / 2
+let step16 = (c16d - c16c - (c16b - c16a)) / 2
+let step31 = (c31d - c31c - (c31b - c31a)) / 2
 let ratio = step0 / step31
 echo "step_c0_v = $&step0"
 echo "step_c16_v = $&step16"

@@ -17,12 +17,8 @@ regata tracking of DC inputs from power-up
 * Supplies, references and bias from the bench
 * ----------------------------------------------------------------------------
 vdd   vdd   0 pwl(0 0 {tramp} {vdd})
-vrefp refp  0 pwl(0 0 {tramp} {vrefp})
-vrefn refn  0 pwl(0 0 {tramp} {vrefn})
-rrefp refp  vrefp 10
-rrefn refn  vrefn 10
-cdecp vrefp 0     1n
-cdecn vrefn 0     1n
+vrefp vrefp 0 pwl(0 0 {tramp} {vrefp})
+vrefn vrefn 0 pwl(0 0 {tramp} {vrefn})
 iib   vdd   ibias pwl(0 0 {tramp} {ibias})
 
 * ----------------------------------------------------------------------------
@@ -57,6 +53,21 @@ rexe 0   excite_en 1k
 * ----------------------------------------------------------------------------
 * Modulator, loaded by the logic's input
 * ----------------------------------------------------------------------------
+* pad and ESD capacitance at every pin
+cpad_inp  inp       0 1p
+cpad_inn  inn       0 1p
+cpad_clk  clk       0 1p
+cpad_t0   trim0     0 1p
+cpad_t1   trim1     0 1p
+cpad_t2   trim2     0 1p
+cpad_t3   trim3     0 1p
+cpad_t4   trim4     0 1p
+cpad_ex   excite    0 1p
+cpad_exe  excite_en 0 1p
+cpad_ib   ibias     0 1p
+cpad_rp   vrefp     0 1p
+cpad_rn   vrefn     0 1p
+
 xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite excite_en vrefp vrefn ibias
 + bit bitb vdd 0 regata
 xload_bit  bit  0 cparasitic c=10f
@@ -69,43 +80,61 @@ xload_bitb bitb 0 cparasitic c=10f
 * ----------------------------------------------------------------------------
 * Measures, one window per level after the settling clocks
 * ----------------------------------------------------------------------------
-.param w0 = {tstart + nsettle * tclk}
-.param w1 = {w0 + tlevel}
-.param w2 = {w0 + 2 * tlevel}
-.param wlen = {nmeas * tclk}
-.meas tran mean0 avg par('(v(bit) - v(bitb)) / v(vdd)') from={w0} to={w0 + wlen}
-.meas tran mean1 avg par('(v(bit) - v(bitb)) / v(vdd)') from={w1} to={w1 + wlen}
-.meas tran mean2 avg par('(v(bit) - v(bitb)) / v(vdd)') from={w2} to={w2 + wlen}
-.meas tran pwr avg par('-(v(vdd) * i(vdd) + v(vrefp) * i(vrefp) + v(vrefn) * i(vrefn))') from={w0} to={w2 + wlen}
-.meas tran x1p_lo min v(xdut.x1p) from={w0} to={w2 + wlen}
-.meas tran x1p_hi max v(xdut.x1p) from={w0} to={w2 + wlen}
-.meas tran x1n_lo min v(xdut.x1n) from={w0} to={w2 + wlen}
-.meas tran x1n_hi max v(xdut.x1n) from={w0} to={w2 + wlen}
-.meas tran x2p_lo min v(xdut.x2p) from={w0} to={w2 + wlen}
-.meas tran x2p_hi max v(xdut.x2p) from={w0} to={w2 + wlen}
-.meas tran x2n_lo min v(xdut.x2n) from={w0} to={w2 + wlen}
-.meas tran x2n_hi max v(xdut.x2n) from={w0} to={w2 + wlen}
+* Control-block measures only: a .meas card makes batch ngspice run the whole
+* transient a second time. The timing below repeats the .param values.
 
 .control
 run
+let tclk   = 976.5625e-9
+let w0     = 20e-6 + 64 * tclk
+let tlevel = 576 * tclk
+let wlen   = 512 * tclk
+let w0end  = w0 + wlen
+let w1     = w0 + tlevel
+let w1end  = w1 + wlen
+let w2     = w0 + 2 * tlevel
+let w2end  = w2 + wlen
+let vsupply = v(vdd)[length(v(vdd)) - 1]
+let bits = (v(bit) - v(bitb)) / vsupply
+let pin  = -(v(vdd) * i(vdd) + v(vrefp) * i(vrefp) + v(vrefn) * i(vrefn))
+meas tran mean0 avg bits from=$&w0 to=$&w0end
+meas tran mean1 avg bits from=$&w1 to=$&w1end
+meas tran mean2 avg bits from=$&w2 to=$&w2end
+meas tran pwr avg pin from=$&w0 to=$&w2end
+meas tran x1p_lo min v(xdut.x1p) from=$&w0 to=$&w2end
+meas tran x1p_hi max v(xdut.x1p) from=$&w0 to=$&w2end
+meas tran x1n_lo min v(xdut.x1n) from=$&w0 to=$&w2end
+meas tran x1n_hi max v(xdut.x1n) from=$&w0 to=$&w2end
+meas tran x2p_lo min v(xdut.x2p) from=$&w0 to=$&w2end
+meas tran x2p_hi max v(xdut.x2p) from=$&w0 to=$&w2end
+meas tran x2n_lo min v(xdut.x2n) from=$&w0 to=$&w2end
+meas tran x2n_hi max v(xdut.x2n) from=$&w0 to=$&w2end
+
 * full scale is VREFP - VREFN = 0.8 V differential
 let err0 = abs(mean0 + 0.5) * 100
 let err1 = abs(mean1) * 100
 let err2 = abs(mean2 - 0.5) * 100
-echo "vin -0.4 V: bit mean $&mean0, error $&err0 %FS"
-echo "vin  0.0 V: bit mean $&mean1, error $&err1 %FS"
-echo "vin +0.4 V: bit mean $&mean2, error $&err2 %FS"
 let worst = max(err0, max(err1, err2))
 let power = pwr * 1e6
-echo "error_pct = $&worst"
-echo "power_uw = $&power"
-echo "x1p_min_v = $&x1p_lo"
-echo "x1p_max_v = $&x1p_hi"
-echo "x1n_min_v = $&x1n_lo"
-echo "x1n_max_v = $&x1n_hi"
-echo "x2p_min_v = $&x2p_lo"
-echo "x2p_max_v = $&x2p_hi"
-echo "x2n_min_v = $&x2n_lo"
-echo "x2n_max_v = $&x2n_hi"
+
+* a run that stopped short prints no figure
+let tend = time[length(time) - 1]
+if tend lt w2end
+  echo "run ended at $&tend s, before the last window closed at $&w2end s"
+else
+  echo "vin -0.4 V: bit mean $&mean0, error $&err0 %FS"
+  echo "vin  0.0 V: bit mean $&mean1, error $&err1 %FS"
+  echo "vin +0.4 V: bit mean $&mean2, error $&err2 %FS"
+  echo "error_pct = $&worst"
+  echo "power_uw = $&power"
+  echo "x1p_min_v = $&x1p_lo"
+  echo "x1p_max_v = $&x1p_hi"
+  echo "x1n_min_v = $&x1n_lo"
+  echo "x1n_max_v = $&x1n_hi"
+  echo "x2p_min_v = $&x2p_lo"
+  echo "x2p_max_v = $&x2p_hi"
+  echo "x2n_min_v = $&x2n_lo"
+  echo "x2n_max_v = $&x2n_hi"
+end
 .endc
 .end

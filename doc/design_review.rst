@@ -1,0 +1,149 @@
+.. ============================================================================
+.. design_review.rst  Faults found in the plan and where they are covered
+.. ============================================================================
+
+=====================
+Regata design review
+=====================
+
+1. Findings
+===========
+
+The plan was broken by working concrete cases through it before design started.
+The table below keeps each finding with its failing case, its severity, the fix
+and the test or run that covers it. "Not built yet" marks a part that comes
+later. That part's row stands in ``signoff/pending`` with the rule it must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With one dither pair per decision and a pseudo-random excitation, P moved
+       about 1% per code against 4 to 7% block scatter, so a third or more of
+       the search steps went the wrong way and searches froze near their start.
+     - high
+     - Square-wave excitation at fs/16, dither correlation summed over M pairs
+       with a threshold, search constants chosen by the model for a wrong-step
+       rate below 0.1%.
+     - Not built yet (loop model and calibration logic).
+   * - F2
+     - Pnom from the ideal zero-input loop is never reached by a real part with
+       offset, and OTA1's offset reaches the input doubled.
+     - high
+     - Pnom from the nominal loop with excitation, delays, bandwidth and noise.
+       The crossing must stay within one code for 0, ±9 and ±18 mV.
+     - Not built yet (loop model).
+   * - F3
+     - At k1 = 0.4 the first state peaks at ±0.39 V per side at -6 dBFS and
+       rails OTA1 at 1.08 V.
+     - high
+     - k1 = 0.27 with R1 = 100 kOhm and C1nom = 36.2 pF.
+     - ``model/coefficients.py`` prints 0.260 V per side at -6 dBFS and
+       0.297 V at -2 dBFS. The tracking bench prints x1 per side. The
+       -6 dBFS run at slow_cold for 2048 clocks is not built yet.
+   * - F4
+     - Small-signal benches of an active-RC integrator have no DC operating
+       point, so OTA1 rails and ngspice reports nothing.
+     - high
+     - Every small-signal bench closes a bench-only 1 TH DC fixture, prints its
+       operating point and prints no row figure when an OTA output is more
+       than 50 mV from VCM.
+     - ``noise``, ``ota_gain``, ``ota_offset``, ``stability1`` and
+       ``stability2``. The planted case ``tests/faults/no_dc_fixture.patch``
+       drops the fixture from ``ota_gain`` and must fail ``ota1_gain``.
+   * - F5
+     - A comparator delay that moves 1 ns with overdrive, or a loop delay that
+       spreads 20 ns over corners, costs in-band error and moves the
+       calibration target by 0.45% of RC per ns.
+     - high
+     - No retiming between the SR latch and the DAC. Delay targets of 5 ns at
+       slow_cold, 3 ns spread and 0.3 ns change with overdrive.
+     - ``loop_delay`` bench (``make extra``) at every corner. The model's use of
+       it is not built yet.
+   * - F6
+     - The SNDR budget took quantization noise from the linear model and left
+       no margin to the stretch figure.
+     - medium
+     - Budget rewritten with 16 uVrms of quantization noise.
+     - Not built yet (loop model SNDR).
+   * - F7
+     - At fast_hot the search from code 1 applies codes 0 and 2, where the loop
+       overloads, and only two codes remained inside the clamp at the fast
+       and cold crossing.
+     - medium
+     - C0 = 1.034 C1nom centres the needed codes. An overloaded block counts
+       as the largest P.
+     - The bank values come from ``model/coefficients.py``. The overload rule and
+       the fast_hot run at codes 0 and 2 are not built yet.
+   * - F8
+     - With the excitation missing or the optimum beyond the clamp, no reversal
+       comes and done never rises.
+     - medium
+     - Freeze also after U updates or K held updates, with a status code, and
+       EXCITE_EN falls in every case.
+     - Not built yet (calibration logic bench).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan raised five more cases. R3 was simulated, since
+its parts exist. The others concern parts not built yet or the interface, and
+their rules are recorded where those parts will be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - R1
+     - OTA1 gain and the whole modulator are judged only on the schematic, so
+       a drawn first integrator that loses gain in wiring would pass.
+     - high
+     - Not built yet. Once integrator 1 is drawn, its configuration must run
+       ``ota_gain`` (loaded by integrator 2) and ``tracking`` on the extracted
+       netlist at every corner with the same limits.
+     - ``signoff/pending``: ``integrator1_extracted_rows``.
+   * - R2
+     - Starting from code 1 at fast_hot, both dither blocks overload, both
+       count as the largest P, the difference is zero and the code freezes at
+       1 with status "held".
+     - high
+     - Not built yet. When both blocks of a pair overload, the search must step
+       the code up one, since overload means RC is too low, and that update
+       must not count towards K.
+     - ``signoff/pending``: ``calibration_logic``.
+   * - R3
+     - Off trim capacitors tie OTA1's outputs to the CMFB reference, whose
+       divider then follows the output common mode above about 150 kHz and
+       eats the CM loop's phase margin.
+     - medium
+     - Fixed. Off plates go to ``vcmt``, a second divider in the dac block
+       that no CMFB reads. Both stability benches take vcm from the dac
+       block's own divider.
+     - ``stability1`` and ``stability2`` (``int1_cm_pm``, ``int2_cm_pm``). At
+       tt, ``stability1`` gave a CM margin of 64.6 degrees with the off plates
+       on vcmt, and -117.7 degrees in a scratch copy with them on vcm.
+   * - R4
+     - OTA1's distortion near its output limits is never measured, and the
+       model would use the small-signal gain alone.
+     - medium
+     - Not built yet. OTA1's static transfer must be swept over ±0.3 V per side
+       at each corner and used by the loop model.
+     - ``signoff/pending``: ``ota1_static_transfer``.
+   * - R5
+     - Nothing shorts the input during calibration, and the interface does not
+       say that the user must.
+     - medium
+     - Fixed in the interface. The README's port table states that INP and INN
+       must be shorted at VCM from start until done.
+     - README, section 2.

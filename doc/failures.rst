@@ -1,0 +1,109 @@
+.. ============================================================================
+.. failures.rst  Design failures met, with cause and fix
+.. ============================================================================
+
+=========================
+Regata design failures
+=========================
+
+Each note gives what failed, its cause and the fix. Figures name the bench and
+corner that made them.
+
+1. Circuits
+===========
+
+1.1 OTA1 gain short with a plain input pair
+   A long sg13_lv NMOS has an intrinsic gain of only 30 to 60, even at
+   L = 8 um, so a plain first stage gave about 60 dB. The first stage is now
+   cascoded, with the cascode gate held one VSG above the tail by a PMOS
+   follower. A two-diode stack did not track and put the input pair in
+   triode at fast_hot.
+
+1.2 CMFB1 phase margin of 27 degrees
+   The large first-stage load gates put a pole near 150 kHz on the CMFB diode
+   node. A smaller error-amplifier gm and a capacitive divider on the sense
+   node moved the CM crossover to about 210 kHz, below that pole
+   (``stability1``: 64.6 degrees at tt).
+
+1.3 CMFB1 common-mode error of 28 mV
+   The error amplifier's tail mirrored the main tail through devices of other
+   finger widths, a 25% current error. Equal finger widths in the mirror
+   removed it.
+
+1.4 Trim switches weak at slow_cold
+   The switches sit at the summing node near 0.6 V, so at 1.08 V their gates
+   have only 0.48 V of drive and Ron rose 5.7 times over its tt value.
+   Integrator 2's transmission gates were widened 8 to 9 times over a tt
+   estimate (Ron Cu 0.95 ns at slow_cold). Integrator 1's reach 2.7 ns against
+   the 1 ns aim, which stays open.
+
+1.5 Comparator decided toward its previous state
+   The NAND SR latch sat directly on the StrongARM outputs and loaded them
+   unequally according to its held state, so a 10 uV input was decided the
+   wrong way. An inverter pair on each side now isolates the latch.
+
+1.6 Comparator delay change with overdrive at slow_cold
+   At 1.08 V and -10 C both latch outputs fall together to about 0.54 V,
+   where the PMOS pair is barely on, and regeneration slows. Wider latch
+   devices took the change between 100 mV and 1 mV from 0.416 ns to 0.301 ns
+   (``loop_delay`` at slow_cold), just above the 0.3 ns target. A double-tail
+   latch is the next step.
+
+1.7 OTA1's common mode recovers slowly
+   At slow_cold the step bench's operating point (DAC held at mid-rail)
+   failed to converge, and the transient started with OTA1's first stage
+   off and both outputs at the supply. CMFB1 senses the output through
+   rhigh resistors of about 3 MOhm at slow_cold into a 25 pF divider
+   capacitor, so its sense node needs close to 100 us to come back, and x1
+   moved by only 0.3 mV a clock after 4 us (``step`` at slow_cold). Held for
+   150 us before the pattern, the same bench gives 0.241 V at code 0. In
+   the tracking bench at tt the output common mode also took about 60 us to
+   settle after the supply ramp. A faster start-up of CMFB1 stays open.
+
+2. Benches and simulation
+=========================
+
+2.1 Second operating point under the DC fixture
+   The 1 TH fixture ties the input common mode to the output common mode,
+   which gives a second solution with the outputs near ground and the input
+   pair cut off. ngspice found it at slow_cold with code 31 even with
+   ``.nodeset``. Driving the trim pins through 1 kOhm, as a logic output
+   would, made the solve converge, and each bench presets its figures so
+   that a failed solve prints none.
+
+2.2 Step bench held the wrong common mode
+   With the 1 TH fixture in a transient, the inductors kept the operating
+   point's DAC current for the whole run and pulled the summing nodes to
+   0.77 V. The step bench now uses a 1 GOhm leak across each bank, which
+   moves the step by less than 0.01%.
+
+2.3 Step read short at the clock edges
+   OTA1's finite bandwidth delays x1 by tens of nanoseconds, so a triangle
+   sampled at the clock edges read 16% short. The bit now holds for two
+   clocks and the step is read from one clock of steady ramp.
+
+2.4 Transient ran twice
+   A ``.meas`` card in a deck with a ``.control`` block makes batch ngspice
+   repeat the whole analysis after the control block. Every transient bench
+   measures inside the control block instead.
+
+2.5 Tracking bench stopped with "timestep too small"
+   The whole modulator stopped at 13 to 161 us of its run with the reference
+   nodes named, under trapezoidal and gear integration, with and without a
+   10 Ohm and 1 nF reference network.
+
+2.6 Tracking bench CPU time
+   The whole modulator takes about 1.3 CPU-s per clock at reltol 1e-3, or
+   roughly 40 CPU-minutes for the 1748 clocks of the tracking run, against a
+   plan of 8 CPU-minutes. Device evaluation is 90% of it, and the trim banks
+   hold 40% of the transistors.
+
+2.7 Smaller traps
+   A cap_cmim's w and l are in metres (``w=16.28`` is 16 m). rppd reads 1.2%
+   below the symbol's value formula, so lengths were set from an operating
+   point. ``cph()`` can return a phase 360 degrees high, so the crossing phase
+   is folded into (-360, 0]. With resistive inputs the loop gain also crosses
+   unity near 150 Hz, so the crossing is taken at its last fall. A unit after
+   an exponent (``1.076e+04n``) is dropped in a control-block measure. ``>``
+   in a control-block ``let`` is a redirect, so ``gt`` is used. A ``save`` of
+   chosen nodes leaves ``.noise`` with no data.
