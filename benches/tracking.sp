@@ -117,9 +117,10 @@ let err2 = abs(mean2 - 0.5) * 100
 let worst = max(err0, max(err1, err2))
 let power = pwr * 1e6
 
-* a run that stopped short prints no figure
+* a run that stopped short prints no figure; the end time and the last
+* window's close differ by rounding only, hence the 1 ns allowance
 let tend = time[length(time) - 1]
-if tend lt w2end
+if tend lt w2end - 1e-9
   echo "run ended at $&tend s, before the last window closed at $&w2end s"
 else
   echo "vin -0.4 V: bit mean $&mean0, error $&err0 %FS"

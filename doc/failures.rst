@@ -87,18 +87,33 @@ corner that made them.
    repeat the whole analysis after the control block. Every transient bench
    measures inside the control block instead.
 
-2.5 Tracking bench stopped with "timestep too small"
-   The whole modulator stopped at 13 to 161 us of its run with the reference
-   nodes named, under trapezoidal and gear integration, with and without a
-   10 Ohm and 1 nF reference network.
+2.5 Tracking bench stops with "timestep too small"
+   The whole modulator stops at a rising clock edge, with the clock pin near
+   0.3 V, and ngspice names a bench-driven pin (ibias, trim0, inp, vrefp).
+   Under gear or trapezoidal integration at reltol 1e-3 the stop came between
+   21 and 330 us of the 1.708 ms run. A 10 Ohm and 1 nF reference network,
+   rshunt, a looser abstol, itl4 = 100, KLU and a resistive bias source each
+   moved the stop without removing it. Pad capacitance of 1 pF on every pin
+   and gear at reltol 1e-4 carried the run furthest, but slow_cold still
+   stops at 1.033 ms and fast_hot at 1.114 ms. The cause is not found, so the
+   function row stays pending at those corners.
 
 2.6 Tracking bench CPU time
-   The whole modulator takes about 1.3 CPU-s per clock at reltol 1e-3, or
-   roughly 40 CPU-minutes for the 1748 clocks of the tracking run, against a
-   plan of 8 CPU-minutes. Device evaluation is 90% of it, and the trim banks
-   hold 40% of the transistors.
+   The whole modulator took about 80 CPU-minutes at tt for the 1748 clocks
+   of the tracking run at reltol 1e-4, against a plan of 8 CPU-minutes a
+   corner. Device evaluation is 90% of it and the
+   trim banks hold 40% of the transistors. At reltol 1e-3 the run is twice
+   as fast but stops early (2.5). Sharing the trim inverters between the two
+   sides of a bank and making the off switches single NMOS devices would
+   remove about 60 of the 290 transistors.
 
-2.7 Smaller traps
+2.7 Complete tracking run printed no figure
+   The guard that keeps a stopped run from printing compared the last time
+   point with the close of the last window exactly. The two differ by
+   rounding, so the complete run at tt printed nothing. The guard now allows
+   1 ns.
+
+2.8 Smaller traps
    A cap_cmim's w and l are in metres (``w=16.28`` is 16 m). rppd reads 1.2%
    below the symbol's value formula, so lengths were set from an operating
    point. ``cph()`` can return a phase 360 degrees high, so the crossing phase

@@ -17,19 +17,31 @@ The drawing is single-ended and every path is differential. The SR latch drives 
 
 ## 1. Results
 
-The table below holds every figure measured so far. Each names the run that made it and says whether it comes from transistors (schematic netlists with junction areas and estimated wire loads), the model or an extracted layout. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The table below holds every figure measured so far. Each names the run that made it and says whether it comes from transistors (schematic netlists with junction areas and estimated wire loads), the model or an extracted layout. Corners are tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, -10 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C). Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | see CI | transistors | `signoff run signoff/regata.toml`, tracking at tt |
-| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz | ≤ 10 uVrms | 7.4 / 8.8 at -10 / 70 C | transistors, estimate from .noise | `signoff sim signoff/regata.toml noise --corner tt --at temp=-10,70` |
-| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 85.7 / 78.8 at -10 / 70 C | transistors | `signoff sim signoff/regata.toml ota_gain --corner tt --at temp=-10,70` |
-| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.16 mV | transistors | `signoff sim signoff/regata.toml ota_offset --corner tt --samples 40` |
-| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 77.1 / 64.6 | transistors | `signoff sim signoff/regata.toml stability1 --corner tt` |
-| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 74.0 / 88.3 | transistors | `signoff sim signoff/regata.toml stability2 --corner tt` |
-| Loop delay, CLK pin to DAC1, worst overdrive | 5 ns at slow_cold (target) | 1.08 ns | transistors | `signoff sim signoff/regata.toml loop_delay --corner tt` |
-| x1 step per clock at codes 0, 16, 31 | none yet | 0.287, 0.202, 0.158 V | transistors | `signoff sim signoff/regata.toml step --corner tt` |
+| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.096 %FS (bit means -0.4991, 0.0001, 0.4990 at -0.4, 0, +0.4 V) | transistors | `signoff sim` of tracking at tt with the configuration's options |
+| function: the same at every corner | ≤ 1.0 %FS | 0.096 at tt; no figure at slow_cold and fast_hot, where ngspice stops before the last window | transistors | `signoff sim` of tracking at each corner |
+| power: analog blocks and DAC at tt | ≤ 300 uW | 184.8 uW | transistors | `signoff sim` of tracking at tt |
+| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz | ≤ 10 uVrms | 7.38 / 8.80 at tt (-10 / 70 C), worst 9.22 at slow_cold, 70 C | transistors, estimate from .noise | `make check`, noise |
+| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 85.7 / 78.8 at tt (-10 / 70 C), worst 75.1 at fast_hot, 70 C | transistors | `make check`, ota_gain |
+| ota1_offset: OTA1 input offset sigma, 40 samples at tt | ≤ 3 mV | 0.156 mV | transistors | `make check`, ota_offset |
+| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 77.1 / 64.6 at tt, worst 70.1 / 60.0 at fast_hot | transistors | `make check`, stability1 |
+| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 73.4 / 87.8 at tt, worst 69.9 / 84.7 at fast_hot | transistors | `make check`, stability2 |
 | sndr, rc_residual, model_step | | not built | model | |
+
+The decks that no locked row uses yet give the figures below (`make extra`). The loop delay runs from the CLK pin to the DAC1 edge. The step is x1's change in one clock, differential, at trim codes 0, 16 and 31.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Loop delay, worst overdrive (target 5 ns at slow_cold) | 1.08 ns | 2.05 ns | 0.71 ns |
+| Delay change, 100 mV to 1 mV overdrive (target 0.3 ns) | 0.112 ns | 0.301 ns | 0.069 ns |
+| x1 step at codes 0, 16, 31 | 0.286, 0.202, 0.158 V | 0.241, 0.169, 0.132 V | 0.344, 0.246, 0.193 V |
+
+In the tracking run at tt, x1 stayed within 0.308 to 0.880 V per side and x2 within 0.404 to 0.798 V. The run takes about 80 CPU-minutes a corner.
+
+The coefficient script (`make coefficients`) gives the component values and the peak states of the ideal loop. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
 ## 2. Interface
 
