@@ -24,7 +24,6 @@ iib   vdd   ibias pwl(0 0 {tramp} {ibias})
 * ----------------------------------------------------------------------------
 * Differential DC input, -0.4, 0, +0.4 V, through 100 ohm per leg
 * ----------------------------------------------------------------------------
-.param t1 = {tstart}
 .param t2 = {tstart + tlevel}
 .param t3 = {tstart + 2 * tlevel}
 vinp sinp 0 pwl(0 0 {tramp} {vcm_in - 0.2} {t2} {vcm_in - 0.2} {t2 + 1u} {vcm_in}
