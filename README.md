@@ -39,7 +39,7 @@ The decks that no locked row uses yet give the figures below (`make extra`). The
 | Delay change, 100 mV to 1 mV overdrive (target 0.3 ns) | 0.112 ns | 0.301 ns | 0.069 ns |
 | x1 step at codes 0, 16, 31 | 0.286, 0.202, 0.158 V | 0.241, 0.169, 0.132 V | 0.344, 0.246, 0.193 V |
 
-In the tracking run at tt, x1 stayed within 0.308 to 0.880 V per side and x2 within 0.404 to 0.798 V. The run takes about 80 CPU-minutes a corner.
+In the tracking run at tt, x1 stayed within 0.308 to 0.880 V per side and x2 within 0.404 to 0.798 V. The run at tt takes about 80 CPU-minutes.
 
 The coefficient script (`make coefficients`) gives the component values and the peak states of the ideal loop. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
