@@ -3,9 +3,11 @@ regata first integrator step per clock at trim codes 0, 16 and 31
 * step.sp  Integrator 1 with the DAC, output step per clock
 * ============================================================================
 * Three copies of integrator 1, each with its own dac and bias, differ only in
-* the trim code. The bit toggles every clock, so x1 is a triangle whose edge is
-* exactly one DAC step. The 1 TH inductors give the integrators a DC operating
-* point and carry no current within the few microseconds of the run.
+* the trim code. The bit holds for two clocks at a time, and x1's ramp across
+* the middle of each pair is one DAC step. A 1 GOhm leak across each bank
+* gives the integrator a DC operating point and moves the step by less than
+* 0.01%. An inductor would hold the operating point's common-mode current
+* through the run and pull the summing nodes away from mid-rail.
 
 .param tclk  = 976.5625n
 * CMFB1 needs about 100 us to recover at slow_cold when the operating point
@@ -73,7 +75,7 @@ xc31 q qb vin vrefp vrefn x1p_c31 x1n_c31 hi hi hi hi hi vdd lo stepcopy
 .save v(x1p_c0) v(x1n_c0) v(x1p_c16) v(x1n_c16) v(x1p_c31) v(x1n_c31)
 
 * ----------------------------------------------------------------------------
-* x1 at three clock edges after the first toggles
+* x1 across one clock of steady ramp
 * ----------------------------------------------------------------------------
 * Control-block measures only: a .meas card makes batch ngspice run the whole
 * transient a second time. The times repeat tedge and tclk.
