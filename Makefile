@@ -2,7 +2,7 @@
 # Makefile  Regata build, benches and checks
 # ============================================================================
 
-BLOCKS  := integrator1 integrator2 comparator dac bias
+BLOCKS  := integrator1 integrator2 comparator dac bias trim_driver
 CONFIGS := signoff/regata.toml signoff/integrator1.toml
 CONFIG  ?= signoff/regata.toml
 BENCH   ?= tracking
@@ -12,7 +12,7 @@ PYTHON  ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim main check test signoff extra coefficients clean
+.PHONY: all netlists sim main check test signoff extra step-ideal coefficients clean
 .SECONDEXPANSION:
 
 all: netlists
@@ -40,11 +40,22 @@ main: netlists
 
 # decks that no locked row uses yet, at every corner
 extra: netlists
-	@for bench in step loop_delay; do \
+	@for bench in step loop_delay cm_recovery; do \
 	    for corner in $(CORNERS); do \
 	        signoff sim signoff/regata.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
+
+# integrator 1's bank switches against 1 Ohm switches, step deck at slow_cold
+step-ideal: netlists
+	@mkdir -p build/ideal
+	cp build/netlist/*.spice build/ideal/
+	sed -E -i -e '/^XMPON[0-4] /d' \
+	    -e 's/^XMNON([0-4]) (x[0-4]) (trim[0-4]) vg .*/S_ON\1 \2 vg \3 vss ideal_switch/' \
+	    build/ideal/integrator1.spice
+	echo '.model ideal_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12' >> build/ideal/integrator1.spice
+	signoff sim signoff/regata.toml step --corner $(or $(STEP_CORNER),slow_cold) --out build/step_real
+	signoff sim studies/step_ideal.toml step --corner $(or $(STEP_CORNER),slow_cold) --out build/step_ideal
 
 coefficients:
 	$(PYTHON) -m model.coefficients
@@ -71,3 +82,51 @@ check: netlists
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS        := slow_cold fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := noise ota_gain ota_offset stability1 stability2 loop_delay step
+CROSSINGS_OUT    ?= build/crossings
+TRIM_OUT         ?= build/trim_mismatch
+
+.PHONY: crossings trim-mismatch
+
+# short benches at the corner crossings, before the corners close
+crossings: netlists
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 \
+	        --out $(CROSSINGS_OUT)/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# 40 mismatch samples of the first integrator's trim bank at tt
+trim-mismatch: netlists
+	signoff sim crossings/trim_mismatch.toml trim_mismatch -j 3 --out $(TRIM_OUT)
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout
+layout: build/layout/integrator1.gds build/layout/integrator1_schematic.spice
+
+# LVS refuses ideal elements, so the wire loads leave the schematic it reads
+build/layout/integrator1_schematic.spice: build/netlist/integrator1.spice
+	mkdir -p build/layout
+	grep -v cparasitic $< > $@
+
+# Magic runs in build/layout, so that nothing it leaves lands in the source tree
+build/layout/integrator1.gds: layout/integrator1.tcl layout/markers.py
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator1.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep "^integrator1:" build/layout/magic.log
+	$(PYTHON_EXE) layout/markers.py $@

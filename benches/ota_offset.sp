@@ -3,66 +3,31 @@ OTA1 input offset, one mismatch sample
 * ota_offset.sp  OTA1 input offset in unity DC feedback
 * ============================================================================
 
-.param vcm = {(vrefp + vrefn) / 2}
-
-* supplies, references and bias
-vdd    vdd    0  {vdd}
-vrefp  vrefp  0  {vrefp}
-vrefn  vrefn  0  {vrefn}
-iref   vdd    iref  {ibias}
-xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
-
-* DAC held in one state, its dividers give vcm and vcmt
-vq     q      0  {vdd}
-vqb    qb     0  0
-xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+.include int1_fixture.inc
 
 * inputs and DAC legs at vcm through their source impedances
-vcm2   vcm2  0  {vcm}
 vinp   inp_src  0  {vcm}
 vinn   inn_src  0  {vcm}
 rinp   inp_src  inp  1k
 rinn   inn_src  inn  1k
-
-* trim code 0
-vtrim  trim_drive  0  0
-rtrim  trim_drive  trim  1k
-
 rd1p   vcm2  d1p  100
 rd1n   vcm2  d1n  100
 
 * integrator 1
-xdut   inp inn d1p d1n outp outn trim trim trim trim trim vcm vcmt ota1 cmfb1 vdd 0  integrator1
-
-* integrator 2 as load, its DAC legs parked at vcm
-rd2p   vcm2  d2p  100
-rd2n   vcm2  d2n  100
-xload  outp outn d2p d2n x2p x2n out2p out2n trim trim trim trim trim vcm vcmt ota2 cmfb2 vdd 0  integrator2
-
-* DC fixture
-* The 1 TH inductors close each OTA at DC only. Integrator 1 is closed across
-* C1 to its summing nodes, integrator 2 through its excitation resistors.
-l1p    outp   xdut.vgp  1T
-l1n    outn   xdut.vgn  1T
-l2p    out2p  x2p       1T
-l2n    out2n  x2n       1T
-
-* start the operating point at vcm
-* The fixture ties each summing node to its output, so a start with the
-* outputs near ground can settle with the input pair cut off.
-.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.vgp)={vcm} v(xdut.vgn)={vcm}
+xdut   inp inn d1p d1n outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
++      trimb trimb trimb trimb trimb vcm vcmt ota1 cmfb1 vdd 0  integrator1
 
 .control
-save v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
+save v(outp) v(outn) v(sump) v(sumn)
 let op_outp = -1
 let op_outn = -1
 op
 let vcm_ref = (@vrefp[dc] + @vrefn[dc]) / 2
 let op_outp = v(outp)
 let op_outn = v(outn)
-let op_vgp  = v(xdut.vgp)
-let op_vgn  = v(xdut.vgn)
-echo "op: outp $&op_outp outn $&op_outn vgp $&op_vgp vgn $&op_vgn"
+let op_sump  = v(sump)
+let op_sumn  = v(sumn)
+echo "op: outp $&op_outp outn $&op_outn sump $&op_sump sumn $&op_sumn"
 let off = abs(op_outp - vcm_ref) gt 0.05 or abs(op_outn - vcm_ref) gt 0.05
 if off
   echo "fixture: OTA1 output more than 50 mV from vcm, no figure"

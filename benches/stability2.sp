@@ -19,7 +19,7 @@ Integrator 2 loop stability, differential and common mode, trim codes 0 and 31
 * Integrator 1's output is a 2 kOhm source at vcm. Bias outputs ota1 and
 * cmfb1 are left open, which only saturates their mirrors.
 
-.subckt s2rig code oip oin senp senn outp outn suma sumb vdd vrefp vrefn
+.subckt s2rig code codeb oip oin senp senn outp outn suma sumb vdd vrefp vrefn
 iref   vdd   iref  {ibias}
 xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 
@@ -32,7 +32,7 @@ xrx1p  x1src  inp  0  rppd w=1e-6 l=7.47e-6 b=0 m=1
 xrx1n  x1src  inn  0  rppd w=1e-6 l=7.47e-6 b=0 m=1
 
 xnet   inp inn dac2p dac2n excp excn outp outn code code code code code
-+      suma sumb vcmt vdd 0  int2_network
++      codeb codeb codeb codeb codeb suma sumb vcmt vdd 0  int2_network
 xota   oip oin outp outn senp senn vcm ota2 cmfb2 vdd 0  int2_ota
 
 vclk   clk  0  0
@@ -53,6 +53,10 @@ vc0    c0src  0  0
 vc31   c31src 0  {vdd}
 rc0    c0src  code0   1k
 rc31   c31src code31  1k
+vc0b   c0bsrc  0  {vdd}
+vc31b  c31bsrc 0  0
+rc0b   c0bsrc  code0b  1k
+rc31b  c31bsrc code31b 1k
 
 * AC test sources
 vinjd  injd   0  dc 0 ac 1
@@ -64,9 +68,9 @@ einjd  injdn  0  injd 0 -1
 * ----------------------------------------------------------------------------
 * The rigs are built from the cell's own subcircuits; this closed copy at code
 * 0 must show the same outputs.
-xref   code0 rf_ip rf_in rf_sp rf_sn rf_op rf_on rf_sa rf_sb vdd vrefp vrefn  s2ref
+xref   code0 code0b rf_ip rf_in rf_sp rf_sn rf_op rf_on rf_sa rf_sb vdd vrefp vrefn  s2ref
 
-.subckt s2ref code oip oin senp senn outp outn suma sumb vdd vrefp vrefn
+.subckt s2ref code codeb oip oin senp senn outp outn suma sumb vdd vrefp vrefn
 iref   vdd   iref  {ibias}
 xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 vq     q   0  {vdd}
@@ -75,7 +79,8 @@ xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  da
 vx1    x1src  0  {vcm}
 xrx1p  x1src  inp  0  rppd w=1e-6 l=7.47e-6 b=0 m=1
 xrx1n  x1src  inn  0  rppd w=1e-6 l=7.47e-6 b=0 m=1
-xdut   inp inn dac2p dac2n excp excn outp outn code code code code code vcm vcmt
+xdut   inp inn dac2p dac2n excp excn outp outn code code code code code
++      codeb codeb codeb codeb codeb vcm vcmt
 +      ota2 cmfb2 vdd 0  integrator2
 vclk   clk  0  0
 xcmp   outp outn clk q2 q2b vdd 0  comparator
@@ -86,13 +91,13 @@ lfixn  outn  xdut.sumb  1T
 * ----------------------------------------------------------------------------
 * Differential loop, broken between summing nodes and amplifier inputs
 * ----------------------------------------------------------------------------
-xd0    code0 d0ip d0in d0op d0on d0op d0on d0sa d0sb vdd vrefp vrefn  s2rig
+xd0    code0 code0b d0ip d0in d0op d0on d0op d0on d0sa d0sb vdd vrefp vrefn  s2rig
 ld0a   d0sa  d0in  1T
 ld0b   d0sb  d0ip  1T
 cd0a   d0in  injdn 1
 cd0b   d0ip  injd  1
 
-xd31   code31 d31ip d31in d31op d31on d31op d31on d31sa d31sb vdd vrefp vrefn  s2rig
+xd31   code31 code31b d31ip d31in d31op d31on d31op d31on d31sa d31sb vdd vrefp vrefn  s2rig
 ld31a  d31sa d31in 1T
 ld31b  d31sb d31ip 1T
 cd31a  d31in injdn 1
@@ -101,13 +106,13 @@ cd31b  d31ip injd  1
 * ----------------------------------------------------------------------------
 * Common-mode loop, broken at the CMFB sense inputs
 * ----------------------------------------------------------------------------
-xc0    code0 c0sb c0sa c0sp c0sn c0op c0on c0sa c0sb vdd vrefp vrefn  s2rig
+xc0    code0 code0b c0sb c0sa c0sp c0sn c0op c0on c0sa c0sb vdd vrefp vrefn  s2rig
 lc0p   c0op  c0sp  1T
 lc0n   c0on  c0sn  1T
 cc0p   c0sp  injc  1
 cc0n   c0sn  injc  1
 
-xc31   code31 c31sb c31sa c31sp c31sn c31op c31on c31sa c31sb vdd vrefp vrefn  s2rig
+xc31   code31 code31b c31sb c31sa c31sp c31sn c31op c31on c31sa c31sb vdd vrefp vrefn  s2rig
 lc31p  c31op c31sp 1T
 lc31n  c31on c31sn 1T
 cc31p  c31sp injc  1

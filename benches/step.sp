@@ -10,9 +10,9 @@ regata first integrator step per clock at trim codes 0, 16 and 31
 * through the run and pull the summing nodes away from mid-rail.
 
 .param tclk  = 976.5625n
-* CMFB1 needs about 100 us to recover at slow_cold when the operating point
-* fails and the run starts with OTA1's outputs at the supply
-.param tedge = 150u
+* The operating point can fail at slow_cold and start the run with OTA1's
+* outputs at the supply, which CMFB1 recovers from within about 5 us.
+.param tedge = 40u
 
 * ----------------------------------------------------------------------------
 * Supplies, references, bias and shorted input
@@ -53,9 +53,11 @@ rt4 c4 t4 1k
 iib   vdd ibias {ibias}
 xbias ibias ib_ota ib_cmfb ib2_ota ib2_cmfb vdd lo bias
 xdac  q qb lo lo vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd lo dac
-xint  vin vin dac1n dac1p outp outn t0 t1 t2 t3 t4 vcm vcmt ib_ota ib_cmfb vdd lo integrator1
-rleakp outp xint.vgp 1G
-rleakn outn xint.vgn 1G
+xtrim t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd lo trim_driver
+xint  vin vin dac1n dac1p outp outn sump sumn sump sumn cm cm t0 t1 t2 t3 t4
++     tb0 tb1 tb2 tb3 tb4 vcm vcmt ib_ota ib_cmfb vdd lo integrator1
+rleakp outp sump 1G
+rleakn outn sumn 1G
 * integrator 2's input and DAC resistors as loads, into its virtual ground
 xr2ap outp  vcml lo rppd w=0.5u l=240.0u b=0 m=1
 xr2an outn  vcml lo rppd w=0.5u l=240.0u b=0 m=1
@@ -84,9 +86,9 @@ xc31 q qb vin vrefp vrefn x1p_c31 x1n_c31 hi hi hi hi hi vdd lo stepcopy
 run
 let tclk = 976.5625e-9
 * one clock of steady ramp in the middle of the second and third pairs
-let ta = 150e-6 + 2.5 * tclk
+let ta = 40e-6 + 2.5 * tclk
 let tb = ta + tclk
-let tc = 150e-6 + 4.5 * tclk
+let tc = 40e-6 + 4.5 * tclk
 let td = tc + tclk
 let x1_c0  = v(x1p_c0) - v(x1n_c0)
 let x1_c16 = v(x1p_c16) - v(x1n_c16)

@@ -109,6 +109,19 @@ meas tran x2p_hi max v(xdut.x2p) from=$&w0 to=$&w2end
 meas tran x2n_lo min v(xdut.x2n) from=$&w0 to=$&w2end
 meas tran x2n_hi max v(xdut.x2n) from=$&w0 to=$&w2end
 
+* output common modes settled to 10 mV of their first-window means
+let tramp = 10e-6
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
+meas tran cm1_end avg cm1 from=$&w0 to=$&w0end
+meas tran cm2_end avg cm2 from=$&w0 to=$&w0end
+let cm1_err = abs(cm1 - cm1_end)
+let cm2_err = abs(cm2 - cm2_end)
+meas tran t_cm1 when cm1_err = 0.01 fall=last from=$&tramp to=$&w0end
+meas tran t_cm2 when cm2_err = 0.01 fall=last from=$&tramp to=$&w0end
+let t_cm = max(t_cm1, t_cm2)
+let cm_settle = (t_cm - tramp) * 1e6
+
 * full scale is VREFP - VREFN = 0.8 V differential
 let err0 = abs(mean0 + 0.5) * 100
 let err1 = abs(mean1) * 100
@@ -121,6 +134,9 @@ let power = pwr * 1e6
 let tend = time[length(time) - 1]
 if tend lt w2end - 1e-9
   echo "run ended at $&tend s, before the last window closed at $&w2end s"
+else
+if t_cm gt w0
+  echo "common modes settled at $&t_cm s, after the first window opened at $&w0 s"
 else
   echo "vin -0.4 V: bit mean $&mean0, error $&err0 %FS"
   echo "vin  0.0 V: bit mean $&mean1, error $&err1 %FS"
@@ -135,6 +151,8 @@ else
   echo "x2p_max_v = $&x2p_hi"
   echo "x2n_min_v = $&x2n_lo"
   echo "x2n_max_v = $&x2n_hi"
+  echo "cm_settle_us = $&cm_settle"
+end
 end
 .endc
 .end

@@ -35,7 +35,12 @@ corner that made them.
    have only 0.48 V of drive and Ron rose 5.7 times over its tt value.
    Integrator 2's transmission gates were widened 8 to 9 times over a tt
    estimate (Ron Cu 0.95 ns at slow_cold). Integrator 1's reach 2.7 ns against
-   the 1 ns aim, which stays open.
+   the 1 ns aim. Widening them 2.7 times would add as much junction
+   capacitance to the summing nodes, so they were kept. The series
+   resistance only delays the charge by a few nanoseconds within each
+   clock, and ``make step-ideal`` shows it. With every transmission gate of
+   integrator 1's bank replaced by a 1 Ohm switch, x1's step at slow_cold
+   moves by less than 0.01% at codes 16 and 31.
 
 1.5 Comparator decided toward its previous state
    The NAND SR latch sat directly on the StrongARM outputs and loaded them
@@ -49,16 +54,30 @@ corner that made them.
    (``loop_delay`` at slow_cold), just above the 0.3 ns target. A double-tail
    latch is the next step.
 
-1.7 OTA1's common mode recovers slowly
-   At slow_cold the step bench's operating point (DAC held at mid-rail)
-   failed to converge, and the transient started with OTA1's first stage
-   off and both outputs at the supply. CMFB1 senses the output through
-   rhigh resistors of about 3 MOhm at slow_cold into a 25 pF divider
-   capacitor, so its sense node needs close to 100 us to come back, and x1
-   moved by only 0.3 mV a clock after 4 us (``step`` at slow_cold). Held for
-   150 us before the pattern, the same bench gives 0.241 V at code 0. In
-   the tracking bench at tt the output common mode also took about 60 us to
-   settle after the supply ramp. A faster start-up of CMFB1 stays open.
+1.7 OTA1's common mode recovered slowly
+   CMFB1 sensed the outputs through rhigh resistors of about 3 MOhm each and
+   divided the sensed common mode by 4 at high frequency with a 25 pF
+   capacitor to ground, for the CM loop's margin. The divider was resistive
+   at low frequency and capacitive at high frequency, so the CM loop held a
+   slow pole-zero pair near 4 and 20 kHz. After both outputs had been held
+   at a rail, the common mode took 28 us to come back within 10 mV at
+   slow_cold (``cm_recovery``), and close to 100 us from a failed operating
+   point. A resistor from the sense node to vcm now makes the divider the
+   same 1 to 4 at every frequency, with the sense and divider capacitors
+   scaled down 4 times in area to keep the time constants equal. Recovery
+   takes 4.2 us from either rail at slow_cold and the CM margin rose to
+   61.8 degrees at fast_hot.
+
+1.8 CMFB1 offset multiplied by its divider
+   Dividing the sensed common mode by 4 at DC also multiplies the error
+   amplifier's offset by 4. With the 4 um by 1 um error pair the output
+   common mode sat 17 mV high at slow_cold, and 2 of the 40 mismatch samples
+   of ``ota_offset`` left it more than 50 mV from vcm, so that bench gave no
+   figure for them. The error pair is now 32 um by 2 um. W/L of 16 lowers its
+   VGS and keeps the tail mirror saturated, which removed most of the
+   systematic part, and the larger area cuts the random part. Over the 40
+   samples at tt the output common mode is 8.8 mV high with a sigma of
+   5.3 mV.
 
 2. Benches and simulation
 =========================

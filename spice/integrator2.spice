@@ -3,12 +3,12 @@
 * ============================================================================
 
 .subckt integrator2 inp inn dacp dacn excp excn outp outn trim0 trim1 trim2 trim3
-+ trim4 vcm vcmt ibias_ota ibias_cmfb vdd vss
++ trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vcm vcmt ibias_ota ibias_cmfb vdd vss
 
 * Summing node suma takes inp, dacp and excp and has its bank to outp, so it
 * drives the amplifier's inverting input.
 XNET inp inn dacp dacn excp excn outp outn trim0 trim1 trim2 trim3 trim4
-+ suma sumb vcmt vdd vss int2_network
++ trimb0 trimb1 trimb2 trimb3 trimb4 suma sumb vcmt vdd vss int2_network
 XOTA sumb suma outp outn outp outn vcm ibias_ota ibias_cmfb vdd vss int2_ota
 
 .ends integrator2
@@ -20,7 +20,7 @@ XOTA sumb suma outp outn outp outn vcm ibias_ota ibias_cmfb vdd vss int2_ota
 * between the summing nodes and the amplifier inputs.
 
 .subckt int2_network inp inn dacp dacn excp excn outp outn trim0 trim1 trim2
-+ trim3 trim4 suma sumb vcmt vdd vss
++ trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 suma sumb vcmt vdd vss
 
 * input resistors, rppd 0.5 um wide
 XR2AP   inp  suma vss rppd w=0.5e-6 l=240.0e-6  b=0 m=1   $ R2a  = 122 kOhm
@@ -31,8 +31,10 @@ XR2XP   excp suma vss rppd w=0.5e-6 l=1187.2e-6 b=0 m=1   $ R2x  = 603 kOhm
 XR2XN   excn sumb vss rppd w=0.5e-6 l=1187.2e-6 b=0 m=1
 
 * feedback banks
-XTRIMP suma outp vcmt trim0 trim1 trim2 trim3 trim4 vdd vss int2_trim
-XTRIMN sumb outn vcmt trim0 trim1 trim2 trim3 trim4 vdd vss int2_trim
+XTRIMP suma outp vcmt trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3
++ trimb4 vdd vss int2_trim
+XTRIMN sumb outn vcmt trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3
++ trimb4 vdd vss int2_trim
 
 * wire loads
 * Summing nodes run along three resistors and the bank switches, outputs

@@ -6,12 +6,17 @@
 + vrefp vrefn ibias bit bitb vdd vss
 
 * first integrator, DAC1 crossed for negative feedback
-xint1 inp inn dac1n dac1p x1p x1n trim0 trim1 trim2 trim3 trim4 vcm vcmt
+xint1 inp inn dac1n dac1p x1p x1n sum1p sum1n sum1p sum1n cm1 cm1
++ trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vcm vcmt
 + ib_ota1 ib_cmfb1 vdd vss integrator1
 
 * second integrator
-xint2 x1p x1n dac2p dac2n excp excn x2p x2n trim0 trim1 trim2 trim3 trim4 vcm vcmt
-+ ib_ota2 ib_cmfb2 vdd vss integrator2
+xint2 x1p x1n dac2p dac2n excp excn x2p x2n trim0 trim1 trim2 trim3 trim4
++ trimb0 trimb1 trimb2 trimb3 trimb4 vcm vcmt ib_ota2 ib_cmfb2 vdd vss integrator2
+
+* one complement of the trim code for all four banks
+xtrim trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd vss
++ trim_driver
 
 * quantizer, no retiming between latch and DAC
 xcmp x2p x2n clk bit bitb vdd vss comparator

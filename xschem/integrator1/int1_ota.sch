@@ -125,25 +125,29 @@ T {output CM sense, MOhm} 2040 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 960 0 0 {name=RSN w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 930 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 990 0 0 {name=l64 sig_type=std_logic lab=cms}
-C {sg13g2_pr/cap_cmim.sym} 400 960 0 0 {name=CSP model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 960 0 0 {name=CSP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 930 0 0 {name=l65 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 990 0 0 {name=l66 sig_type=std_logic lab=cms}
-T {sense bypass for the CM loop} 440 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 960 0 0 {name=CSN model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {sense bypass, R*C matched to RX*CX so the divider is flat} 440 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 960 0 0 {name=CSN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 930 0 0 {name=l67 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 990 0 0 {name=l68 sig_type=std_logic lab=cms}
-C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CX model=cap_cmim w=130e-6 l=130e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CX model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 930 0 0 {name=l69 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 1200 990 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {divides the sensed CM so the CM loop crosses below the load-gate pole} 1240 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=ME1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {divides the sensed CM by 4 so the CM loop crosses below the load-gate pole} 1240 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1280 0 0 {name=RX w=0.5e-6 l=110.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1250 0 0 {name=l200 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1200 1310 0 0 {name=l201 sig_type=std_logic lab=vcm}
+T {divider leg to vcm, a compensated divider has no slow tail after an overload} 1240 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=ME1 w=32u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=5.44p ps=18.04u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 930 0 0 {name=l71 sig_type=std_logic lab=cmo}
 C {lab_pin.sym} 1580 960 0 0 {name=l72 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 1620 990 0 0 {name=l73 sig_type=std_logic lab=etail}
 C {lab_pin.sym} 1620 960 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {CM error pair, small gm keeps the CM loop below the load-gate pole} 1640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=ME2 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {CM error pair, large area because the divider multiplies its offset by 4; W/L 16 keeps the tail device saturated} 1640 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=ME2 w=32u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=5.44p ps=18.04u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 930 0 0 {name=l75 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1980 960 0 0 {name=l76 sig_type=std_logic lab=vcm}
