@@ -42,7 +42,7 @@ main: netlists
 extra: netlists
 	@for bench in step loop_delay cm_recovery; do \
 	    for corner in $(CORNERS); do \
-	        signoff sim signoff/regata.toml $$bench --corner $$corner || exit 1; \
+	        signoff sim studies/extra.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
 
@@ -54,7 +54,7 @@ step-ideal: netlists
 	    -e 's/^XMNON([0-4]) (x[0-4]) (trim[0-4]) vg .*/S_ON\1 \2 vg \3 vss ideal_switch/' \
 	    build/ideal/integrator1.spice
 	echo '.model ideal_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12' >> build/ideal/integrator1.spice
-	signoff sim signoff/regata.toml step --corner $(or $(STEP_CORNER),slow_cold) --out build/step_real
+	signoff sim studies/extra.toml step --corner $(or $(STEP_CORNER),slow_cold) --out build/step_real
 	signoff sim studies/step_ideal.toml step --corner $(or $(STEP_CORNER),slow_cold) --out build/step_ideal
 
 coefficients:
@@ -68,13 +68,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole, so one failure does not hide the next
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
-check: netlists
+check: netlists layout
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
@@ -130,3 +130,8 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/markers.py
 	    || { tail -20 magic.log; exit 1; }
 	@grep "^integrator1:" build/layout/magic.log
 	$(PYTHON_EXE) layout/markers.py $@
+
+# picture committed in doc/, written from the GDS by this target
+.PHONY: layout-picture
+layout-picture: build/layout/integrator1.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/integrator1_layout.png

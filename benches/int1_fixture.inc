@@ -38,10 +38,19 @@ xload  outp outn d2p d2n x2p x2n out2p out2n trim trim trim trim trim
 +      trimb trimb trimb trimb trimb vcm vcmt ota2 cmfb2 vdd 0  integrator2
 
 * DC fixture
-* The 1 TH inductors close each OTA at DC only. Integrator 1 is closed across
-* C1 to its summing nodes, integrator 2 through its excitation resistors.
-l1p    outp   sump  1T
-l1n    outn   sumn  1T
+* The 1 TH inductors close each OTA at DC only. Integrator 2 is closed through
+* its excitation resistors. Integrator 1 is closed differentially: the
+* inductor holds the output difference equal to the summing-node difference,
+* and its current enters the two summing nodes in opposite senses, so their
+* common mode stays where the input resistors put it. A fixture from each
+* output to its own summing node also allowed a second solution, with both
+* outputs near ground and the input pair cut off.
+e1out  dm1out  0  outp outn  1
+e1sum  dm1sum  0  sump sumn  1
+l1dm   dm1out  dm1mid  1T
+v1dm   dm1mid  dm1sum  0
+f1p    0     sump  v1dm  1
+f1n    sumn  0     v1dm  1
 l2p    out2p  x2p   1T
 l2n    out2n  x2n   1T
 

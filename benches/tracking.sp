@@ -36,33 +36,34 @@ rinn sinn inn 100
 * ----------------------------------------------------------------------------
 * Clock through 50 ohm with 1 ns edges, static controls
 * ----------------------------------------------------------------------------
-vclk sclk 0 pulse(0 {vdd} {tramp} 1n 1n {tclk / 2 - 1n} {tclk})
+* Each 1 ns edge is drawn with a vertex every 0.1 ns. Every vertex is a
+* breakpoint, so no time step spans the comparator's decision: PSP103 has no
+* voltage limiting, and a Newton iterate across the decision can run away to
+* NaN, from which ngspice does not recover.
+vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4 * vdd} 0.5n {0.5 * vdd} 0.6n {0.6 * vdd} 0.7n {0.7 * vdd} 0.8n {0.8 * vdd} 0.9n {0.9 * vdd} 1n {1 * vdd}
++ {tclk / 2} {vdd} {tclk / 2 + 0.1n} {0.9 * vdd} {tclk / 2 + 0.2n} {0.8 * vdd} {tclk / 2 + 0.3n} {0.7 * vdd} {tclk / 2 + 0.4n} {0.6 * vdd} {tclk / 2 + 0.5n} {0.5 * vdd} {tclk / 2 + 0.6n} {0.4 * vdd} {tclk / 2 + 0.7n} {0.3 * vdd} {tclk / 2 + 0.8n} {0.2 * vdd} {tclk / 2 + 0.9n} {0.1 * vdd} {tclk / 2 + 1n} {0 * vdd}
++ {tclk} 0) r=0 td={tramp}
 rclk sclk clk 50
 
 * trim code 14 puts C1 at its nominal value
-vt1 t_hi 0 pwl(0 0 {tramp} {vdd})
-rt0 0    trim0 1k
-rt1 t_hi trim1 1k
-rt2 t_hi trim2 1k
-rt3 t_hi trim3 1k
-rt4 0    trim4 1k
-rex  0   excite    1k
-rexe 0   excite_en 1k
+* TRIM, EXCITE and EXCITE_EN come from the calibration logic's cells
+vcode_hi code_hi 0 pwl(0 0 {tramp} {vdd})
+vcode_lo code_lo 0 0
+xbt0 trim0     code_lo vdd 0 sg13g2_buf_1
+xbt1 trim1     code_hi vdd 0 sg13g2_buf_1
+xbt2 trim2     code_hi vdd 0 sg13g2_buf_1
+xbt3 trim3     code_hi vdd 0 sg13g2_buf_1
+xbt4 trim4     code_lo vdd 0 sg13g2_buf_1
+xbex excite    code_lo vdd 0 sg13g2_buf_1
+xben excite_en code_lo vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Modulator, loaded by the logic's input
 * ----------------------------------------------------------------------------
-* pad and ESD capacitance at every pin
+* pad and ESD capacitance at every pad
 cpad_inp  inp       0 1p
 cpad_inn  inn       0 1p
 cpad_clk  clk       0 1p
-cpad_t0   trim0     0 1p
-cpad_t1   trim1     0 1p
-cpad_t2   trim2     0 1p
-cpad_t3   trim3     0 1p
-cpad_t4   trim4     0 1p
-cpad_ex   excite    0 1p
-cpad_exe  excite_en 0 1p
 cpad_ib   ibias     0 1p
 cpad_rp   vrefp     0 1p
 cpad_rn   vrefn     0 1p
@@ -96,6 +97,9 @@ let w2end  = w2 + wlen
 let vsupply = v(vdd)[length(v(vdd)) - 1]
 let bits = (v(bit) - v(bitb)) / vsupply
 let pin  = -(v(vdd) * i(vdd) + v(vrefp) * i(vrefp) + v(vrefn) * i(vrefn))
+let tramp = 10e-6
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
 meas tran mean0 avg bits from=$&w0 to=$&w0end
 meas tran mean1 avg bits from=$&w1 to=$&w1end
 meas tran mean2 avg bits from=$&w2 to=$&w2end
@@ -109,18 +113,43 @@ meas tran x2p_hi max v(xdut.x2p) from=$&w0 to=$&w2end
 meas tran x2n_lo min v(xdut.x2n) from=$&w0 to=$&w2end
 meas tran x2n_hi max v(xdut.x2n) from=$&w0 to=$&w2end
 
-* output common modes settled to 10 mV of their first-window means
-let tramp = 10e-6
-let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
-let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
+* output common modes settled, clock by clock
+* The clock-average of each integrator's output common mode is compared with
+* its mean over the first window. A single point would see the DAC's edges.
 meas tran cm1_end avg cm1 from=$&w0 to=$&w0end
 meas tran cm2_end avg cm2 from=$&w0 to=$&w0end
-let cm1_err = abs(cm1 - cm1_end)
-let cm2_err = abs(cm2 - cm2_end)
-meas tran t_cm1 when cm1_err = 0.01 fall=last from=$&tramp to=$&w0end
-meas tran t_cm2 when cm2_err = 0.01 fall=last from=$&tramp to=$&w0end
-let t_cm = max(t_cm1, t_cm2)
+let t_cm = tramp
+let k = 0
+while k lt floor((w0 - tramp) / tclk)
+  let ta = tramp + k * tclk
+  let tb = ta + tclk
+  meas tran cm1_clk avg cm1 from=$&ta to=$&tb
+  meas tran cm2_clk avg cm2 from=$&ta to=$&tb
+  if abs(cm1_clk - cm1_end) gt 0.01 or abs(cm2_clk - cm2_end) gt 0.01
+    let t_cm = tb
+  end
+  let k = k + 1
+end
 let cm_settle = (t_cm - tramp) * 1e6
+
+* window truncation
+* Over N clocks the first integrator's charge balance gives
+* mean(bits) = vin / 0.8 V - dx1 / (N k1 0.8 V), with dx1 the change of x1
+* across the window and k1 0.8 V = 0.216 V its step per clock at full
+* scale. x1 stays within 0.28 to 0.93 V per side, which bounds the term at
+* 1.2 %FS for N = 512. The figure below is the term itself, from x1 at the
+* ends of each window.
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+meas tran x1d_0a find x1d at=$&w0
+meas tran x1d_0b find x1d at=$&w0end
+meas tran x1d_1a find x1d at=$&w1
+meas tran x1d_1b find x1d at=$&w1end
+meas tran x1d_2a find x1d at=$&w2
+meas tran x1d_2b find x1d at=$&w2end
+let trunc0 = abs(x1d_0b - x1d_0a) / (512 * 0.216) * 100
+let trunc1 = abs(x1d_1b - x1d_1a) / (512 * 0.216) * 100
+let trunc2 = abs(x1d_2b - x1d_2a) / (512 * 0.216) * 100
+let trunc = max(trunc0, max(trunc1, trunc2))
 
 * full scale is VREFP - VREFN = 0.8 V differential
 let err0 = abs(mean0 + 0.5) * 100
@@ -152,7 +181,9 @@ else
   echo "x2n_min_v = $&x2n_lo"
   echo "x2n_max_v = $&x2n_hi"
   echo "cm_settle_us = $&cm_settle"
+  echo "window_truncation_pct = $&trunc"
 end
 end
+rusage all
 .endc
 .end

@@ -109,10 +109,12 @@ their rules are recorded where those parts will be built.
      - OTA1 gain and the whole modulator are judged only on the schematic, so
        a drawn first integrator that loses gain in wiring would pass.
      - high
-     - Not built yet. Once integrator 1 is drawn, its configuration must run
-       ``ota_gain`` (loaded by integrator 2) and ``tracking`` on the extracted
-       netlist at every corner with the same limits.
-     - ``signoff/pending``: ``integrator1_extracted_rows``.
+     - Partly built. Integrator 1 is drawn, and its own configuration judges
+       ``int1_noise`` on the extracted netlist. ``ota_gain`` (loaded by
+       integrator 2) and ``tracking`` must still move to the extracted
+       netlist in ``signoff/regata.toml``, with the same limits.
+     - ``signoff run signoff/integrator1.toml``. ``signoff/pending``:
+       ``integrator1_extracted_rows``.
    * - R2
      - Starting from code 1 at fast_hot, both dither blocks overload, both
        count as the largest P, the difference is zero and the code freezes at
@@ -147,3 +149,62 @@ their rules are recorded where those parts will be built.
      - Fixed in the interface. The README's port table states that INP and INN
        must be shorted at VCM from start until done.
      - README, section 2.
+
+3. Review of the transistor-level first cut
+===========================================
+
+A review of the first whole-modulator runs raised four more cases. Each row
+names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - R6
+     - The tracking bench stops with "timestep too small" at a rising clock
+       edge at slow_cold and fast_hot, so ``function`` has no figure there.
+     - high
+     - Cause found, not removed. The stop is a Newton iterate that runs away
+       to NaN while the StrongARM decides. The kit's PSP103 has no voltage
+       limiting, and ngspice retries every shorter step from the NaN. The
+       logic-driven pins now come from kit buffer cells, and the clock's
+       1 ns edges carry a vertex every 0.1 ns, so no step spans the
+       decision. tt now runs through, slow_cold and fast_hot still stop
+       (``doc/failures.rst``, 2.5).
+     - ``tracking`` at every corner. ``function`` stays in
+       ``signoff/pending`` at slow_cold and fast_hot.
+   * - R7
+     - The tracking bench took about 80 CPU-minutes a corner, so CI took 83
+       minutes.
+     - medium
+     - One inverter per trim bit serves all four banks, and each idle plate
+       is held by one small NMOS, which removed 70 of the 290 transistors.
+       With reltol 1e-3 the run at tt takes about 30 CPU-minutes. The aim of
+       20 CPU-minutes a corner is not met yet.
+     - ``tracking`` with ``rusage`` (README, section 1).
+       ``signoff/pending``: ``tracking_cpu_time``.
+   * - R8
+     - CMFB1's lag divider held a slow pole-zero pair, so OTA1's common mode
+       took 28 us to recover from a rail at slow_cold and close to 100 us
+       from a failed operating point.
+     - high
+     - The sense divider is compensated (a resistor to vcm beside the
+       capacitor), so it divides by 4 at every frequency. The error pair is
+       larger, because the divider also multiplies its offset by 4.
+     - ``cm_recovery`` (4.2 us at slow_cold, ``make extra``),
+       ``stability1`` (``int1_cm_pm``), ``ota_offset``, and
+       ``cm_settle_us`` in ``tracking``.
+   * - R9
+     - ``stability1`` rebuilt integrator 1 from its leaves and the other
+       benches probed its inner nets, which an extracted flat cell does not
+       have.
+     - medium
+     - Integrator 1 brings its summing nodes, OTA inputs and CMFB control out
+       as port pairs that the top joins. Every bench instantiates the cell
+       alone.
+     - ``stability1``, ``noise``, ``ota_gain``, ``ota_offset`` and ``step``.

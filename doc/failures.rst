@@ -83,12 +83,18 @@ corner that made them.
 =========================
 
 2.1 Second operating point under the DC fixture
-   The 1 TH fixture ties the input common mode to the output common mode,
-   which gives a second solution with the outputs near ground and the input
-   pair cut off. ngspice found it at slow_cold with code 31 even with
-   ``.nodeset``. Driving the trim pins through 1 kOhm, as a logic output
-   would, made the solve converge, and each bench presets its figures so
-   that a failed solve prints none.
+   The 1 TH fixture tied each output of OTA1 to its own summing node, which
+   ties the input common mode to the output common mode and gives a second
+   solution with both outputs near ground and the input pair cut off.
+   ngspice found it at slow_cold with code 31, and later for one of the 40
+   mismatch samples of ``ota_offset`` at slow_cold, which then gave no
+   figure. The fixture now closes integrator 1 differentially: one inductor
+   holds the output difference equal to the summing-node difference and its
+   current enters the summing nodes in opposite senses, so their common mode
+   stays where the input resistors put it. This change, with reltol 1e-3,
+   also let the extracted integrator 1 reach its operating point at -10 C
+   in ``noise``. On the extracted netlist one of the 40 ``ota_offset``
+   samples at slow_cold still fails its operating point.
 
 2.2 Step bench held the wrong common mode
    With the 1 TH fixture in a transient, the inductors kept the operating
@@ -107,24 +113,39 @@ corner that made them.
    measures inside the control block instead.
 
 2.5 Tracking bench stops with "timestep too small"
-   The whole modulator stops at a rising clock edge, with the clock pin near
-   0.3 V, and ngspice names a bench-driven pin (ibias, trim0, inp, vrefp).
-   Under gear or trapezoidal integration at reltol 1e-3 the stop came between
-   21 and 330 us of the 1.708 ms run. A 10 Ohm and 1 nF reference network,
-   rshunt, a looser abstol, itl4 = 100, KLU and a resistive bias source each
-   moved the stop without removing it. Pad capacitance of 1 pF on every pin
-   and gear at reltol 1e-4 carried the run furthest, but slow_cold still
-   stops at 1.033 ms and fast_hot at 1.114 ms. The cause is not found, so the
-   function row stays pending at those corners.
+   The whole modulator stops at a rising clock edge, and ngspice names
+   whichever node comes first in its order (ibias, clk, inp or trim0), so
+   the name tells nothing. With ``set ngdebug`` every reproduced stop shows a
+   NaN node voltage. The comparator with its two clock inverters alone
+   reproduces it, and neither the trim banks, the pad capacitors nor the
+   bias source is involved. The stop comes while the StrongARM decides,
+   when one Newton solve must cover the regeneration. The kit's PSP103 has
+   no voltage limiting, so an iterate can run far outside the rails, and a
+   NaN from it is kept when ngspice retries with shorter steps. Three
+   attempts are recorded:
+
+   1. Integration method, reltol, rshunt, abstol, itl4, KLU, pad
+      capacitance and a Norton bias source moved the stop but never removed
+      it.
+   2. The logic-driven pins (TRIM, EXCITE, EXCITE_EN) now come from kit
+      buffer cells with no pad capacitance, as the calibration logic drives
+      them on chip. The stops stayed.
+   3. The clock's 1 ns edges carry a vertex every 0.25 ns or 0.1 ns, so that
+      every vertex is a breakpoint and no step spans the decision. With
+      0.1 ns vertices and reltol 1e-3 the run at tt completes (0.008 %FS),
+      while slow_cold stops at 1.281 ms and fast_hot at 1.142 ms. With
+      0.25 ns vertices at reltol 1e-4, fast_hot stopped at 0.315 ms.
+
+   The committed bench is the third attempt with 0.1 ns vertices at reltol
+   1e-3. ``function`` stays pending at slow_cold and fast_hot.
 
 2.6 Tracking bench CPU time
-   The whole modulator took about 80 CPU-minutes at tt for the 1748 clocks
-   of the tracking run at reltol 1e-4, against a plan of 8 CPU-minutes a
-   corner. Device evaluation is 90% of it and the
-   trim banks hold 40% of the transistors. At reltol 1e-3 the run is twice
-   as fast but stops early (2.5). Sharing the trim inverters between the two
-   sides of a bank and making the off switches single NMOS devices would
-   remove about 60 of the 290 transistors.
+   The whole modulator took about 80 CPU-minutes at tt at reltol 1e-4.
+   Device evaluation was 90% of it, and the trim banks held 140 of the 290
+   transistors. One inverter per trim bit now serves all four banks and
+   each idle plate is held by one small NMOS, which removed 70 of them. At
+   reltol 1e-3 with the clock vertices of 2.5 the run at tt takes about 30
+   CPU-minutes, against an aim of 20.
 
 2.7 Complete tracking run printed no figure
    The guard that keeps a stopped run from printing compared the last time

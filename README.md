@@ -17,29 +17,82 @@ The drawing is single-ended and every path is differential. The SR latch drives 
 
 ## 1. Results
 
-The table below holds every figure measured so far. Each names the run that made it and says whether it comes from transistors (schematic netlists with junction areas and estimated wire loads), the model or an extracted layout. Corners are tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, -10 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C). Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The tables below hold every figure measured so far. Each says whether it comes from transistors on the schematic netlists (junction areas and estimated wire loads), from the extracted layout, or from the model, and names the run that made it. Corners are tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, -10 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C). Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.096 %FS (bit means -0.4991, 0.0001, 0.4990 at -0.4, 0, +0.4 V) | transistors | `signoff sim` of tracking at tt with the configuration's options |
-| function: the same at every corner | ≤ 1.0 %FS | 0.096 at tt; no figure at slow_cold and fast_hot, where ngspice stops before the last window | transistors | `signoff sim` of tracking at each corner |
-| power: analog blocks and DAC at tt | ≤ 300 uW | 184.8 uW | transistors | `signoff sim` of tracking at tt |
-| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz | ≤ 10 uVrms | 7.38 / 8.80 at tt (-10 / 70 C), worst 9.22 at slow_cold, 70 C | transistors, estimate from .noise | `make check`, noise |
-| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 85.7 / 78.8 at tt (-10 / 70 C), worst 75.1 at fast_hot, 70 C | transistors | `make check`, ota_gain |
-| ota1_offset: OTA1 input offset sigma, 40 samples at tt | ≤ 3 mV | 0.156 mV | transistors | `make check`, ota_offset |
-| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 77.1 / 64.6 at tt, worst 70.1 / 60.0 at fast_hot | transistors | `make check`, stability1 |
-| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 73.4 / 87.8 at tt, worst 69.9 / 84.7 at fast_hot | transistors | `make check`, stability2 |
-| sndr, rc_residual, model_step | | not built | model | |
+### 1.1 Locked rows
 
-The decks that no locked row uses yet give the figures below (`make extra`). The loop delay runs from the CLK pin to the DAC1 edge. The step is x1's change in one clock, differential, at trim codes 0, 16 and 31.
+The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The figures come from `signoff sim signoff/regata.toml BENCH --corner C` on the netlists of this landing, with the configuration's options (gear, reltol 1e-3), except where noted.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.008 %FS | | | schematic |
+| function: the same at every corner | ≤ 1.0 %FS | 0.008 %FS | no figure, stops at 1.281 ms | no figure, stops at 1.142 ms | schematic |
+| power: analog blocks and DAC | ≤ 300 uW | 185.0 uW | | | schematic |
+| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 | extracted (`signoff run signoff/integrator1.toml`) |
+| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 86.0 / 79.4 | 85.5 / 78.4 | 85.9 / 76.1 | schematic |
+| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.215 mV | 0.209 mV | 0.224 mV | schematic |
+| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 112.5 / 66.4 | 120.5 / 71.2 | 85.9 / 62.0 | schematic |
+| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
+| sndr, rc_residual, model_step | | not built | | | model |
+
+The tracking bench also prints the figures below, from the same run at tt as function_tt.
+
+| Figure | tt |
+|---|---|
+| Bit means at -0.4, 0 and +0.4 V | -0.49992, -0.00004, 0.49999 |
+| Window truncation term, worst level | not yet run |
+| Output common modes settled to 10 mV, from the end of the supply ramp | not yet run |
+| x1 range per side, x2 range per side | 0.283 to 0.923 V, 0.279 to 0.927 V |
+| CPU time (ngspice `rusage`) | about 30 CPU-minutes |
+
+At slow_cold and fast_hot the tracking run stops with "timestep too small" at a rising clock edge. The cause is known and not removed: a Newton iterate runs away to NaN while the comparator decides, because the kit's PSP103 has no voltage limiting (`doc/failures.rst`, 2.5).
+
+### 1.2 Decks outside CI
+
+The decks below feed no locked row yet. `make extra` runs them at reltol 1e-4 (`studies/extra.toml`), because the loop-delay deck resolves overdrives of 10 uV. The loop delay runs from the CLK pin to the DAC1 edge. The step is x1's change in one clock, differential, at trim codes 0, 16 and 31. Recovery is the time for OTA1's output common mode to come within 10 mV of its final value after both outputs were held at a rail for 5 us.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Loop delay, worst overdrive (target 5 ns at slow_cold) | 1.08 ns | 2.05 ns | 0.71 ns |
 | Delay change, 100 mV to 1 mV overdrive (target 0.3 ns) | 0.112 ns | 0.301 ns | 0.069 ns |
-| x1 step at codes 0, 16, 31 | 0.286, 0.202, 0.158 V | 0.241, 0.169, 0.132 V | 0.344, 0.246, 0.193 V |
+| x1 step at codes 0, 16, 31 | 0.290, 0.203, 0.158 V | 0.242, 0.169, 0.132 V | 0.349, 0.246, 0.193 V |
+| CM recovery from VDD / from VSS | 4.6 / 2.8 us | 4.3 / 4.2 us | 4.5 / 5.5 us |
 
-In the tracking run at tt, x1 stayed within 0.308 to 0.880 V per side and x2 within 0.404 to 0.798 V. The run at tt takes about 80 CPU-minutes.
+Integrator 1's trim switches reach Ron Cu of 2.7 ns at slow_cold. `make step-ideal` reruns the step deck at slow_cold with every transmission gate of its bank replaced by a 1 Ohm switch: the step moves from 0.16926 to 0.16925 V at code 16 and from 0.13209 to 0.13208 V at code 31, less than 0.01%, so the switches were not widened.
+
+### 1.3 Crossings
+
+Each block's short benches ran once at the crossings that the supply and temperature ranges allow (`make crossings`, on commit d2ed82d at reltol 1e-4, schematic netlists). Every crossing runs at 1.08 V, which gave lower gain, more noise and a longer loop delay than 1.32 V in a screen of both ends. Every figure meets its row.
+
+| Figure | Limit | slow_cold | ff, bcs, 70 C | ss, bcs, -10 C | ss, bcs, 70 C | ff, wcs, -10 C | ff, wcs, 70 C |
+|---|---|---|---|---|---|---|---|
+| int1_noise, uVrms | ≤ 10 | 7.71 | 8.51 | 7.36 | 8.83 | 7.45 | 8.92 |
+| ota1_gain, dB | ≥ 60 | 85.2 | 73.0 | 84.3 | 76.4 | 84.2 | 74.2 |
+| int1_pm, deg | ≥ 60 | 122.5 | 100.3 | 113.5 | 100.3 | 116.3 | 114.5 |
+| int1_cm_pm, deg | ≥ 45 | 71.0 | 63.3 | 64.5 | 65.2 | 69.9 | 69.7 |
+| int2_pm, deg | ≥ 60 | 111.5 | 96.6 | 103.5 | 99.2 | 112.6 | 101.5 |
+| int2_cm_pm, deg | ≥ 45 | 91.0 | 84.6 | 86.0 | 84.3 | 91.9 | 89.3 |
+| Loop delay, worst, ns | | 2.05 | 0.96 | 2.02 | 1.67 | 1.08 | 0.98 |
+| Delay change, ns | | 0.301 | 0.088 | 0.301 | 0.202 | 0.109 | 0.089 |
+| x1 step at code 16, V | | 0.169 | 0.246 | 0.251 | 0.245 | 0.170 | 0.167 |
+
+The crossing of ff transistors, bcs passives, 1.08 V and 70 C gave the lowest OTA1 gain and integrator 1 CM margin of every corner run, so it is listed in `signoff/pending` as a corner that the lock should hold.
+
+### 1.4 Trim-bank mismatch
+
+`make trim-mismatch` runs 40 fixed-seed mismatch samples of one integrator 1 bank at tt and measures C(16) - C(15) by AC. The worst step over the 40 samples is 0.9855 Cu (sigma 0.0089 Cu, 1.0006 Cu without mismatch), so C(code) is monotonic across the largest carry. Each binary bit is one cap_cmim instance with m = N, which takes one mismatch draw for all N units, so this spread is about 4 times wider than that of separate units.
+
+### 1.5 Layout
+
+Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) is drawn by `layout/integrator1.tcl`, a Magic script on the kit's device generators, and `make layout` writes `build/layout/integrator1.gds`. `signoff run signoff/integrator1.toml` passes DRC and LVS on it, with an area of 0.508 mm2 and 7.9 pF of extracted wiring capacitance. The input pair is common-centroid (ABBA) with dummies, R1in and R1dac of both sides are interleaved with end dummies, and both banks share one 12 by 12 unit array inside a dummy ring, with each bit spread over the array. The Miller and CMFB capacitors are plain arrays so far.
+
+![Integrator 1 layout](doc/integrator1_layout.png)
+
+`make layout-picture` writes the picture from the GDS.
+
+### 1.6 CI
+
+The last whole CI run that was measured, on a clean clone with 8 cores, took 83 minutes (commit c29a485). The tracking bench was then about 80 CPU-minutes a corner at reltol 1e-4.
 
 The coefficient script (`make coefficients`) gives the component values and the peak states of the ideal loop. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
@@ -51,7 +104,7 @@ The top cell is `regata` in `spice/regata.spice`. Its ports are listed below.
 |---|---|---|
 | INP, INN | in | Differential input, common mode 0.6 V ± 0.1 V, full scale ±0.8 V peak differential |
 | CLK | in | 1.024 MHz clock, sampled on the rising edge |
-| TRIM[4:0] | in | Capacitor trim code for both integrators, C = C0 (0.70 + code 0.6/31) |
+| TRIM[4:0] | in | Capacitor trim code for both integrators, C = C0 (0.70 + code 0.6/31); one inverter per bit on chip serves all four banks |
 | EXCITE | in | fs/16 square wave from the calibration logic |
 | EXCITE_EN | in | Connects the excitation leg; low in normal operation |
 | VREFP, VREFN | in | DAC references, 1.0 V and 0.2 V |
@@ -63,7 +116,7 @@ INP and INN must be shorted together at VCM (0.6 V) from the start of calibratio
 
 ## 3. Set-up
 
-The project needs the tools of this machine: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs the tools of this machine: ngspice 45, xschem, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the whole modulator at typical and print its tracking figures:
 
@@ -71,25 +124,38 @@ Run the whole modulator at typical and print its tracking figures:
 make main
 ```
 
-Pass the tests (netlists, `signoff run` on each configuration, the pending list and pytest), as CI does:
+Pass the tests (netlists, the layout, `signoff run` on each configuration, the pending list and pytest), as CI does:
 
 ```
 make check
 ```
 
-`make sim BENCH=noise CORNER=slow_cold` runs one bench at one corner, `make extra` runs the decks that no locked row uses yet (step and loop_delay) at every corner, and `make coefficients` prints the loop coefficients and component values.
+Other targets are listed below. None of them runs in CI.
+
+| Target | Runs |
+|---|---|
+| `make sim BENCH=noise CORNER=slow_cold` | One bench at one corner |
+| `make layout` | Integrator 1's GDS and its LVS schematic, in `build/layout/` |
+| `make extra` | Step, loop-delay and CM-recovery decks at every corner, reltol 1e-4 |
+| `make step-ideal` | Step deck at slow_cold with real and with 1 Ohm trim switches in integrator 1 |
+| `make crossings` | Short benches at the six corner crossings |
+| `make trim-mismatch` | 40 mismatch samples of the integrator 1 bank's carry step |
+| `make layout-picture` | `doc/integrator1_layout.png` from the GDS |
+| `make coefficients` | Loop coefficients and component values |
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics, one folder per sign-off block |
+| `xschem/` | Leaf schematics, one folder per block |
 | `spice/` | Hand-written integrators and the top |
-| `benches/` | ngspice decks, one per bench |
+| `benches/` | ngspice decks, one per bench, and the fixture they share |
+| `layout/` | Magic script for integrator 1 and its GDS post-step |
 | `model/` | Coefficient script (later the loop model and SNDR measurement) |
 | `tests/` | pytest, planted faults in `tests/faults/` |
 | `signoff/` | Configurations, locked limits and the pending list |
-| `doc/` | Design review table and design failures |
+| `crossings/`, `studies/` | Configurations for the runs outside CI |
+| `doc/` | Design review table, design failures and the layout picture |
 | `scripts/` | Netlist builder |
 
-Block netlists are generated into `build/netlist/` by `scripts/netlist.sh` from the schematics and the hand-written SPICE, and are never committed.
+Block netlists are generated into `build/netlist/` by `scripts/netlist.sh` from the schematics and the hand-written SPICE, and are never committed. The GDS, extraction and waveforms stay in `build/` too.
