@@ -184,8 +184,8 @@ names the run that covers it.
      - medium
      - One inverter per trim bit serves all four banks, and each idle plate
        is held by one small NMOS, which removed 70 of the 290 transistors.
-       With reltol 1e-3 the run at tt takes about 30 CPU-minutes. The aim of
-       20 CPU-minutes a corner is not met yet.
+       With reltol 1e-3 the run at tt takes 1492 s of CPU time. The aim of 20
+       minutes a corner is not met yet.
      - ``tracking`` with ``rusage`` (README, section 1).
        ``signoff/pending``: ``tracking_cpu_time``.
    * - R8

@@ -132,7 +132,7 @@ corner that made them.
       them on chip. The stops stayed.
    3. The clock's 1 ns edges carry a vertex every 0.25 ns or 0.1 ns, so that
       every vertex is a breakpoint and no step spans the decision. With
-      0.1 ns vertices and reltol 1e-3 the run at tt completes (0.008 %FS),
+      0.1 ns vertices and reltol 1e-3 the run at tt completes (0.0075 %FS),
       while slow_cold stops at 1.281 ms and fast_hot at 1.142 ms. With
       0.25 ns vertices at reltol 1e-4, fast_hot stopped at 0.315 ms.
 
@@ -144,8 +144,9 @@ corner that made them.
    Device evaluation was 90% of it, and the trim banks held 140 of the 290
    transistors. One inverter per trim bit now serves all four banks and
    each idle plate is held by one small NMOS, which removed 70 of them. At
-   reltol 1e-3 with the clock vertices of 2.5 the run at tt takes about 30
-   CPU-minutes, against an aim of 20.
+   reltol 1e-3 with the clock vertices of 2.5 the run at tt takes 1492 s of
+   CPU time (ngspice ``rusage``, 3.5 Newton iterations a timepoint), against
+   an aim of 20 minutes.
 
 2.7 Complete tracking run printed no figure
    The guard that keeps a stopped run from printing compared the last time

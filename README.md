@@ -21,12 +21,12 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The figures come from `signoff sim signoff/regata.toml BENCH --corner C` on the netlists of this landing, with the configuration's options (gear, reltol 1e-3), except where noted.
+The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.008 %FS | | | schematic |
-| function: the same at every corner | ≤ 1.0 %FS | 0.008 %FS | no figure, stops at 1.281 ms | no figure, stops at 1.142 ms | schematic |
+| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.0075 %FS | | | schematic |
+| function: the same at every corner | ≤ 1.0 %FS | 0.0075 %FS | no figure, stops at 1.281 ms | no figure, stops at 1.142 ms | schematic |
 | power: analog blocks and DAC | ≤ 300 uW | 185.0 uW | | | schematic |
 | int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 | extracted (`signoff run signoff/integrator1.toml`) |
 | ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 86.0 / 79.4 | 85.5 / 78.4 | 85.9 / 76.1 | schematic |
@@ -35,15 +35,23 @@ The rows of the specification that exist so far are listed below, one column per
 | int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
 | sndr, rc_residual, model_step | | not built | | | model |
 
-The tracking bench also prints the figures below, from the same run at tt as function_tt.
+With integrator 1 extracted (a scratch copy of `signoff/regata.toml` that gives integrator 1 its layout key), the same benches gave the figures below. One of the 40 `ota_offset` samples at slow_cold failed its operating point there, so `signoff/regata.toml` still simulates integrator 1's schematic, and the move waits in `signoff/pending`.
+
+| Row, extracted integrator 1 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ota1_gain, dB (-10 / 70 C) | 86.0 / 79.4 | 85.5 / 78.4 | 85.9 / 76.2 |
+| ota1_offset sigma, mV | 0.206 | 1 of 40 samples gave no figure | 0.211 |
+| int1_pm / int1_cm_pm, deg | 107.8 / 65.4 | 113.5 / 70.3 | 83.3 / 60.9 |
+
+The tracking bench also prints the figures below, from the same CI run at tt.
 
 | Figure | tt |
 |---|---|
-| Bit means at -0.4, 0 and +0.4 V | -0.49992, -0.00004, 0.49999 |
-| Window truncation term, worst level | not yet run |
-| Output common modes settled to 10 mV, from the end of the supply ramp | not yet run |
+| Bit means at -0.4, 0 and +0.4 V | -0.49993, -0.00004, 0.49999 |
+| Window truncation term, worst level | 0.047 %FS |
+| Output common modes settled to 10 mV, from the end of the supply ramp | 9.8 us |
 | x1 range per side, x2 range per side | 0.283 to 0.923 V, 0.279 to 0.927 V |
-| CPU time (ngspice `rusage`) | about 30 CPU-minutes |
+| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 |
 
 At slow_cold and fast_hot the tracking run stops with "timestep too small" at a rising clock edge. The cause is known and not removed: a Newton iterate runs away to NaN while the comparator decides, because the kit's PSP103 has no voltage limiting (`doc/failures.rst`, 2.5).
 
@@ -92,7 +100,7 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) 
 
 ### 1.6 CI
 
-The last whole CI run that was measured, on a clean clone with 8 cores, took 83 minutes (commit c29a485). The tracking bench was then about 80 CPU-minutes a corner at reltol 1e-4.
+`.ci/run` on a clean clone of commit 1887b3a with an empty HOME took 26 minutes (1570 s) on 8 cores and ended with `SIGNOFF OPEN` for regata, `SIGNOFF PASS` for integrator1 and 20 tests passed. The tracking run at tt is the longest part, at 1492 s of CPU time against the aim of 20 minutes a corner.
 
 The coefficient script (`make coefficients`) gives the component values and the peak states of the ideal loop. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
