@@ -88,7 +88,8 @@ run
 let tclk   = 976.5625e-9
 let w0     = 20e-6 + 64 * tclk
 let tlevel = 576 * tclk
-let wlen   = 512 * tclk
+let nmeas  = 512
+let wlen   = nmeas * tclk
 let w0end  = w0 + wlen
 let w1     = w0 + tlevel
 let w1end  = w1 + wlen
@@ -116,11 +117,13 @@ meas tran x2n_hi max v(xdut.x2n) from=$&w0 to=$&w2end
 * output common modes settled, clock by clock
 * The clock-average of each integrator's output common mode is compared with
 * its mean over the first window. A single point would see the DAC's edges.
+* The scan runs into the first clock of the window, so a common mode still
+* moving there puts t_cm past w0.
 meas tran cm1_end avg cm1 from=$&w0 to=$&w0end
 meas tran cm2_end avg cm2 from=$&w0 to=$&w0end
 let t_cm = tramp
 let k = 0
-while k lt floor((w0 - tramp) / tclk)
+while k le floor((w0 - tramp) / tclk)
   let ta = tramp + k * tclk
   let tb = ta + tclk
   meas tran cm1_clk avg cm1 from=$&ta to=$&tb
@@ -137,8 +140,8 @@ let cm_settle = (t_cm - tramp) * 1e6
 * mean(bits) = vin / 0.8 V - dx1 / (N k1 0.8 V), with dx1 the change of x1
 * across the window and k1 0.8 V = 0.216 V its step per clock at full
 * scale. x1 stays within 0.28 to 0.93 V per side, which bounds the term at
-* 1.2 %FS for N = 512. The figure below is the term itself, from x1 at the
-* ends of each window.
+* 1.2 %FS for N = nmeas = 512. The figure below is the term itself, from x1
+* at the ends of each window.
 let x1d = v(xdut.x1p) - v(xdut.x1n)
 meas tran x1d_0a find x1d at=$&w0
 meas tran x1d_0b find x1d at=$&w0end
@@ -146,9 +149,9 @@ meas tran x1d_1a find x1d at=$&w1
 meas tran x1d_1b find x1d at=$&w1end
 meas tran x1d_2a find x1d at=$&w2
 meas tran x1d_2b find x1d at=$&w2end
-let trunc0 = abs(x1d_0b - x1d_0a) / (512 * 0.216) * 100
-let trunc1 = abs(x1d_1b - x1d_1a) / (512 * 0.216) * 100
-let trunc2 = abs(x1d_2b - x1d_2a) / (512 * 0.216) * 100
+let trunc0 = abs(x1d_0b - x1d_0a) / (nmeas * 0.216) * 100
+let trunc1 = abs(x1d_1b - x1d_1a) / (nmeas * 0.216) * 100
+let trunc2 = abs(x1d_2b - x1d_2a) / (nmeas * 0.216) * 100
 let trunc = max(trunc0, max(trunc1, trunc2))
 
 * full scale is VREFP - VREFN = 0.8 V differential
