@@ -135,3 +135,56 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/markers.py
 .PHONY: layout-picture
 layout-picture: build/layout/integrator1.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/integrator1_layout.png
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+
+.PHONY: rtl-constants cal-rtl cal-flow
+
+# constant package of the trim search, committed
+rtl-constants:
+	$(PYTHON) -m model.search --sv > rtl/regata_cal_pkg.sv.new
+	mv rtl/regata_cal_pkg.sv.new rtl/regata_cal_pkg.sv
+
+# Icarus bench against the model and the reset test. BLAS threads are held
+# to one, because the loop model's small matrices gain nothing from them.
+cal-rtl:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m tb.bench
+
+# stock OpenROAD flow, then OpenSTA at the slow and the fast corner
+cal-flow:
+	flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Loop model studies
+# ----------------------------------------------------------------------------
+
+.PHONY: search-study pnom
+
+# one BLAS thread a process, so that the three workers hold three cores
+MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
+
+# trim search constants against the loop model, about 1.5 hours on 3 cores
+search-study:
+	$(MODEL_ENV) $(PYTHON) -m model.search_study --jobs 3 --out build/search_study.txt
+
+# Pnom of the logic, from the tt block figures that FIGURES names (the
+# figures.json of a model bench run at tt), else from the stand-in figures
+pnom:
+	$(MODEL_ENV) $(PYTHON) -m model.pnom_study $(if $(FIGURES),--figures $(FIGURES)) --write model/pnom.py
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+PLOTS_OUT ?= build/plots
+
+.PHONY: plots
+
+# the model bench at every corner, kept in PLOTS_OUT, then the PNG files
+plots: netlists
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/regata.toml model --corner $$corner --out $(PLOTS_OUT)/$$corner || exit 1; \
+	done
+	$(MODEL_ENV) $(PYTHON) scripts/plots.py $(PLOTS_OUT) doc

@@ -30,6 +30,11 @@ let off = abs(op_outp - vcm_ref) gt 0.05 or abs(op_outn - vcm_ref) gt 0.05
 if off
   echo "fixture: OTA1 output more than 50 mV from vcm, no figure"
 else
+  * Integrator 2's fixture drops to 1 H for the AC run, so that OTA2 holds
+  * its summing node at 1 Hz as it does in the loop. At 1 TH the node
+  * floats and R2a loads OTA1 about 5 dB too lightly.
+  alter l2p = 1
+  alter l2n = 1
   ac lin 1 1 1
   let a0_db = db(mag((v(outp) - v(outn)) / (v(sump) - v(sumn))))
   echo "a0_db = $&a0_db"

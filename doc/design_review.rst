@@ -31,14 +31,20 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
      - Square-wave excitation at fs/16, dither correlation summed over M pairs
        with a threshold, search constants chosen by the model for a wrong-step
        rate below 0.1%.
-     - Not built yet (loop model and calibration logic).
+     - The model bench runs the search from codes 0 and 31 at every corner
+       and prints ``rc_error_pct`` (``rc_residual``). ``make search-study``
+       holds the wrong-step, monotonic-P and 20-seed runs. The row is not
+       met yet (``signoff/pending``).
    * - F2
      - Pnom from the ideal zero-input loop is never reached by a real part with
        offset, and OTA1's offset reaches the input doubled.
      - high
      - Pnom from the nominal loop with excitation, delays, bandwidth and noise.
        The crossing must stay within one code for 0, ±9 and ±18 mV.
-     - Not built yet (loop model).
+     - ``make pnom`` takes Pnom from the tt block figures of the model
+       bench, with the excitation on, delays, bandwidth and noise, averaged
+       over 64 seeds. ``make search-study`` prints the crossing for each
+       offset case.
    * - F3
      - At k1 = 0.4 the first state peaks at ±0.39 V per side at -6 dBFS and
        rails OTA1 at 1.08 V.
@@ -64,14 +70,17 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
      - high
      - No retiming between the SR latch and the DAC. Delay targets of 5 ns at
        slow_cold, 3 ns spread and 0.3 ns change with overdrive.
-     - ``loop_delay`` bench (``make extra``) at every corner. The model's use of
-       it is not built yet.
+     - ``loop_delay`` bench (``make extra``) at every corner. The model bench
+       reads the delay against overdrive at its corner and applies it clock
+       by clock.
    * - F6
      - The SNDR budget took quantization noise from the linear model and left
        no margin to the stretch figure.
      - medium
      - Budget rewritten with 16 uVrms of quantization noise.
-     - Not built yet (loop model SNDR).
+     - The model bench prints ``sndr_db`` after calibration at every corner
+       (``sndr``), with the loop delay against overdrive, OTA bandwidth,
+       OTA1's static transfer and the .noise figure in the model.
    * - F7
      - At fast_hot the search from code 1 applies codes 0 and 2, where the loop
        overloads, and only two codes remained inside the clamp at the fast
@@ -79,15 +88,20 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
      - medium
      - C0 = 1.034 C1nom centres the needed codes. An overloaded block counts
        as the largest P.
-     - The bank values come from ``model/coefficients.py``. The overload rule and
-       the fast_hot run at codes 0 and 2 are not built yet.
+     - The bank values come from ``model/coefficients.py``. The overload rule
+       is in ``model/search.py`` and ``rtl/regata_cal.sv``, and ``cal_rtl``
+       holds an overload case from each end. The model run at fast_hot from
+       codes 0 and 2 is in ``make search-study``. The transistor run at
+       fast_hot with TRIM = 0 and 2 is not built.
    * - F8
      - With the excitation missing or the optimum beyond the clamp, no reversal
        comes and done never rises.
      - medium
      - Freeze also after U updates or K held updates, with a status code, and
        EXCITE_EN falls in every case.
-     - Not built yet (calibration logic bench).
+     - ``cal_rtl`` cases ``no_excitation``, ``update_limit``,
+       ``held_at_clamp`` and ``held_by_threshold``: done rises with its
+       status in each, and excite_en falls.
 
 2. Second review of the plan
 ============================
@@ -120,10 +134,10 @@ their rules are recorded where those parts will be built.
        count as the largest P, the difference is zero and the code freezes at
        1 with status "held".
      - high
-     - Not built yet. When both blocks of a pair overload, the search must step
-       the code up one, since overload means RC is too low, and that update
-       must not count towards K.
-     - ``signoff/pending``: ``calibration_logic``.
+     - Fixed. When both blocks of a pair overload, the search steps the code
+       up one and leaves the held count alone.
+     - ``cal_rtl`` cases ``overload_low`` and ``overload_high``, and
+       ``tests/test_search.py``.
    * - R3
      - Off trim capacitors tie OTA1's outputs to the CMFB reference, whose
        divider then follows the output common mode above about 150 kHz and
@@ -139,9 +153,10 @@ their rules are recorded where those parts will be built.
      - OTA1's distortion near its output limits is never measured, and the
        model would use the small-signal gain alone.
      - medium
-     - Not built yet. OTA1's static transfer must be swept over ±0.3 V per side
-       at each corner and used by the loop model.
-     - ``signoff/pending``: ``ota1_static_transfer``.
+     - Fixed. The model bench sweeps OTA1's static transfer over ±0.3 V per
+       side at the corner of the run (``benches/model/ota1.sp``), and the
+       loop model adds its input error and clips x1 at its ends.
+     - ``model`` bench at every corner.
    * - R5
      - Nothing shorts the input during calibration, and the interface does not
        say that the user must.
@@ -208,3 +223,56 @@ names the run that covers it.
        as port pairs that the top joins. Every bench instantiates the cell
        alone.
      - ``stability1``, ``noise``, ``ota_gain``, ``ota_offset`` and ``step``.
+
+4. Review of the model and logic work orders
+============================================
+
+A reading of the work orders for the model and the logic against the plan
+raised five more cases. Each row names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - G1
+     - A model that takes integrator 1's RC from the step deck and is then
+       compared with the same deck agrees at every corner, whatever the slip.
+     - high
+     - The model takes R from an operating point and each code's C from an
+       AC run of the bank. The step deck serves only the comparison.
+     - ``model_step``. ``tests/test_bench.py`` shows that a wrong bank bit
+       weight moves ``step_error_pct``, and the planted
+       ``dac1_switch_length.patch`` must fail ``model_step``.
+   * - G2
+     - No block run measures integrator 2, so a slip there moves no figure.
+     - high
+     - ``benches/model/step2.sp`` measures k2, k2dac and kx at codes 0, 16
+       and 31, and the model reads them.
+     - The model bench. ``int2_bank_bits_swapped.patch`` moves k2 at code 16
+       by +17.6% at tt, but every model row it can move already fails, so
+       it is not a fault entry yet (``signoff/pending``).
+   * - G3
+     - A picker written as max() hides a negative worst case, and a failed
+       measure keeps its old value.
+     - medium
+     - Each picker has tests with unequal values in both orders. The block
+       runs fail on a missing, repeated, empty or non-numeric figure.
+     - ``tests/test_bench.py``, ``tests/test_blocks.py``.
+   * - G4
+     - From code 0 the first dither applies code -1, which a 5-bit register
+       wraps to 31.
+     - medium
+     - The search's first act clamps the code into 1 to 30, in the model and
+       the logic alike.
+     - ``cal_rtl`` cases from 0 and 31, the model bench from 0 and 31.
+   * - G5
+     - Pnom made at each corner hides the shift of the real target.
+     - medium
+     - Pnom is a constant of the logic, made by ``make pnom`` from tt block
+       figures. At tt the model bench prints ``pnom_fresh`` beside it.
+     - The model bench at tt.

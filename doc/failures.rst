@@ -154,7 +154,17 @@ corner that made them.
    rounding, so the complete run at tt printed nothing. The guard now allows
    1 ns.
 
-2.8 Smaller traps
+2.8 OTA1 gain read with integrator 2 floating
+   ``ota_gain`` read OTA1's gain at 1 Hz, where integrator 2's 1 TH fixture
+   is open and C2 is about 8 GOhm, so OTA2 did not hold its summing node.
+   R2a then loaded OTA1 through the DAC and excitation resistors instead of
+   into a virtual ground, and the row read about 5 dB high (76.1 against
+   70.6 dB at fast_hot, 70 C). The slope of a DC sweep with integrator 2
+   closed, taken by the model's block run, showed the difference. The bench
+   now drops integrator 2's fixture to 1 H for the AC run only. The row
+   still holds with 70.6 dB at fast_hot.
+
+2.9 Smaller traps
    A cap_cmim's w and l are in metres (``w=16.28`` is 16 m). rppd reads 1.2%
    below the symbol's value formula, so lengths were set from an operating
    point. ``cph()`` can return a phase 360 degrees high, so the crossing phase
@@ -163,3 +173,38 @@ corner that made them.
    an exponent (``1.076e+04n``) is dropped in a control-block measure. ``>``
    in a control-block ``let`` is a redirect, so ``gt`` is used. A ``save`` of
    chosen nodes leaves ``.noise`` with no data.
+
+3. Model and calibration
+========================
+
+3.1 Trim search misses the crossing
+   The search settles far from nominal RC from one end at tt and slow_cold,
+   so ``rc_residual`` and, through the code it leaves, ``sndr`` are not met.
+   A scan of the model's mean block power against code (8 seeds, three
+   blocks a code, L = 4096, tt and slow_cold block figures) shows the
+   cause. P rises from code 1 to 29 by about 2.5% a code on average, but it
+   is flat from code 5 to 9 at tt and falls between codes 19 and 21 at
+   slow_cold, and its scatter from block to block is 1 to 10% of P. Where P
+   is flat or falls, the dither correlation points the wrong way and three
+   reversals freeze the code there. The square-wave excitation at fs/16
+   does not dominate the band power, so idle patterns of the 1-bit loop
+   still set its shape. Three attempts are recorded, each from codes 0 and
+   31 in the model bench:
+
+   1. S = 512, L = 4096, M = 8, threshold 2^23, with Pnom from the stand-in
+      tt figures (2816557). tt: code 4 (-20.4%) and 15 (+1.5%). slow_cold:
+      code 7 (+2.9%) and held at 30 (+58.7%), where the scatter makes half
+      of the decisions try to step up against the clamp.
+   2. The same constants with Pnom from the tt block figures (2690851). tt:
+      code 4 (-20.4%) and 14 (-0.5%). slow_cold: code 3 (-6.7%) and held at
+      30 (+58.7%). SNDR after calibration is 50.2 dB at tt at code 4, where
+      x1 reaches the end of OTA1's measured static table and the model
+      clips it, and 82.2 dB at slow_cold.
+   3. S = 256, L = 2048, M = 4, threshold 2^20, chosen so that the model
+      bench stays within a few CPU-minutes a corner. At fast_hot the
+      searches of attempt 2 took more than 25 CPU-minutes and 2.3 GB. The
+      figures of this attempt are those of the CI run in the README.
+
+   The next step is an error measure that P's idle-pattern part cannot
+   fold: a larger excitation weight, or a correlation with the known
+   excitation phase in place of band power.

@@ -1,0 +1,384 @@
+.. ============================================================================
+.. datasheet.rst  Regata modulator datasheet
+.. ============================================================================
+
+==========================================================
+Regata: second-order CT delta-sigma modulator with RC trim
+==========================================================
+
+1. Description
+==============
+
+Regata is a fully differential second-order continuous-time delta-sigma
+modulator for one biopotential (ECG) channel on IHP SG13G2, built with the
+1.2 V sg13_lv devices. It samples at 1.024 MHz and resolves a 4 kHz band
+(OSR 128) for a full scale of ±0.8 V peak differential. The loop is a cascade
+of two active-RC integrators with distributed feedback from a 1-bit NRZ
+resistive DAC, quantized by a StrongARM comparator with an SR latch.
+
+Both integrators carry one shared 5-bit capacitor trim, TRIM[4:0], which sets
+C = C0 (0.70 + code 0.6/31) in steps of 1.94% of C0. The calibration logic
+``regata_cal`` sets the code at start-up with a dithered linear search on the
+bitstream alone, so the loop's RC products are tuned rather than scaled down
+for margin.
+
+2. Block diagram and ports
+==========================
+
+The analog top ``regata`` contains the blocks below. Every path is
+differential.
+
+.. code-block:: text
+
+   INP,INN -- R1in --+-- C1 bank --+            +-- C2 bank --+
+                     |   OTA1      |-- x1 -- R2a -+   OTA2     |-- x2 -- StrongARM -- SR -- BIT, BITB
+   DAC1 ---- R1dac --+   + CMFB1   |   DAC2 - R2dac + CMFB2    |           ^ CLK             |
+                                       EXCITE - R2x (search only)                            |
+   DAC switches to VREFP / VREFN <-----------------------------------------------------------+
+
+   regata_cal:  clk, rst_n, start, bit_in  ->  trim[4:0], excite, excite_en, done, status[1:0]
+
+The analog top's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - Differential input, common mode 0.6 V ± 0.1 V, full scale ±0.8 V
+       peak differential. Must be shorted at VCM while the search runs.
+   * - CLK
+     - in
+     - 1.024 MHz clock, rising edge samples
+   * - TRIM[4:0]
+     - in
+     - Capacitor trim code of both integrators, from ``regata_cal``
+   * - EXCITE, EXCITE_EN
+     - in
+     - fs/16 excitation into integrator 2 and its enable, from ``regata_cal``
+   * - VREFP, VREFN
+     - in
+     - DAC references, 1.0 V and 0.2 V
+   * - IBIAS
+     - in
+     - 10 µA bias current into the chip
+   * - BIT, BITB
+     - out
+     - Bitstream and its complement
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+The calibration logic's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - The modulator's clock
+   * - rst_n
+     - in
+     - Asynchronous reset, active low
+   * - start
+     - in
+     - Starts the search, sampled while idle
+   * - bit_in
+     - in
+     - BIT from the modulator
+   * - trim[4:0]
+     - out
+     - Applied code, the parameter START_CODE after reset
+   * - excite, excite_en
+     - out
+     - Excitation square wave and its enable, low once done
+   * - done
+     - out
+     - High once the code is frozen
+   * - status[1:0]
+     - out
+     - Exit taken, section 5
+
+3. Operating conditions
+=======================
+
+The conditions under which every figure of this datasheet holds are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -10 C
+     - 27 C
+     - 70 C
+   * - Clock
+     -
+     - 1.024 MHz
+     -
+   * - VREFP, VREFN
+     -
+     - 1.0 V, 0.2 V
+     -
+   * - Bias current
+     -
+     - 10 µA
+     -
+
+4. Performance
+==============
+
+Every figure below names the kind of netlist that made it. Schematic
+figures come from the transistor netlists with junction areas and estimated
+wire loads, extracted figures from integrator 1's drawn layout, and model
+figures from the loop model, whose parameters are simulated at the same
+corner by the model bench. The corners are tt (1.2 V, 27 C), slow_cold (ss
+devices, wcs passives, 1.08 V, -10 C) and fast_hot (ff devices, bcs
+passives, 1.32 V, 70 C).
+
+The rows of the specification are listed below, one column per corner. Two
+figures in a cell are at -10 C and 70 C. The transistor, model and logic
+figures come from the CI run named in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 14 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Bitstream mean against DC input
+     - ≤ 1.0 %FS
+     - 0.0075 %FS
+     - no figure
+     - no figure
+     - schematic
+   * - Power, analog blocks and DAC
+     - ≤ 300 µW
+     - 185.0 µW
+     -
+     -
+     - schematic
+   * - Input noise, 1 Hz to 4 kHz, estimate from .noise
+     - ≤ 10 µVrms
+     - 7.39 / 8.81
+     - 7.72 / 9.23
+     - 7.06 / 8.40
+     - extracted
+   * - OTA1 DC gain, loaded by integrator 2
+     - ≥ 60 dB
+     - 81.1 / 74.1
+     - 80.9 / 73.4
+     - 80.7 / 70.6
+     - schematic
+   * - OTA1 input offset sigma, 40 samples
+     - ≤ 3 mV
+     - 0.215 mV
+     - 0.209 mV
+     - 0.224 mV
+     - schematic
+   * - Integrator 1 phase margin, differential / CM
+     - ≥ 60 / 45 deg
+     - 112.5 / 66.4
+     - 120.5 / 71.2
+     - 85.9 / 62.0
+     - schematic
+   * - Integrator 2 phase margin, differential / CM
+     - ≥ 60 / 45 deg
+     - 96.9 / 87.8
+     - 111.5 / 91.0
+     - 78.7 / 84.8
+     - schematic
+DS_MODEL_ROWS
+
+5. Calibration
+==============
+
+5.1 Start-up sequence
+---------------------
+
+The search runs once after power-up. The steps below must be followed.
+
+1. Apply VDD, the references, IBIAS and CLK, and hold rst_n low.
+2. Short INP and INN together at VCM (0.6 V). The search reads only the
+   bitstream, so any input is taken as RC error.
+3. Release rst_n and pulse start for one clock. The logic drives EXCITE_EN
+   high and EXCITE as a square wave at fs/16.
+4. Wait for done. EXCITE_EN is then low, TRIM holds the frozen code and
+   status tells which exit was taken.
+5. Remove the input short.
+
+5.2 Algorithm
+-------------
+
+The search is the block form of a dithered linear search. The applied code
+alternates between c + 1 and c - 1 in blocks, in the order +, - in even
+pairs and -, + in odd pairs. Each block skips S clocks, passes the ±1
+bitstream through a second-order resonator at fs/16 with pole radius
+1 - 2^-5, and sums the squared output over L clocks to give P. A block in
+which BIT holds one value for more than 16 clocks counts as overloaded and
+takes the largest P. With e = P - Pnom, the differences e²(c + 1) - e²(c - 1)
+are summed over M pairs. A sum above the threshold moves c down one code,
+and a sum below minus the threshold moves it up. The first act of the search
+clamps the start code into 1 to 30, so that c - 1 and c + 1 always exist.
+When both blocks of a pair overload, c steps up one at once. The constants
+of the logic are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Constant
+     - Value
+     - Meaning
+   * - S
+     - 256 clocks
+     - Skipped after each code change
+   * - L
+     - 2048 clocks
+     - Summed into P
+   * - M
+     - 4 pairs
+     - Summed into one decision
+   * - Threshold
+     - 2^20
+     - On the summed e² differences, e in units of 32
+   * - U
+     - 64
+     - Decisions before the update-limit exit
+   * - K
+     - 8
+     - Holds or clamps in a row before the held exit
+   * - Pnom
+     - 2690851
+     - Nominal block power, from the tt block figures
+
+5.3 Timing and status
+---------------------
+
+One decision takes 2 M (S + L) = 18432 clocks (18 ms). The search freezes
+after three reversals of direction, after U decisions or after K holds or
+clamps in a row, so done rises within 64 decisions (1.15 s) of start. The
+status codes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - status
+     - Meaning
+   * - 0
+     - Idle or running
+   * - 1
+     - Settled, three reversals
+   * - 2
+     - Update limit, U decisions
+   * - 3
+     - Held, K holds or clamps in a row
+
+6. Power, noise and area
+========================
+
+The analog blocks and the DAC draw 185.0 µW at tt (whole-modulator tracking
+run, schematic). Integrator 1's input-referred noise from 1 Hz to 4 kHz is at
+most 9.23 µVrms, at slow_cold and 70 C, on the extracted netlist. This is an
+estimate from .noise, because ngspice has no periodic noise analysis. The
+areas are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Block
+     - Area
+   * - Integrator 1, drawn (OTA1, CMFB1, R1in, R1dac, both banks)
+     - 0.508 mm²
+   * - regata_cal, routed (DS_CELLS cells)
+     - DS_AREA µm²
+
+.. figure:: integrator1_layout.png
+
+   Integrator 1 layout.
+
+7. Calibration logic implementation
+===================================
+
+``regata_cal`` goes through the stock OpenROAD flow for ihp-sg13g2 with a
+1.024 MHz clock. OpenSTA then times it at the slow (1.08 V, 125 C) and the
+fast (1.32 V, -40 C) Liberty corner, each alone, with a 5% derate. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - DS_SETUP_SLOW ns
+     - DS_SETUP_FAST ns
+   * - Worst hold slack
+     - DS_HOLD_SLOW ns
+     - DS_HOLD_FAST ns
+   * - Detailed-route violations
+     - DS_VIOL
+     -
+
+8. Items not met
+================
+
+The items below are not met, and each stays listed in ``signoff/pending``
+with its reason.
+
+* The trim search freezes far from nominal RC from one end of the range at
+  tt and slow_cold in the model, so the residual RC error and the SNDR after
+  calibration are not met there. The model's block power is flat or falls
+  over some codes and scatters by 1 to 10% from block to block.
+* The whole-modulator tracking run stops with "timestep too small" at
+  slow_cold and fast_hot. A Newton iterate in the comparator runs away to
+  NaN, because the kit's PSP103 has no voltage limiting. It completes at tt.
+* The tracking run takes about 25 CPU-minutes at tt, against an aim of 20.
+* The modulator benches still simulate integrator 1's schematic, because
+  one of 40 offset samples at slow_cold fails its operating point with the
+  extracted cell.
+* Calibration does not settle within 65536 clocks, the stretch figure.
+
+9. Plots
+========
+
+The plots below are written by ``make plots`` (``scripts/plots.py``) from
+the model bench at every corner.
+
+.. figure:: spectrum.png
+
+   Output spectrum at -6 dBFS and 500 Hz, tt, model, at the code that the
+   search from code 0 left.
+
+.. figure:: sndr_level.png
+
+   SNDR against input level at 500 Hz, tt, model, at the same code.
+
+.. figure:: trim_search.png
+
+   Applied trim code against clocks from both ends, at every corner, model.

@@ -1,0 +1,367 @@
+# ============================================================================
+# search_study.py  Trim search constants against the loop model
+# ============================================================================
+"""Run as ``python3 -m model.search_study [--jobs 3] [--out FILE]``.
+
+Every figure comes from model.loop with the stand-in corner figures of
+Parameters.nominal, the constants in model.search and the generated Pnom.
+Block powers of many seeds come from loop.Plants and pnom_study's integer
+copy of the search's block arithmetic. The searches clock model.search.Search
+around loop.Plant as model.search.run does, and stop when done rises.
+"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from dataclasses import replace
+from multiprocessing import Pool
+
+import numpy as np
+
+from model import coefficients, loop, pnom_study, search, sndr
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+STARTS = (0, 31)
+OFFSETS_MV = (0.0, 9.0, -9.0, 18.0, -18.0)
+
+# Run lengths
+SEEDS_PER_CODE = 12                # lanes per centre code in the block runs
+WARM_BLOCKS = 64                   # dropped, the block power drifts for ~400k clocks
+KEPT_BLOCKS = 64
+OFFSET_CENTRES = 9                 # centre codes either side of nominal for the offsets
+SEARCH_SEEDS = 20
+OVERLOAD_CODES = (0, 2)
+OVERLOAD_BLOCKS = 16
+TONE_CLOCKS = 2048 + 65536
+
+# Limits
+WRONG_STEP_LIMIT = 0.001
+INFORMATIVE_PCT = (-20.0, 30.0)    # RC span printed apart in the wrong-step count
+RESIDUAL_LIMIT_PCT = 4.0
+SETTLE_STRETCH = 65536
+
+
+# ----------------------------------------------------------------------------
+# RC of a code
+# ----------------------------------------------------------------------------
+
+def rc_error_pct(parameters, code, rho):
+    """Integrator 1's RC at a code against T / k1, in percent."""
+    return 100.0 * (rho * parameters.rc1(code) / (coefficients.T / coefficients.K1) - 1.0)
+
+
+def nominal_code(parameters, rho):
+    """Fractional code at which the RC is nominal."""
+    codes = np.arange(loop.CODES)
+    errors = [rc_error_pct(parameters, code, rho) for code in codes]
+    return float(np.interp(0.0, errors, codes))
+
+
+def crossing(centres, values, target, near):
+    """Fractional centre code where values cross target, nearest to near."""
+    found = []
+    for (c0, v0), (c1, v1) in zip(zip(centres, values), zip(centres[1:], values[1:])):
+        if (v0 - target) * (v1 - target) <= 0 and v0 != v1:
+            found.append(c0 + (target - v0) / (v1 - v0) * (c1 - c0))
+    if not found:
+        return math.nan
+    return min(found, key=lambda c: abs(c - near))
+
+
+def corner_parameters(corner, offset_v=0.0):
+    return replace(loop.Parameters.nominal(corner), offset_v=offset_v), loop.CORNERS[corner][0]
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def block_run(task):
+    """Steady block powers of every centre code 1 to 30 at one corner."""
+    corner, offset_mv, centres, constants = task
+    parameters, rho = corner_parameters(corner, offset_mv * 1e-3)
+    lanes = np.repeat(centres, SEEDS_PER_CODE)
+    seeds = [int(1000 * c + s + 17 * offset_mv) for c, s in zip(lanes, np.tile(np.arange(SEEDS_PER_CODE), len(centres)))]
+    plants = loop.Plants(parameters, seeds, rho=rho)
+    powers, signs, runs = pnom_study.block_powers(plants, constants, lanes, WARM_BLOCKS + KEPT_BLOCKS)
+    return {"corner": corner, "offset_mv": offset_mv, "centres": lanes,
+            "powers": powers[:, WARM_BLOCKS:], "signs": signs[WARM_BLOCKS:], "runs": runs[:, WARM_BLOCKS:],
+            "peak1": plants.peak1}
+
+
+def applied_powers(run, pnom):
+    """Mean P / Pnom, its standard error, overload fraction and longest run
+    for every applied code."""
+    rows = {}
+    centres, signs = run["centres"], run["signs"]
+    for code in range(loop.CODES):
+        parts = [run["powers"][centres == code - 1][:, signs == 1], run["powers"][centres == code + 1][:, signs == -1]]
+        longest = [run["runs"][centres == code - 1][:, signs == 1], run["runs"][centres == code + 1][:, signs == -1]]
+        values = np.concatenate([p.ravel() for p in parts])
+        if values.size == 0:
+            continue
+        # a lane's blocks are correlated, so the error comes from lane means
+        lane_means = np.concatenate([p.mean(axis=1) for p in parts if p.size])
+        overload = values >= search.POWER_MAX
+        rows[code] = {"p": values.mean() / pnom, "error": lane_means.std(ddof=1) / math.sqrt(lane_means.size) / pnom,
+                      "overload": overload.mean(), "longest": int(max(r.max() for r in longest if r.size))}
+    return rows
+
+
+def decisions(run, constants, pnom):
+    """Step of every decision that a lane's blocks give, exactly as
+    Search._end_block and Search._decide take it, with the code held."""
+    powers, signs = run["powers"], run["signs"]
+    error = (powers - pnom) >> constants.error_shift
+    error = np.clip(error, -search.ERROR_MAX, search.ERROR_MAX)
+    plus, minus = error[:, signs == 1], error[:, signs == -1]
+    both_overloaded = (powers[:, signs == 1] >= search.POWER_MAX) & (powers[:, signs == -1] >= search.POWER_MAX)
+    pairs = constants.pairs
+    count = plus.shape[1] // pairs
+    correlation = (plus * plus - minus * minus)[:, :count * pairs].reshape(-1, count, pairs)
+    overloaded = both_overloaded[:, :count * pairs].reshape(-1, count, pairs).any(axis=2)
+    total = correlation.sum(axis=2)
+    step = np.where(total > constants.threshold, -1, np.where(total < -constants.threshold, 1, 0))
+    # a pair of overloaded blocks steps up at once, whatever the sum
+    step = np.where(overloaded, 1, step)
+    return step, total
+
+
+# ----------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------
+
+def one_search(task):
+    """One search, clocked as model.search.run clocks it, up to done."""
+    corner, start, seed, constants = task
+    parameters, rho = corner_parameters(corner)
+    plant = loop.Plant(parameters, rho=rho, seed=seed)
+    engine = search.Search(constants, start)
+    # U decisions of 2M blocks each, after the two clocks before the start
+    limit = constants.updates * 2 * constants.pairs * (constants.skip + constants.length) + 3
+    begin = time.process_time()
+    done_clock = None
+    for clock in range(limit):
+        outputs = engine.outputs()
+        engine.clock(plant.clock(*outputs[:3]), int(clock == 1))
+        if engine.done:
+            done_clock = clock + 1
+            break
+    seconds = time.process_time() - begin
+    return {"corner": corner, "start": start, "seed": seed, "code": engine.code,
+            "status": search.STATUS_NAMES[engine.status], "done_clock": done_clock,
+            "decisions": engine.decisions, "clocks": clock + 1, "seconds": seconds,
+            "error_pct": rc_error_pct(parameters, engine.code, rho)}
+
+
+def overload_run(task):
+    """Fixed codes at fast_hot with the excitation on, as the F7 transistor run."""
+    code, constants = task
+    parameters, rho = corner_parameters("fast_hot")
+    plants = loop.Plants(parameters, list(range(8)), rho=rho)
+    powers, _, runs = pnom_study.block_powers(plants, constants, code, OVERLOAD_BLOCKS, dither=False)
+    return {"code": code, "powers": powers, "runs": runs, "peak1": plants.peak1,
+            "error_pct": rc_error_pct(parameters, code, rho)}
+
+
+def tone_run(task):
+    corner, code = task
+    parameters, rho = corner_parameters(corner)
+    clocks = np.arange(TONE_CLOCKS)
+    volts = coefficients.FULL_SCALE * 10 ** (-6 / 20) * np.sin(2 * np.pi * coefficients.TONE_HZ * clocks * coefficients.T)
+    begin = time.process_time()
+    bits = loop.bits(parameters, code, volts, 1, rho=rho)
+    seconds = time.process_time() - begin
+    return {"corner": corner, "code": code, "error_pct": rc_error_pct(parameters, code, rho),
+            "sndr_db": sndr.sndr_db(bits[-65536:]), "seconds": seconds}
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+class Report:
+    def __init__(self):
+        self.lines = []
+        self.failures = []
+
+    def __call__(self, text=""):
+        print(text, flush=True)
+        self.lines.append(text)
+
+    def verdict(self, name, passed, detail):
+        self(f"{'PASS' if passed else 'FAIL'}  {name}: {detail}")
+        if not passed:
+            self.failures.append(name)
+
+
+def study(jobs, out):
+    constants = search.default_constants()
+    if constants.pnom == 0:
+        raise RuntimeError("model/pnom.py holds no Pnom yet: run make pnom first")
+    pnom = constants.pnom
+    report = Report()
+    report("Trim search study, stand-in corner figures of Parameters.nominal")
+    report()
+    for name, value in vars(constants).items():
+        report(f"  {name:<14} {value}")
+    report()
+
+    tasks = [(corner, 0.0, list(range(1, 31)), constants) for corner in CORNERS]
+    parameters_tt, rho_tt = corner_parameters("tt")
+    centre = round(nominal_code(parameters_tt, rho_tt))
+    offset_centres = list(range(centre - OFFSET_CENTRES // 2, centre + OFFSET_CENTRES // 2 + 1))
+    tasks += [("tt", offset, offset_centres, constants) for offset in OFFSETS_MV if offset]
+    search_tasks = [(corner, start, 100 * seed + start, constants)
+                    for corner in CORNERS for start in STARTS for seed in range(SEARCH_SEEDS)]
+    with Pool(jobs) as pool:
+        pending_blocks = pool.map_async(block_run, tasks)
+        pending_searches = pool.map_async(one_search, search_tasks)
+        pending_overload = pool.map_async(overload_run, [(code, constants) for code in OVERLOAD_CODES])
+        tone_tasks = [(corner, round(nominal_code(*corner_parameters(corner)))) for corner in CORNERS]
+        pending_tones = pool.map_async(tone_run, tone_tasks)
+        runs = pending_blocks.get()
+        searches = pending_searches.get()
+        overloads = pending_overload.get()
+        tones = pending_tones.get()
+
+    by_corner = {run["corner"]: run for run in runs if run["offset_mv"] == 0.0}
+    targets = {}
+
+    # P against RC
+    report("1. Block power against RC, steady dither, blocks after the first "
+           f"{WARM_BLOCKS} of each lane ({SEEDS_PER_CODE} lanes per centre code)")
+    for corner in CORNERS:
+        parameters, rho = corner_parameters(corner)
+        rows = applied_powers(by_corner[corner], pnom)
+        report(f"  {corner}")
+        report("    code   RC %    P/Pnom   error   overload   longest run")
+        falls = []
+        previous = None
+        for code, row in rows.items():
+            report(f"    {code:4d} {rc_error_pct(parameters, code, rho):+6.1f}   {row['p']:7.4f}  {row['error']:6.4f}"
+                   f"   {row['overload']:8.3f}   {row['longest']:5d}")
+            if previous is not None and row["p"] < previous["p"] - 2 * math.hypot(row["error"], previous["error"]):
+                falls.append(code)
+            previous = row
+        report.verdict(f"P monotonic in RC at {corner}", not falls,
+                       f"P falls by more than two standard errors at codes {falls}" if falls else "no fall beyond two standard errors")
+        centres = sorted(rows)
+        targets[corner] = crossing(centres, [rows[c]["p"] for c in centres], 1.0, nominal_code(parameters, rho))
+        report(f"    Pnom crossing at code {targets[corner]:.2f}, nominal RC at code {nominal_code(parameters, rho):.2f}")
+    report()
+
+    # wrong steps
+    report(f"2. Decisions with the code held, {constants.pairs} pairs each")
+    report("   A step away from the Pnom crossing is wrong; centres within one code of it are listed but not counted.")
+    counted = wrong = counted_inside = wrong_inside = 0
+    for corner in CORNERS:
+        run = by_corner[corner]
+        steps, totals = decisions(run, constants, pnom)
+        report(f"  {corner} (crossing at code {targets[corner]:.2f})")
+        report("    centre   RC %    decisions   toward   hold    away")
+        parameters, rho = corner_parameters(corner)
+        for code in range(1, 31):
+            rows = run["centres"] == code
+            taken = steps[rows].ravel()
+            toward = 1 if code < targets[corner] else -1
+            share = {name: np.mean(taken == value) for name, value in (("toward", toward), ("hold", 0), ("away", -toward))}
+            near = abs(code - targets[corner]) < 1 or math.isnan(targets[corner])
+            if not near:
+                counted += taken.size
+                wrong += int(np.sum(taken == -toward))
+                if INFORMATIVE_PCT[0] <= rc_error_pct(parameters, code, rho) <= INFORMATIVE_PCT[1]:
+                    counted_inside += taken.size
+                    wrong_inside += int(np.sum(taken == -toward))
+            report(f"    {code:6d} {rc_error_pct(parameters, code, rho):+6.1f}   {taken.size:9d}   {share['toward']:6.3f}  "
+                   f"{share['hold']:6.3f}  {share['away']:6.3f}{'   (near)' if near else ''}")
+    rate = wrong / counted if counted else math.nan
+    report.verdict("wrong-step rate", counted > 0 and rate < WRONG_STEP_LIMIT,
+                   f"{wrong} of {counted} decisions stepped away, {100 * rate:.2f}% against {100 * WRONG_STEP_LIMIT:.1f}%")
+    report(f"   Within {INFORMATIVE_PCT[0]:+.0f}% to {INFORMATIVE_PCT[1]:+.0f}% RC, where P rises steadily at every corner, "
+           f"{wrong_inside} of {counted_inside} decisions stepped away ({100 * wrong_inside / max(counted_inside, 1):.2f}%).")
+    report()
+
+    # offsets
+    report("3. Pnom crossing at tt against input offset")
+    report("   offset mV   crossing code   nominal code   difference")
+    nominal = nominal_code(parameters_tt, rho_tt)
+    shifts = []
+    for run in sorted((r for r in runs if r["corner"] == "tt"), key=lambda r: abs(r["offset_mv"]) * 10 + r["offset_mv"]):
+        centres = sorted(set(run["centres"].tolist()))
+        means = [run["powers"][run["centres"] == c].mean() / pnom for c in centres]
+        code = crossing(centres, means, 1.0, nominal)
+        shifts.append(code - nominal)
+        report(f"   {run['offset_mv']:+9.1f}   {code:13.2f}   {nominal:12.2f}   {code - nominal:+10.2f}")
+    report.verdict("offset crossings within one code", all(abs(s) <= 1 for s in shifts),
+                   f"worst difference {max(shifts, key=lambda s: abs(s) if not math.isnan(s) else math.inf):+.2f} codes")
+    report()
+
+    # searches
+    report(f"4. Searches, {SEARCH_SEEDS} seeds from each end at each corner")
+    report("   corner      start   worst RC %   mean RC %   within 4%   most clocks   settled  limit  held   CPU s")
+    for corner in CORNERS:
+        for start in STARTS:
+            mine = [s for s in searches if s["corner"] == corner and s["start"] == start]
+            errors = [s["error_pct"] for s in mine]
+            worst = max(errors, key=abs)
+            done = [s["done_clock"] for s in mine]
+            most = max((d for d in done if d is not None), default=None)
+            statuses = [sum(s["status"] == name for s in mine) for name in ("settled", "update limit", "held")]
+            within = sum(abs(e) <= RESIDUAL_LIMIT_PCT for e in errors)
+            report(f"   {corner:<10} {start:6d}   {worst:+10.1f}   {np.mean(errors):+9.1f}   {within:5d}/{len(mine):<3d}"
+                   f"   {most if most is not None else 'never':>11}   {statuses[0]:7d}  {statuses[1]:5d}  {statuses[2]:4d}"
+                   f"   {np.mean([s['seconds'] for s in mine]):5.1f}")
+            report.verdict(f"residual from {start} at {corner}", abs(worst) <= RESIDUAL_LIMIT_PCT and None not in done,
+                           f"worst {worst:+.1f}% against ±{RESIDUAL_LIMIT_PCT:.0f}%")
+    longest = max((s["done_clock"] or math.inf) for s in searches)
+    report(f"   stretch: done within {SETTLE_STRETCH} clocks in every run: {'yes' if longest <= SETTLE_STRETCH else 'no'}"
+           f" (longest {longest})")
+    report("   final codes:")
+    for corner in CORNERS:
+        for start in STARTS:
+            codes = [s["code"] for s in searches if s["corner"] == corner and s["start"] == start]
+            report(f"     {corner:<10} from {start:2d}: {codes}")
+    report()
+
+    # overload
+    report("5. fast_hot at fixed codes, input shorted, excitation on")
+    report("   code   RC %    P/Pnom   overloaded blocks   longest run   peak x1 V")
+    for run in overloads:
+        report(f"   {run['code']:4d} {run['error_pct']:+6.1f}   {run['powers'].mean() / pnom:6.3f}   "
+               f"{np.mean(run['powers'] >= search.POWER_MAX):17.3f}   {run['runs'].max():11d}   {run['peak1'].max():8.3f}")
+    report()
+
+    # SNDR and run time
+    report("6. -6 dBFS 500 Hz tone at the code nearest nominal RC, 65536 points after 2048")
+    for run in tones:
+        report(f"   {run['corner']:<10} code {run['code']:2d} ({run['error_pct']:+.1f}% RC)   SNDR {run['sndr_db']:6.2f} dB"
+               f"   {run['seconds']:.1f} CPU s for {TONE_CLOCKS} clocks")
+    per_clock = np.mean([s["seconds"] / s["clocks"] for s in searches])
+    report(f"   search: {1e6 * per_clock:.1f} CPU us a clock, {np.mean([s['seconds'] for s in searches]):.1f} CPU s "
+           f"to done on average, {max(s['seconds'] for s in searches):.1f} at most")
+    report()
+    report(f"{len(report.failures)} of the checks above failed" if report.failures else "every check above passed")
+
+    if out:
+        os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+        with open(out, "w") as handle:
+            handle.write("\n".join(report.lines) + "\n")
+    return not report.failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.search_study", description="Trim search constants against the loop model")
+    parser.add_argument("--jobs", type=int, default=3, help="worker processes, at most 3")
+    parser.add_argument("--out", default="build/search_study.txt", help="text copy of the report")
+    args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= 3:
+        parser.error("--jobs must lie in 1 to 3")
+    passed = study(args.jobs, args.out)
+    sys.exit(0 if passed else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -21,7 +21,7 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted.
+The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim`, before commit MODEL_COMMIT). The model and logic rows come from the CI run named in section 1.6.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -29,13 +29,17 @@ The rows of the specification that exist so far are listed below, one column per
 | function: the same at every corner | ≤ 1.0 %FS | 0.0075 %FS | no figure, stops at 1.281 ms | no figure, stops at 1.142 ms | schematic |
 | power: analog blocks and DAC | ≤ 300 uW | 185.0 uW | | | schematic |
 | int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 | extracted (`signoff run signoff/integrator1.toml`) |
-| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 86.0 / 79.4 | 85.5 / 78.4 | 85.9 / 76.1 | schematic |
+| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 81.1 / 74.1 | 80.9 / 73.4 | 80.7 / 70.6 | schematic |
 | ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.215 mV | 0.209 mV | 0.224 mV | schematic |
 | int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 112.5 / 66.4 | 120.5 / 71.2 | 85.9 / 62.0 | schematic |
 | int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
-| sndr, rc_residual, model_step | | not built | | | model |
+| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | SNDR_TT | SNDR_SC | SNDR_FH | model |
+| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | RC_TT | RC_SC | RC_FH | model |
+| model_step: model against the transistor step deck, worst code | ± 3 % | STEP_TT | STEP_SC | STEP_FH | model and schematic |
+| cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 777.6 ns, 0.111 ns | | | OpenROAD, OpenSTA |
 
-With integrator 1 extracted (a scratch copy of `signoff/regata.toml` that gives integrator 1 its layout key), the same benches gave the figures below. One of the 40 `ota_offset` samples at slow_cold failed its operating point there, so `signoff/regata.toml` still simulates integrator 1's schematic, and the move waits in `signoff/pending`.
+With integrator 1 extracted (a scratch copy of `signoff/regata.toml` that gives integrator 1 its layout key), the same benches gave the figures below. Its gain figures and those of the crossings (section 1.3) come from the earlier `ota_gain` deck, which read OTA1 at 1 Hz with integrator 2's summing node floating and gave about 5 dB more than the present deck (`doc/failures.rst`, 2.8). One of the 40 `ota_offset` samples at slow_cold failed its operating point there, so `signoff/regata.toml` still simulates integrator 1's schematic, and the move waits in `signoff/pending`.
 
 | Row, extracted integrator 1 | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -98,7 +102,41 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) 
 
 `make layout-picture` writes the picture from the GDS.
 
-### 1.6 CI
+### 1.6 Loop model
+
+The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors, switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer (`ota1.sp`), OTA2's gain and bandwidth (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, `model/search.py` runs the search exactly as the logic does, from code 0 and from code 31, and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration. The block runs take about 80 s of ngspice CPU time a corner.
+
+The block figures that the model read are listed below, from the bench's own runs named in section 1.1.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R1in = R1dac, kOhm | 99.42 | 108.73 | 90.20 |
+| C1 at codes 0, 16, 31, pF | 26.07, 37.66, 48.52 | 28.66, 41.40, 53.35 | 23.48, 33.92, 43.70 |
+| OTA1 DC gain with R2a into a virtual ground, dB | 78.3 | 80.9 | 70.6 |
+| OTA1 and OTA2 gain-bandwidth, MHz | 3.04, 3.13 | 2.97, 2.99 | 3.03, 3.33 |
+| Integrator 1 input noise, 1 Hz to 4 kHz, uVrms | 8.03 | 7.71 | 8.39 |
+| k2 at codes 0, 16, 31 | 0.532, 0.373, 0.292 | 0.445, 0.312, 0.243 | 0.647, 0.455, 0.355 |
+| Loop delay at 10 uV and 300 mV overdrive, ns | 1.08, 0.83 | 2.05, 1.35 | 0.71, 0.57 |
+
+MODEL_RESULTS
+
+The search constants and the nominal block power Pnom are constants of the logic (`rtl/regata_cal_pkg.sv`, written by `make rtl-constants` from `model/search.py` and `model/pnom.py`). `make pnom FIGURES=...` writes `model/pnom.py` from the tt block figures of a model bench run. The present Pnom, 2690851, was made that way from the tt run of section 1.1 (64 seeds, standard error 8606). At tt the bench also prints `pnom_fresh`, a value computed from the figures of that run, so a stale constant shows as the difference.
+
+### 1.7 Calibration logic
+
+`rtl/regata_cal.sv` is the search in synthesisable SystemVerilog. `make -s cal-rtl` (bench `cal_rtl`) compiles it in Icarus against 14 cases that `tb/cases.py` writes from the model's own search, closed around `model/loop.py`: both ends, each freeze exit, a missing excitation, both dither blocks overloaded from each end, saturation, a reset in mid-search and repeated starts. Every clock of every output is compared, and a second testbench counts X or Z on any output after reset. `make -s cal-flow` (bench `cal_flow`) runs the stock OpenROAD flow for ihp-sg13g2 and then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate. The figures below come from the CI run named in section 1.8, except the CPU times, which come from single runs of both targets on the same RTL.
+
+| Figure | Value |
+|---|---|
+| Mismatching clocks, 14 cases | 0 |
+| Unknown outputs after reset, 34135 clocks | 0 |
+| Detailed-route violations | 0 |
+| Worst setup slack, slow / fast | 777.6 / 779.6 ns |
+| Worst hold slack, slow / fast | 0.373 / 0.111 ns |
+| Area (routed, buffers included), cells | 54286 um2, 4832 |
+| CPU time of cal-rtl, cal-flow | 73 s, about 7.4 min |
+
+### 1.8 CI
 
 `.ci/run` on a clean clone of commit 1887b3a with an empty HOME took 26 minutes (1570 s) on 8 cores and ended with `SIGNOFF OPEN` for regata, `SIGNOFF PASS` for integrator1 and 20 tests passed. The tracking run at tt is the longest part, at 1492 s of CPU time against the aim of 20 minutes a corner.
 
@@ -120,11 +158,24 @@ The top cell is `regata` in `spice/regata.spice`. Its ports are listed below.
 | BIT, BITB | out | Bitstream and its complement; BIT high means the input was above the loop's estimate |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+The calibration logic `regata_cal` (`rtl/regata_cal.sv`) drives TRIM, EXCITE and EXCITE_EN from the bitstream. Its ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | The modulator's clock |
+| rst_n | in | Asynchronous reset, active low |
+| start | in | Starts the search, sampled while idle |
+| bit_in | in | BIT |
+| trim[4:0] | out | Applied code, the parameter START_CODE (default 16) after reset |
+| excite, excite_en | out | fs/16 square wave and its enable, both low once done |
+| done | out | High once the code is frozen |
+| status[1:0] | out | 0 running or idle, 1 settled (three reversals), 2 update limit, 3 held |
+
 INP and INN must be shorted together at VCM (0.6 V) from the start of calibration until done rises, because the search reads only the bitstream and takes any input as RC error. The top has no switch of its own for this.
 
 ## 3. Set-up
 
-The project needs the tools of this machine: ngspice 45, xschem, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs the tools of this machine: ngspice 45, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the whole modulator at typical and print its tracking figures:
 
@@ -138,7 +189,7 @@ Pass the tests (netlists, the layout, `signoff run` on each configuration, the p
 make check
 ```
 
-Other targets are listed below. None of them runs in CI.
+Other targets are listed below. Only `cal-rtl` and `cal-flow` run in CI, as benches of `signoff/regata.toml`.
 
 | Target | Runs |
 |---|---|
@@ -150,6 +201,11 @@ Other targets are listed below. None of them runs in CI.
 | `make trim-mismatch` | 40 mismatch samples of the integrator 1 bank's carry step |
 | `make layout-picture` | `doc/integrator1_layout.png` from the GDS |
 | `make coefficients` | Loop coefficients and component values |
+| `make -s cal-rtl`, `make -s cal-flow` | The logic's testbench and reset test, its flow and timing |
+| `make rtl-constants` | `rtl/regata_cal_pkg.sv` from the model's constants |
+| `make pnom FIGURES=F` | `model/pnom.py` from the tt block figures in F (a model bench run's `figures.json`) |
+| `make search-study` | The search over seeds and RC errors against the loop model |
+| `make plots` | The model bench at every corner, then the datasheet plots in `doc/` |
 
 ## 4. Files
 
@@ -157,13 +213,14 @@ Other targets are listed below. None of them runs in CI.
 |---|---|
 | `xschem/` | Leaf schematics, one folder per block |
 | `spice/` | Hand-written integrators and the top |
-| `benches/` | ngspice decks, one per bench, and the fixture they share |
+| `benches/` | ngspice decks, one per bench, the fixture they share, and the model's block decks in `benches/model/` |
 | `layout/` | Magic script for integrator 1 and its GDS post-step |
-| `model/` | Coefficient script (later the loop model and SNDR measurement) |
+| `model/` | Coefficient script, block runs, loop model, search, SNDR measurement and model bench |
+| `rtl/`, `tb/`, `flow/` | Calibration logic, its testbenches and its OpenROAD flow script |
 | `tests/` | pytest, planted faults in `tests/faults/` |
 | `signoff/` | Configurations, locked limits and the pending list |
 | `crossings/`, `studies/` | Configurations for the runs outside CI |
-| `doc/` | Design review table, design failures and the layout picture |
+| `doc/` | Datasheet, design review table, design failures and plots |
 | `scripts/` | Netlist builder |
 
 Block netlists are generated into `build/netlist/` by `scripts/netlist.sh` from the schematics and the hand-written SPICE, and are never committed. The GDS, extraction and waveforms stay in `build/` too.
