@@ -154,8 +154,9 @@ devices, wcs passives, 1.08 V, -10 C) and fast_hot (ff devices, bcs
 passives, 1.32 V, 70 C).
 
 The rows of the specification are listed below, one column per corner. Two
-figures in a cell are at -10 C and 70 C. The transistor, model and logic
-figures come from the CI run named in section 9.
+figures in a cell are at -10 C and 70 C. The model and logic figures come
+from a clean-clone CI run of commit 93dbf79. The transistor figures come
+from the runs that the README names for each row.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +210,30 @@ figures come from the CI run named in section 9.
      - 111.5 / 91.0
      - 78.7 / 84.8
      - schematic
-DS_MODEL_ROWS
+   * - SNDR at -6 dBFS, 500 Hz, after calibration
+     - ≥ 76 dB
+     - 83.0 dB
+     - 81.9 dB
+     - 33.7 dB
+     - model
+   * - Residual RC error after calibration, either end
+     - ± 4 %
+     - -6.4 %
+     - +58.7 %
+     - -36.6 %
+     - model
+   * - Integrator 1 step per clock, model against transistors
+     - ± 3 %
+     - -0.26 %
+     - +0.16 %
+     - +0.78 %
+     - model, schematic
+   * - Calibration settled, either end (stretch)
+     - ≤ 65536 clocks
+     - 460802
+     - 221186
+     - 165890
+     - model
 
 5. Calibration
 ==============
@@ -313,8 +337,8 @@ areas are listed below.
      - Area
    * - Integrator 1, drawn (OTA1, CMFB1, R1in, R1dac, both banks)
      - 0.508 mm²
-   * - regata_cal, routed (DS_CELLS cells)
-     - DS_AREA µm²
+   * - regata_cal, routed (4870 cells)
+     - 53990 µm²
 
 .. figure:: integrator1_layout.png
 
@@ -326,7 +350,7 @@ areas are listed below.
 ``regata_cal`` goes through the stock OpenROAD flow for ihp-sg13g2 with a
 1.024 MHz clock. OpenSTA then times it at the slow (1.08 V, 125 C) and the
 fast (1.32 V, -40 C) Liberty corner, each alone, with a 5% derate. The
-results are listed below.
+results of the CI run of commit 93dbf79 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -336,13 +360,13 @@ results are listed below.
      - Slow
      - Fast
    * - Worst setup slack
-     - DS_SETUP_SLOW ns
-     - DS_SETUP_FAST ns
+     - 777.7 ns
+     - 779.7 ns
    * - Worst hold slack
-     - DS_HOLD_SLOW ns
-     - DS_HOLD_FAST ns
+     - 0.364 ns
+     - 0.125 ns
    * - Detailed-route violations
-     - DS_VIOL
+     - 0
      -
 
 8. Items not met
@@ -352,9 +376,10 @@ The items below are not met, and each stays listed in ``signoff/pending``
 with its reason.
 
 * The trim search freezes far from nominal RC from one end of the range at
-  tt and slow_cold in the model, so the residual RC error and the SNDR after
-  calibration are not met there. The model's block power is flat or falls
-  over some codes and scatters by 1 to 10% from block to block.
+  every corner in the model, so the residual RC error is not met, and at
+  fast_hot the code left from code 0 takes the SNDR down to 33.7 dB. The
+  model's block power is flat or falls over some codes and scatters by 1 to
+  10% from block to block.
 * The whole-modulator tracking run stops with "timestep too small" at
   slow_cold and fast_hot. A Newton iterate in the comparator runs away to
   NaN, because the kit's PSP103 has no voltage limiting. It completes at tt.
@@ -367,8 +392,9 @@ with its reason.
 9. Plots
 ========
 
-The plots below are written by ``make plots`` (``scripts/plots.py``) from
-the model bench at every corner.
+The plots below are written by ``scripts/plots.py`` (``make plots``) from
+the model bench at every corner. These were drawn from the model bench's
+runs in the CI run of commit 93dbf79.
 
 .. figure:: spectrum.png
 
@@ -377,7 +403,9 @@ the model bench at every corner.
 
 .. figure:: sndr_level.png
 
-   SNDR against input level at 500 Hz, tt, model, at the same code.
+   SNDR against input level at 500 Hz, tt, model, at the same code. Above
+   -6 dBFS x1 reaches the end of OTA1's measured static table, where the
+   model clips it, so the fall there is partly the model's own limit.
 
 .. figure:: trim_search.png
 

@@ -178,8 +178,9 @@ corner that made them.
 ========================
 
 3.1 Trim search misses the crossing
-   The search settles far from nominal RC from one end at tt and slow_cold,
-   so ``rc_residual`` and, through the code it leaves, ``sndr`` are not met.
+   The search settles far from nominal RC from one end at every corner, so
+   ``rc_residual`` is not met, and at fast_hot ``sndr`` is not met at the
+   code that it leaves.
    A scan of the model's mean block power against code (8 seeds, three
    blocks a code, L = 4096, tt and slow_cold block figures) shows the
    cause. P rises from code 1 to 29 by about 2.5% a code on average, but it
@@ -200,10 +201,13 @@ corner that made them.
       30 (+58.7%). SNDR after calibration is 50.2 dB at tt at code 4, where
       x1 reaches the end of OTA1's measured static table and the model
       clips it, and 82.2 dB at slow_cold.
-   3. S = 256, L = 2048, M = 4, threshold 2^20, chosen so that the model
-      bench stays within a few CPU-minutes a corner. At fast_hot the
-      searches of attempt 2 took more than 25 CPU-minutes and 2.3 GB. The
-      figures of this attempt are those of the CI run in the README.
+   3. S = 256, L = 2048, M = 4, threshold 2^20, Pnom 1350295 from the tt
+      block figures, chosen so that the model bench stays within a few
+      CPU-minutes a corner. At fast_hot the searches of attempt 2 had taken
+      more than 25 CPU-minutes and 2.3 GB. CI run of commit 93dbf79, from
+      code 0 and code 31: tt codes 11 and 12 (-6.4% and -4.4%), slow_cold
+      codes 4 and 30 (-4.3% and +58.7%), fast_hot codes 3 and 25 (-36.6%
+      and -0.8%). SNDR after calibration is 83.0, 81.9 and 33.7 dB.
 
    The next step is an error measure that P's idle-pattern part cannot
    fold: a larger excitation weight, or a correlation with the known

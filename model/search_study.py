@@ -1,16 +1,19 @@
 # ============================================================================
 # search_study.py  Trim search constants against the loop model
 # ============================================================================
-"""Run as ``python3 -m model.search_study [--jobs 3] [--out FILE]``.
+"""Run as ``python3 -m model.search_study [--jobs 3] [--out FILE] [--figures CORNER=FILE ...]``.
 
-Every figure comes from model.loop with the stand-in corner figures of
-Parameters.nominal, the constants in model.search and the generated Pnom.
+Every figure comes from model.loop with the constants in model.search and
+the generated Pnom. A corner runs on the block figures that --figures names
+(the figures.json of a model bench run there, rho = 1), or else on the
+stand-in figures of Parameters.nominal with the corner's rho.
 Block powers of many seeds come from loop.Plants and pnom_study's integer
 copy of the search's block arithmetic. The searches clock model.search.Search
 around loop.Plant as model.search.run does, and stop when done rises.
 """
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -28,8 +31,8 @@ OFFSETS_MV = (0.0, 9.0, -9.0, 18.0, -18.0)
 
 # Run lengths
 SEEDS_PER_CODE = 12                # lanes per centre code in the block runs
-WARM_BLOCKS = 64                   # dropped, the block power drifts for ~400k clocks
-KEPT_BLOCKS = 64
+WARM_CLOCKS = 300000               # dropped, the block power drifts for ~400k clocks
+KEPT_CLOCKS = 150000
 OFFSET_CENTRES = 9                 # centre codes either side of nominal for the offsets
 SEARCH_SEEDS = 20
 OVERLOAD_CODES = (0, 2)
@@ -70,8 +73,23 @@ def crossing(centres, values, target, near):
     return min(found, key=lambda c: abs(c - near))
 
 
+# corner -> block figures, filled from the command line before the workers fork
+FIGURES = {}
+FIGURES_SOURCE = {}
+
+
 def corner_parameters(corner, offset_v=0.0):
+    """Parameters and rho of a corner, with offset_v added at the input."""
+    if corner in FIGURES:
+        parameters = loop.Parameters.from_blocks(FIGURES[corner])
+        return replace(parameters, offset_v=parameters.offset_v + offset_v), 1.0
     return replace(loop.Parameters.nominal(corner), offset_v=offset_v), loop.CORNERS[corner][0]
+
+
+def run_blocks(constants, clocks):
+    """Whole decisions' worth of blocks that last at least this many clocks."""
+    per_decision = 2 * constants.pairs * (constants.skip + constants.length)
+    return 2 * constants.pairs * -(-clocks // per_decision)
 
 
 # ----------------------------------------------------------------------------
@@ -85,10 +103,10 @@ def block_run(task):
     lanes = np.repeat(centres, SEEDS_PER_CODE)
     seeds = [int(1000 * c + s + 17 * offset_mv) for c, s in zip(lanes, np.tile(np.arange(SEEDS_PER_CODE), len(centres)))]
     plants = loop.Plants(parameters, seeds, rho=rho)
-    powers, signs, runs = pnom_study.block_powers(plants, constants, lanes, WARM_BLOCKS + KEPT_BLOCKS)
+    warm = run_blocks(constants, WARM_CLOCKS)
+    powers, signs, runs = pnom_study.block_powers(plants, constants, lanes, warm + run_blocks(constants, KEPT_CLOCKS))
     return {"corner": corner, "offset_mv": offset_mv, "centres": lanes,
-            "powers": powers[:, WARM_BLOCKS:], "signs": signs[WARM_BLOCKS:], "runs": runs[:, WARM_BLOCKS:],
-            "peak1": plants.peak1}
+            "powers": powers[:, warm:], "signs": signs[warm:], "runs": runs[:, warm:], "peak1": plants.peak1}
 
 
 def applied_powers(run, pnom):
@@ -203,7 +221,11 @@ def study(jobs, out):
         raise RuntimeError("model/pnom.py holds no Pnom yet: run make pnom first")
     pnom = constants.pnom
     report = Report()
-    report("Trim search study, stand-in corner figures of Parameters.nominal")
+    report("Trim search study")
+    report()
+    for corner in CORNERS:
+        source = FIGURES_SOURCE.get(corner, f"stand-in figures of Parameters.nominal, rho {loop.CORNERS[corner][0]}")
+        report(f"  {corner:<10} {source}")
     report()
     for name, value in vars(constants).items():
         report(f"  {name:<14} {value}")
@@ -231,8 +253,8 @@ def study(jobs, out):
     targets = {}
 
     # P against RC
-    report("1. Block power against RC, steady dither, blocks after the first "
-           f"{WARM_BLOCKS} of each lane ({SEEDS_PER_CODE} lanes per centre code)")
+    report(f"1. Block power against RC, steady dither: {run_blocks(constants, KEPT_CLOCKS)} blocks a lane after the first "
+           f"{run_blocks(constants, WARM_CLOCKS)}, {SEEDS_PER_CODE} lanes per centre code")
     for corner in CORNERS:
         parameters, rho = corner_parameters(corner)
         rows = applied_powers(by_corner[corner], pnom)
@@ -356,9 +378,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.search_study", description="Trim search constants against the loop model")
     parser.add_argument("--jobs", type=int, default=3, help="worker processes, at most 3")
     parser.add_argument("--out", default="build/search_study.txt", help="text copy of the report")
+    parser.add_argument("--figures", action="append", default=[], metavar="CORNER=FILE",
+                        help="block figures of a corner, figures.json of a model bench run")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 3:
         parser.error("--jobs must lie in 1 to 3")
+    for item in args.figures:
+        corner, _, path = item.partition("=")
+        if corner not in CORNERS or not path:
+            parser.error(f"--figures {item!r}: give CORNER=FILE with CORNER one of {', '.join(CORNERS)}")
+        try:
+            with open(path) as handle:
+                FIGURES[corner] = json.load(handle)
+            loop.Parameters.from_blocks(FIGURES[corner])
+        except (OSError, ValueError) as error:
+            parser.error(f"--figures {item!r}: {error}")
+        FIGURES_SOURCE[corner] = f"block figures {path}"
     passed = study(args.jobs, args.out)
     sys.exit(0 if passed else 1)
 

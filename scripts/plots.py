@@ -76,14 +76,17 @@ def sndr_against_level(run, figures, out):
 
 def trim_search(runs_by_corner, out):
     figure, axes = plt.subplots(figsize=SIZE)
+    last_change = 0
     for corner, (run, _) in runs_by_corner.items():
         for start, style in (("0", "-"), ("31", "--")):
             trim = run[f"trim_from_{start}"]
+            last_change = max(last_change, int(np.flatnonzero(np.diff(trim))[-1]) + 1)
             axes.plot(np.arange(trim.size), trim, style, lw=0.8, label=f"{corner}, from {start}")
+    axes.set_xlim(0, 1.2 * last_change)
     axes.set_xlabel("Clock")
     axes.set_ylabel("Applied TRIM code")
     axes.set_title("Trim search from both ends, model")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=2, loc="center right", bbox_to_anchor=(1.0, 0.3))
     axes.grid(True, lw=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)

@@ -21,7 +21,7 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim`, before commit MODEL_COMMIT). The model and logic rows come from the CI run named in section 1.6.
+The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim` on the tree of commit 93dbf79). The model and logic rows come from the CI run named in section 1.8.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -33,11 +33,11 @@ The rows of the specification that exist so far are listed below, one column per
 | ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.215 mV | 0.209 mV | 0.224 mV | schematic |
 | int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 112.5 / 66.4 | 120.5 / 71.2 | 85.9 / 62.0 | schematic |
 | int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
-| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | SNDR_TT | SNDR_SC | SNDR_FH | model |
-| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | RC_TT | RC_SC | RC_FH | model |
-| model_step: model against the transistor step deck, worst code | ± 3 % | STEP_TT | STEP_SC | STEP_FH | model and schematic |
+| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 83.0 dB | 81.9 dB | 33.7 dB | model |
+| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -6.4 % | +58.7 % | -36.6 % | model |
+| model_step: model against the transistor step deck, worst code | ± 3 % | -0.26 % | +0.16 % | +0.78 % | model and schematic |
 | cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 777.6 ns, 0.111 ns | | | OpenROAD, OpenSTA |
+| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 777.7 ns, 0.125 ns | | | OpenROAD, OpenSTA |
 
 With integrator 1 extracted (a scratch copy of `signoff/regata.toml` that gives integrator 1 its layout key), the same benches gave the figures below. Its gain figures and those of the crossings (section 1.3) come from the earlier `ota_gain` deck, which read OTA1 at 1 Hz with integrator 2's summing node floating and gave about 5 dB more than the present deck (`doc/failures.rst`, 2.8). One of the 40 `ota_offset` samples at slow_cold failed its operating point there, so `signoff/regata.toml` still simulates integrator 1's schematic, and the move waits in `signoff/pending`.
 
@@ -106,7 +106,7 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) 
 
 The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors, switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer (`ota1.sp`), OTA2's gain and bandwidth (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, `model/search.py` runs the search exactly as the logic does, from code 0 and from code 31, and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration. The block runs take about 80 s of ngspice CPU time a corner.
 
-The block figures that the model read are listed below, from the bench's own runs named in section 1.1.
+The block figures that the model read are listed below, from the model bench's runs in the CI run named in section 1.8.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -118,7 +118,24 @@ The block figures that the model read are listed below, from the bench's own run
 | k2 at codes 0, 16, 31 | 0.532, 0.373, 0.292 | 0.445, 0.312, 0.243 | 0.647, 0.455, 0.355 |
 | Loop delay at 10 uV and 300 mV overdrive, ns | 1.08, 0.83 | 2.05, 1.35 | 0.71, 0.57 |
 
-MODEL_RESULTS
+The search results from both ends and the SNDR after calibration are listed below, from the same CI run. The residual is the RC error of integrator 1 (and of integrator 2, which shares the code) at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Frozen code from 0, status, clocks | 11, settled, 294914 | 4, settled, 129026 | 3, settled, 110594 |
+| Frozen code from 31, status, clocks | 12, settled, 460802 | 30, settled, 221186 | 25, settled, 165890 |
+| RC error from 0 / from 31, integrator 1 | -6.4 / -4.4 % | -4.3 / +58.0 % | -36.6 / -0.8 % |
+| SNDR after calibration, lower code | 83.0 dB | 81.9 dB | 33.7 dB |
+| Model step against transistors, codes 0, 16, 31 | -0.26, -0.04, +0.13 % | +0.16, +0.15, +0.12 % | +0.78, +0.34, +0.19 % |
+| Pnom constant / fresh from this run's figures | 1350295 / 1360010 | | |
+
+The search leaves the code far from nominal from one end at every corner, so `rc_residual` is not met, and at fast_hot the code from 0 (-36.6%) takes the SNDR down to 33.7 dB. The cause and the three recorded attempts are in `doc/failures.rst`, 3.1. The model's step agrees with the transistor step deck within 0.8% at every corner, and the fresh Pnom at tt lies 0.7% above the constant.
+
+`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit 93dbf79 (code 11 at tt). SNDR peaks at 83.0 dB at -6 dBFS and falls to 61.2 dB at -2 dBFS, because x1 then reaches the end of OTA1's measured static table, where the model clips it (`signoff/pending`: `ota1_static_span`).
+
+![Spectrum at -6 dBFS](doc/spectrum.png)
+
+![Trim search from both ends](doc/trim_search.png)
 
 The search constants and the nominal block power Pnom are constants of the logic (`rtl/regata_cal_pkg.sv`, written by `make rtl-constants` from `model/search.py` and `model/pnom.py`). `make pnom FIGURES=...` writes `model/pnom.py` from the tt block figures of a model bench run. The present Pnom, 2690851, was made that way from the tt run of section 1.1 (64 seeds, standard error 8606). At tt the bench also prints `pnom_fresh`, a value computed from the figures of that run, so a stale constant shows as the difference.
 
@@ -131,14 +148,22 @@ The search constants and the nominal block power Pnom are constants of the logic
 | Mismatching clocks, 14 cases | 0 |
 | Unknown outputs after reset, 34135 clocks | 0 |
 | Detailed-route violations | 0 |
-| Worst setup slack, slow / fast | 777.6 / 779.6 ns |
-| Worst hold slack, slow / fast | 0.373 / 0.111 ns |
-| Area (routed, buffers included), cells | 54286 um2, 4832 |
+| Worst setup slack, slow / fast | 777.7 / 779.7 ns |
+| Worst hold slack, slow / fast | 0.364 / 0.125 ns |
+| Area (routed, buffers included), cells | 53990 um2, 4870 |
 | CPU time of cal-rtl, cal-flow | 73 s, about 7.4 min |
 
 ### 1.8 CI
 
-`.ci/run` on a clean clone of commit 1887b3a with an empty HOME took 26 minutes (1570 s) on 8 cores and ended with `SIGNOFF OPEN` for regata, `SIGNOFF PASS` for integrator1 and 20 tests passed. The tracking run at tt is the longest part, at 1492 s of CPU time against the aim of 20 minutes a corner.
+`.ci/run` on a clean clone of commit 93dbf79 with an empty HOME took 41 minutes (2483 s) on 8 cores, with a three-process model study running beside it from minute 9, and ended with `SIGNOFF OPEN` for regata (every failure is in `signoff/pending`), `SIGNOFF PASS` for integrator1 and 203 tests passed. The spec runs took 1586 s, led by the tracking run at tt, and the four planted faults of regata took 823 s. Every fault was caught, as listed below. The tracking run gave the same bit means, power, cm_settle_us and truncation term as the run of 1887b3a quoted in section 1.1.
+
+| Fault | Caught by |
+|---|---|
+| `no_dc_fixture.patch` | ota1_gain, no figure printed |
+| `miller_cap_short.patch` | int1_pm, 32.7 to 47.7 deg |
+| `dac1_switch_length.patch` | model_step, +3.9 to +5.8 % |
+| `dither_sign_inverted.patch` | cal_bench, 339206 mismatching clocks |
+| `vcm_label_on_vcmt.patch` (integrator1) | LVS |
 
 The coefficient script (`make coefficients`) gives the component values and the peak states of the ideal loop. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
