@@ -146,7 +146,18 @@ corner that made them.
    each idle plate is held by one small NMOS, which removed 70 of them. At
    reltol 1e-3 with the clock vertices of 2.5 the run at tt takes 1492 s of
    CPU time (ngspice ``rusage``, 3.5 Newton iterations a timepoint), against
-   an aim of 20 minutes.
+   an aim of 20 minutes. Two further cuts were run at tt on scratch copies of
+   cd65f24, each beside seven other simulations on the 8 cores:
+
+   1. The falling clock edge drawn as a plain 1 ns ramp, with the 0.1 ns
+      vertices kept on the rising edge only. Accepted timepoints fell from
+      292881 to 235479, but Newton iterations rose to 4.1 a timepoint and
+      the run took 1638 s. The bit mean at +0.4 V moved to 0.5038
+      (0.38 %FS), almost all of it the window truncation term (0.42 %FS).
+   2. The same with the largest step raised from 50 ns to 100 ns. The run
+      stopped with "timestep too small" at 1.646 ms, at tt.
+
+   Neither cut is kept. The vertices and the 50 ns step stay as in 2.5.
 
 2.7 Complete tracking run printed no figure
    The guard that keeps a stopped run from printing compared the last time
