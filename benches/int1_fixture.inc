@@ -54,7 +54,7 @@ f1n    sumn  0     v1dm  1
 l2p    out2p  x2p   1T
 l2n    out2n  x2n   1T
 
-* start the operating point at vcm
-* The fixture ties each summing node to its output, so a start with the
-* outputs near ground can settle with the input pair cut off.
-.nodeset v(outp)={vcm} v(outn)={vcm} v(sump)={vcm} v(sumn)={vcm}
+* The operating point starts with no nodeset. A nodeset on the outputs or
+* summing nodes holds them through the first solve and so opens both loops of
+* OTA1. Its first stage then settles at the tail, and ngspice did not always
+* find its way back from there.

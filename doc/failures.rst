@@ -93,8 +93,8 @@ corner that made them.
    current enters the summing nodes in opposite senses, so their common mode
    stays where the input resistors put it. This change, with reltol 1e-3,
    also let the extracted integrator 1 reach its operating point at -10 C
-   in ``noise``. On the extracted netlist one of the 40 ``ota_offset``
-   samples at slow_cold still fails its operating point.
+   in ``noise``. The sample that still failed on the extracted netlist is
+   described in 2.10.
 
 2.2 Step bench held the wrong common mode
    With the 1 TH fixture in a transient, the inductors kept the operating
@@ -173,6 +173,24 @@ corner that made them.
    an exponent (``1.076e+04n``) is dropped in a control-block measure. ``>``
    in a control-block ``let`` is a redirect, so ``gt`` is used. A ``save`` of
    chosen nodes leaves ``.noise`` with no data.
+
+2.10 Nodeset opened OTA1's loops
+   On the extracted integrator 1, sample 24 of ``ota_offset`` at slow_cold
+   gave no figure. Gmin and source stepping failed, and the transient
+   operating point that ngspice fell back to left the outputs at 0.713 V and
+   the summing nodes at 0.439 V. The DC fixture still set a nodeset of vcm
+   on the outputs and summing nodes, written for the fixture of 2.1. ngspice
+   holds such nodes at their values through its first solve, which opens
+   both the differential and the common-mode loop of OTA1. Held that way by
+   sources, the sample's first-stage outputs fell to 0.348 V, 5 mV above the
+   cascode sources and 16 mV above the tail (0.631 V at the true operating
+   point), so the input pair and cascodes sat in deep triode and the
+   second-stage PMOS were driven fully on. The solve did not come back from
+   there, while the same sample without the nodeset solved at once. The
+   differential fixture needs no nodeset, so it was removed, from the
+   model's OTA1 deck as well. Sample 24 now reaches its operating point by
+   gmin stepping with an offset of 0.12 mV, and all 40 samples give a figure
+   at tt, slow_cold and fast_hot.
 
 3. Model and calibration
 ========================

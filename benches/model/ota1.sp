@@ -73,7 +73,8 @@ f1n    sumn  0     v1dm  1
 l2p    out2p  x2p   1T
 l2n    out2n  x2n   1T
 
-.nodeset v(outp)={vcm} v(outn)={vcm} v(sump)={vcm} v(sumn)={vcm}
+* No nodeset. One on the outputs or summing nodes opens OTA1's loops for the
+* first solve (benches/int1_fixture.inc).
 
 * ----------------------------------------------------------------------------
 * Integrator 1
