@@ -139,6 +139,35 @@ corner that made them.
    The committed bench is the third attempt with 0.1 ns vertices at reltol
    1e-3. ``function`` stays pending at slow_cold and fast_hot.
 
+   The extracted integrator 1 moves the stop to tt as well: the tracking run
+   stopped at 1.441 ms after 4018 s of CPU time, so ``signoff/regata.toml``
+   keeps integrator 1's schematic.
+
+   A later bisect ran the comparator alone at fast_hot, with a 2 mV sine
+   between its inputs, an ideal 1 ns clock edge and reltol 1e-3, for
+   2 ms (about 2046 clocks). The stop times below are each at the first
+   instant of a clock edge, at the breakpoint itself, before the clock has
+   moved. Newton then fails at every step down to 6e-20 s, so the bad value
+   is already in the state carried from the last accepted point.
+
+   ======================================================  ===============
+   Comparator variant                                       Stop
+   ======================================================  ===============
+   As drawn                                                 111.4 us
+   SR latch and its buffers left out                        897.5 us
+   Clock inverters left out (clock on the tail directly)    504.9 us
+   Both left out                                            none in 2 ms
+   As drawn, 2 fF on the clock inverters' middle node       none in 2 ms
+   As drawn, 1 to 2 fF on ten nodes with no capacitor       1.092 ms
+   As drawn, backward Euler (maxord 1)                      4.4 us
+   As drawn, gmin 1e-15 / vntol 1e-5                        111.4 / 886.8 us
+   ======================================================  ===============
+
+   Every part can be the one that fails, and a change of a femtofarad
+   moves the stop by hundreds of clocks, so none of these is a cure. The
+   stop only at a breakpoint, and far sooner with backward Euler, points
+   at the first-order step that ngspice takes after every breakpoint.
+
 2.6 Tracking bench CPU time
    The whole modulator took about 80 CPU-minutes at tt at reltol 1e-4.
    Device evaluation was 90% of it, and the trim banks held 140 of the 290
