@@ -108,6 +108,42 @@ trim-mismatch: netlists
 	signoff sim crossings/trim_mismatch.toml trim_mismatch -j 3 --out $(TRIM_OUT)
 
 # ----------------------------------------------------------------------------
+# Whole-modulator transistor runs of the design review, outside CI
+# ----------------------------------------------------------------------------
+# Each run is about 2100 clocks of the whole modulator, some 30 CPU-minutes
+# or more. A run that stops short prints how far it got and its figures
+# under names ending in _incomplete.
+
+TRANSISTOR_RUNS := studies/transistor_runs.toml
+SWING_OUT       ?= build/swing
+OVERLOAD_OUT    ?= build/overload
+
+.PHONY: swing-run overload-run
+
+# the deck's own lines from each run's log, also when ngspice stopped and
+# signoff voided the run: where it got to and the figures over that part
+deck_lines = for log in $(1)/*/run.log; do \
+	    echo "---- $$log"; \
+	    grep -E '^(trim code|window|INCOMPLETE|[a-z0-9_]+ = |Total (analysis|elapsed) time)|timestep too small' $$log \
+	        | grep -v '^m_'; \
+	done
+
+# F3: x1 and x2 swing with a -6 dBFS tone for 2048 clocks at slow_cold
+swing-run: netlists
+	@status=0; \
+	signoff sim $(TRANSISTOR_RUNS) swing --corner slow_cold --out $(SWING_OUT) || status=1; \
+	$(call deck_lines,$(SWING_OUT)/spec/swing); \
+	exit $$status
+
+# F7: x1 peaks and bit runs at fast_hot, trim codes 0 and 2, input shorted,
+# excitation on; the two codes run side by side
+overload-run: netlists
+	@status=0; \
+	signoff sim $(TRANSISTOR_RUNS) overload --corner fast_hot --at trim_code=0,2 -j 2 --out $(OVERLOAD_OUT) || status=1; \
+	$(call deck_lines,$(OVERLOAD_OUT)/spec/overload); \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
