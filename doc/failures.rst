@@ -161,12 +161,16 @@ corner that made them.
    As drawn, 1 to 2 fF on ten nodes with no capacitor       1.092 ms
    As drawn, backward Euler (maxord 1)                      4.4 us
    As drawn, gmin 1e-15 / vntol 1e-5                        111.4 / 886.8 us
+   As drawn, clock from a tanh of a sine (no breakpoints)   14.7 us (slow_cold), 88.9 us (tt), 249.1 us
    ======================================================  ===============
 
    Every part can be the one that fails, and a change of a femtofarad
-   moves the stop by hundreds of clocks, so none of these is a cure. The
-   stop only at a breakpoint, and far sooner with backward Euler, points
-   at the first-order step that ngspice takes after every breakpoint.
+   moves the stop by hundreds of clocks, so none of these is a cure. A
+   clock with no breakpoints stops sooner, at every corner, in the middle
+   of a rising edge, so the breakpoints are not the cause either, while
+   backward Euler makes it far worse. The whole-modulator runs of
+   ``make swing-run`` (slow_cold) and ``make overload-run`` (fast_hot,
+   code 2) stopped the same way at 1.431 ms and 0.986 ms.
 
 2.6 Tracking bench CPU time
    The whole modulator took about 80 CPU-minutes at tt at reltol 1e-4.
