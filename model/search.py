@@ -25,6 +25,7 @@ STATE_BITS = 18                    # resonator state, saturating
 POWER_BITS = 24                    # block power, saturating
 ERROR_BITS = 16                    # scaled error e, saturating
 SUM_BITS = 40                      # dither correlation over M pairs
+TAIL_CLOCKS = 64                   # clocks run after done, idle outputs held
 
 STATUS_RUNNING = 0
 STATUS_SETTLED = 1
@@ -262,16 +263,21 @@ class Search:
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def run(plant, constants, start_code, max_clocks, start_clock=1):
+def run(plant, constants, start_code, max_clocks, start_clock=1, tail=TAIL_CLOCKS):
     """Search around a plant, whose clock(trim, excite, excite_en) returns
     the bit. Returns the outputs and bit of every clock as lists of tuples,
-    and the clock at which done rose (None if it never did)."""
-    if max_clocks < 1 or start_clock < 0:
-        raise ValueError("max_clocks must be at least 1 and start_clock at least 0")
+    and the clock at which done rose (None if it never did).
+
+    The run ends tail clocks after done rises, or at max_clocks.
+    """
+    if max_clocks < 1 or start_clock < 0 or tail < 0:
+        raise ValueError("max_clocks must be at least 1, start_clock and tail at least 0")
     search = Search(constants, start_code)
     trace = []
     done_clock = None
     for clock in range(max_clocks):
+        if done_clock is not None and clock >= done_clock + tail:
+            break
         outputs = search.outputs()
         bit = plant.clock(*outputs[:3])
         trace.append(outputs + (bit,))

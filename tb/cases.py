@@ -141,7 +141,7 @@ def closed_run(plant, constants, start_code, decisions=None):
         clocks = 2 + longest_search(constants) + TAIL_CLOCKS
     else:
         clocks = 2 + decisions * constants.pairs * 2 * (constants.skip + constants.length) + TAIL_CLOCKS
-    result = run(plant, constants, start_code, clocks)
+    result = run(plant, constants, start_code, clocks, tail=TAIL_CLOCKS)
     if decisions is not None:
         end = clocks
     elif result["done_clock"] is None:

@@ -193,6 +193,33 @@ def test_bad_clock_input_raises(bit, start_level):
         se.Search(SHORT, 0).clock(bit, start_level)
 
 
+class Alternating:
+    """Plant whose bit alternates, whatever the search applies."""
+
+    def __init__(self):
+        self.clocks = 0
+
+    def clock(self, trim, excite, excite_en):
+        self.clocks += 1
+        return self.clocks % 2
+
+
+@pytest.mark.parametrize("tail", [0, 1, 64])
+def test_run_stops_tail_clocks_after_done(tail):
+    plant = Alternating()
+    result = se.run(plant, replace(SHORT, updates=3), 0, 100000, tail=tail)
+    done = result["done_clock"]
+    assert done is not None
+    assert len(result["trace"]) == plant.clocks == done + tail
+    assert all(row[2] == 0 and row[3] == 1 for row in result["trace"][done:])
+    assert len({row[:5] for row in result["trace"][done:]}) <= 1
+
+
+def test_run_without_done_reaches_its_limit():
+    result = se.run(Alternating(), replace(SHORT, updates=1000, held=1000), 0, 500)
+    assert result["done_clock"] is None and len(result["trace"]) == 500
+
+
 def test_bad_run_length_raises():
     with pytest.raises(ValueError):
         se.run(None, SHORT, 0, 0)
