@@ -27,7 +27,7 @@ trim_driver, so the bench lists all six in its cell key.
 | ota1_ugf_hz | Hz | ota1.sp | OTA1 gain-bandwidth product, A(f) f at 10 kHz on its 20 dB/decade slope (code 0) |
 | offset_v | V | ota1.sp | OTA1 input offset, vgp - vgn at zero output, at the fixture's operating point with no mismatch drawn |
 | noise_uvrms | uVrms | ota1.sp | integrator 1 input-referred noise, 1 Hz to 4 kHz, as benches/noise.sp |
-| static_out_v, static_in_v | V | ota1.sp | 25-tuples: x1 = outp - outn from -0.6 to +0.6 V, and the input error vgp - vgn that holds it (it falls as x1 rises: vgp drives outn) |
+| static_out_v, static_in_v | V | ota1.sp | 69-tuples: x1 = outp - outn from rail to rail, and the input error vgp - vgn that holds it (it falls as x1 rises: vgp drives outn); x1 less the error is swept from -1.7 to +1.7 V |
 | ota2_a0 | V/V | benches/model/ota2.sp | OTA2 gain at 1 Hz in integrator 2 (code 0), loaded by its bank and the comparator as in the loop |
 | ota2_ugf_hz | Hz | ota2.sp | OTA2 gain-bandwidth product, A(f) f at 100 kHz on its 20 dB/decade slope |
 | delay_overdrive_v | V | benches/loop_delay.sp | 6-tuple of differential comparator overdrives, 10 uV to 300 mV |
@@ -54,7 +54,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_DECKS = ROOT / "benches" / "model"
 
-STATIC_POINTS = 25                 # dc v1dm -0.6 0.6 0.05 in ota1.sp
+STATIC_POINTS = 69                 # dc v1dm -1.7 1.7 0.05 in ota1.sp
 STEP_CODES = (0, 16, 31)
 OVERDRIVES = (("10u", 10e-6), ("100u", 100e-6), ("1m", 1e-3),
               ("10m", 10e-3), ("100m", 100e-3), ("300m", 300e-3))

@@ -557,7 +557,8 @@ class Plant:
             y2n += gd[2] * mean
             x2n += gd[3] * mean
 
-        # clip at the ends of OTA1's table and at OTA2's limit
+        # Clip at the ends of OTA1's table, which reach its output rails, and
+        # at OTA2's limit.
         if x1n > self._table_high:
             y1n = x1n = self._table_high
         elif x1n < self._table_low:

@@ -25,9 +25,12 @@ regata loop model: OTA1 gain, unity-gain frequency, offset, noise and static tra
 *                         which the OTA's output is zero, to 1 / a0
 *   noise_uvrms           input-referred noise, 1 Hz to 4 kHz, as noise.sp
 *   static_out_v/in_v     a source in the fixture's loop sets outp - outn
-*                         from -0.6 to +0.6 V in 0.05 V steps (25 points);
-*                         the input error is sump - sumn, both OTA inputs
-*                         being tied to the summing nodes
+*                         less sump - sumn from -1.7 to +1.7 V in 0.05 V
+*                         steps (69 points); the input error is sump - sumn,
+*                         both OTA inputs being tied to the summing nodes.
+*                         The ends drive both outputs into their rails and
+*                         the input error to 0.3 to 0.5 V, about as far as
+*                         the resistors can pull a summing node in the loop.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -138,21 +141,25 @@ else
   echo "noise_uvrms = $&fig_noise"
 
   * --------------------------------------------------------------------------
-  * Static transfer, 25 points
+  * Static transfer, 69 points
   * --------------------------------------------------------------------------
-  dc v1dm -0.6 0.6 0.05
+  * Saturated outputs move by tens of uV a point, so figures get 10 digits.
+  set numdgt=10
+  dc v1dm -1.7 1.7 0.05
   let xo = v(outp) - v(outn)
   let xi = v(sump) - v(sumn)
   let npoints = length(xo)
   echo "static sweep: $&npoints points"
-  * points 11 and 13 are -50 and +50 mV of output
-  let fig_a0 = -(xo[13] - xo[11]) / (xi[13] - xi[11])
+  * points 33 and 35 are -50 and +50 mV of output
+  let fig_a0 = -(xo[35] - xo[33]) / (xi[35] - xi[33])
   echo "ota1_a0 = $&fig_a0"
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-    let fig_out = xo[$k]
-    let fig_in = xi[$k]
-    echo "static_out_v_$k = $&fig_out"
-    echo "static_in_v_$k = $&fig_in"
+  let k = 0
+  while k lt npoints
+    let fig_out = xo[k]
+    let fig_in = xi[k]
+    echo "static_out_v_$&k = $&fig_out"
+    echo "static_in_v_$&k = $&fig_in"
+    let k = k + 1
   end
 end
 
