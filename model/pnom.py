@@ -5,4 +5,4 @@
 # block runs of the nominal loop. Do not edit.
 # Source: block figures build/model_tt/spec/model/tt/figures.json, 64 seeds.
 
-PNOM = 1350295
+PNOM = 1474635

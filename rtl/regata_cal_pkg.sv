@@ -16,7 +16,7 @@ package regata_cal_pkg;
   localparam int     POLE_B      = 3844;
   localparam int     POWER_SHIFT = 5;
   localparam int     ERROR_SHIFT = 5;
-  localparam int     PNOM        = 1350295;
+  localparam int     PNOM        = 1474635;
   localparam int     CODE_LOW    = 1;
   localparam int     CODE_HIGH   = 30;
   localparam int     RUN_LIMIT   = 16;
