@@ -8,14 +8,16 @@ the generated Pnom. A corner runs on the block figures that --figures names
 (the figures.json of a model bench run there, rho = 1), or else on the
 stand-in figures of Parameters.nominal with the corner's rho.
 Block powers of many seeds come from loop.Plants and pnom_study's integer
-copy of the search's block arithmetic. The searches clock model.search.Search
-around loop.Plant as model.search.run does, and stop when done rises.
+copy of the search's block arithmetic. The searches of a corner run as lanes
+of one loop.Plants, each deciding in its own model.search.Search, and stop
+when done has risen in every lane.
 """
 
 import argparse
 import json
 import math
 import os
+import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -104,9 +106,11 @@ def block_run(task):
     seeds = [int(1000 * c + s + 17 * offset_mv) for c, s in zip(lanes, np.tile(np.arange(SEEDS_PER_CODE), len(centres)))]
     plants = loop.Plants(parameters, seeds, rho=rho)
     warm = run_blocks(constants, WARM_CLOCKS)
+    begin = time.process_time()
     powers, signs, runs = pnom_study.block_powers(plants, constants, lanes, warm + run_blocks(constants, KEPT_CLOCKS))
     return {"corner": corner, "offset_mv": offset_mv, "centres": lanes,
-            "powers": powers[:, warm:], "signs": signs[warm:], "runs": runs[:, warm:], "peak1": plants.peak1}
+            "powers": powers[:, warm:], "signs": signs[warm:], "runs": runs[:, warm:], "peak1": plants.peak1,
+            "seconds": time.process_time() - begin}
 
 
 def applied_powers(run, pnom):
@@ -151,27 +155,83 @@ def decisions(run, constants, pnom):
 # Searches
 # ----------------------------------------------------------------------------
 
-def one_search(task):
-    """One search, clocked as model.search.run clocks it, up to done."""
-    corner, start, seed, constants = task
-    parameters, rho = corner_parameters(corner)
-    plant = loop.Plant(parameters, rho=rho, seed=seed)
-    engine = search.Search(constants, start)
-    # U decisions of 2M blocks each, after the two clocks before the start
-    limit = constants.updates * 2 * constants.pairs * (constants.skip + constants.length) + 3
+def search_lanes(parameters, rho, constants, starts, seeds):
+    """Searches of many seeds at once, each exactly as model.search.run
+    clocks model.search.Search around loop.Plant, up to done.
+
+    Blocks start and end on the same clocks in every running lane, so the
+    lanes share one loop.Plants and the resonator runs on arrays. At each
+    block end every running lane's power goes into its own Search, whose
+    _end_block makes the decision and the freeze.
+    """
+    lanes = len(seeds)
+    plants = loop.Plants(parameters, seeds, rho=rho)
+    engines = [search.Search(constants, start) for start in starts]
+    a, b = constants.pole_a, constants.pole_b
+    block = constants.skip + constants.length
+    limit = constants.updates * 2 * constants.pairs * block + 3
+    done_clock = [None] * lanes
     begin = time.process_time()
-    done_clock = None
-    for clock in range(limit):
-        outputs = engine.outputs()
-        engine.clock(plant.clock(*outputs[:3]), int(clock == 1))
-        if engine.done:
-            done_clock = clock + 1
-            break
+
+    # start code held for two clocks, start asserted on the second
+    for clock in range(2):
+        trims = np.array([engine.outputs()[0] for engine in engines])
+        bits = plants.clock(trims, 0, 0)
+        for engine, bit in zip(engines, bits):
+            engine.clock(int(bit), clock)
+
+    clock = 2
+    phase = 0
+    while clock < limit and not all(engine.done for engine in engines):
+        running = np.array([engine.running for engine in engines])
+        trims = np.array([engine.outputs()[0] for engine in engines])
+        enables = running.astype(np.int64)
+        state1 = np.zeros(lanes, np.int64)
+        state2 = np.zeros(lanes, np.int64)
+        power = np.zeros(lanes, np.int64)
+        run = np.zeros(lanes, np.int64)
+        longest = np.zeros(lanes, np.int64)
+        last = np.zeros(lanes, np.int8)
+        for count in range(block):
+            bit = plants.clock(trims, (phase >> 3) & 1, enables)
+            phase = (phase + 1) & 15
+            sample = np.where(bit == 1, 1 << search.INPUT_SHIFT, -(1 << search.INPUT_SHIFT))
+            output = sample + ((a * state1) >> search.COEFF_FRAC) - ((b * state2) >> search.COEFF_FRAC)
+            output = np.clip(output, -search.STATE_MAX, search.STATE_MAX)
+            state2, state1 = state1, output
+            if count >= constants.skip:
+                scaled = output >> constants.power_shift
+                power = np.minimum(power + scaled * scaled, search.POWER_MAX)
+                run = np.where(bit == last, run + 1, 1) if count > constants.skip else np.ones(lanes, np.int64)
+                longest = np.maximum(longest, run)
+            last = bit
+        clock += block
+
+        # block end in every lane that ran it
+        for lane in np.flatnonzero(running):
+            engine = engines[lane]
+            engine.power = int(power[lane])
+            engine.overload = bool(longest[lane] > search.RUN_LIMIT)
+            engine.phase = phase
+            engine._end_block()
+            if engine.done:
+                done_clock[lane] = clock
     seconds = time.process_time() - begin
-    return {"corner": corner, "start": start, "seed": seed, "code": engine.code,
-            "status": search.STATUS_NAMES[engine.status], "done_clock": done_clock,
-            "decisions": engine.decisions, "clocks": clock + 1, "seconds": seconds,
-            "error_pct": rc_error_pct(parameters, engine.code, rho)}
+    return [{"code": engine.code, "status": search.STATUS_NAMES[engine.status], "done_clock": done_clock[lane],
+             "decisions": engine.decisions, "clocks": done_clock[lane] or clock,
+             "error_pct": rc_error_pct(parameters, engine.code, rho)}
+            for lane, engine in enumerate(engines)], seconds, clock
+
+
+def corner_searches(task):
+    """SEARCH_SEEDS searches from one end at one corner, as one set of lanes."""
+    corner, start, constants = task
+    parameters, rho = corner_parameters(corner)
+    seeds = [100 * seed + start for seed in range(SEARCH_SEEDS)]
+    results, seconds, clocks = search_lanes(parameters, rho, constants, [start] * len(seeds), seeds)
+    for result, seed in zip(results, seeds):
+        result.update(corner=corner, start=start, seed=seed)
+    return {"corner": corner, "start": start, "searches": results, "seconds": seconds, "clocks": clocks}
 
 
 def overload_run(task):
@@ -215,6 +275,15 @@ class Report:
             self.failures.append(name)
 
 
+def _commit():
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                              cwd=os.path.dirname(os.path.abspath(__file__)))
+    except OSError:
+        return "unknown"
+    return done.stdout.strip() or "unknown"
+
+
 def study(jobs, out):
     constants = search.default_constants()
     if constants.pnom == 0:
@@ -222,6 +291,8 @@ def study(jobs, out):
     pnom = constants.pnom
     report = Report()
     report("Trim search study")
+    report("Generated by `make search-study` (python3 -m model.search_study) at commit "
+           f"{_commit()}. Do not edit.")
     report()
     for corner in CORNERS:
         source = FIGURES_SOURCE.get(corner, f"stand-in figures of Parameters.nominal, rho {loop.CORNERS[corner][0]}")
@@ -236,18 +307,20 @@ def study(jobs, out):
     centre = round(nominal_code(parameters_tt, rho_tt))
     offset_centres = list(range(centre - OFFSET_CENTRES // 2, centre + OFFSET_CENTRES // 2 + 1))
     tasks += [("tt", offset, offset_centres, constants) for offset in OFFSETS_MV if offset]
-    search_tasks = [(corner, start, 100 * seed + start, constants)
-                    for corner in CORNERS for start in STARTS for seed in range(SEARCH_SEEDS)]
+    tone_tasks = [(corner, round(nominal_code(*corner_parameters(corner)))) for corner in CORNERS]
+
+    # longest first, so that the workers finish together
     with Pool(jobs) as pool:
-        pending_blocks = pool.map_async(block_run, tasks)
-        pending_searches = pool.map_async(one_search, search_tasks)
-        pending_overload = pool.map_async(overload_run, [(code, constants) for code in OVERLOAD_CODES])
-        tone_tasks = [(corner, round(nominal_code(*corner_parameters(corner)))) for corner in CORNERS]
-        pending_tones = pool.map_async(tone_run, tone_tasks)
-        runs = pending_blocks.get()
-        searches = pending_searches.get()
-        overloads = pending_overload.get()
-        tones = pending_tones.get()
+        pending_searches = [pool.apply_async(corner_searches, ((corner, start, constants),))
+                            for corner in CORNERS for start in STARTS]
+        pending_blocks = [pool.apply_async(block_run, (task,)) for task in tasks]
+        pending_overload = [pool.apply_async(overload_run, ((code, constants),)) for code in OVERLOAD_CODES]
+        pending_tones = [pool.apply_async(tone_run, (task,)) for task in tone_tasks]
+        runs = [pending.get() for pending in pending_blocks]
+        corner_runs = [pending.get() for pending in pending_searches]
+        overloads = [pending.get() for pending in pending_overload]
+        tones = [pending.get() for pending in pending_tones]
+    searches = [result for run in corner_runs for result in run["searches"]]
 
     by_corner = {run["corner"]: run for run in runs if run["offset_mv"] == 0.0}
     targets = {}
@@ -255,16 +328,19 @@ def study(jobs, out):
     # P against RC
     report(f"1. Block power against RC, steady dither: {run_blocks(constants, KEPT_CLOCKS)} blocks a lane after the first "
            f"{run_blocks(constants, WARM_CLOCKS)}, {SEEDS_PER_CODE} lanes per centre code")
+    report("   Peak x1 is the largest differential x1 of the lanes centred at the code, over the whole run.")
     for corner in CORNERS:
         parameters, rho = corner_parameters(corner)
         rows = applied_powers(by_corner[corner], pnom)
         report(f"  {corner}")
-        report("    code   RC %    P/Pnom   error   overload   longest run")
+        report("    code   RC %    P/Pnom   error   overload   longest run   peak x1 V")
         falls = []
         previous = None
         for code, row in rows.items():
+            centred = by_corner[corner]["peak1"][by_corner[corner]["centres"] == code]
+            peak = f"{centred.max():9.3f}" if centred.size else f"{'':9}"
             report(f"    {code:4d} {rc_error_pct(parameters, code, rho):+6.1f}   {row['p']:7.4f}  {row['error']:6.4f}"
-                   f"   {row['overload']:8.3f}   {row['longest']:5d}")
+                   f"   {row['overload']:8.3f}   {row['longest']:11d}   {peak}")
             if previous is not None and row["p"] < previous["p"] - 2 * math.hypot(row["error"], previous["error"]):
                 falls.append(code)
             previous = row
@@ -323,7 +399,7 @@ def study(jobs, out):
 
     # searches
     report(f"4. Searches, {SEARCH_SEEDS} seeds from each end at each corner")
-    report("   corner      start   worst RC %   mean RC %   within 4%   most clocks   settled  limit  held   CPU s")
+    report("   corner      start   worst RC %   mean RC %   within 4%   most clocks   settled  limit  held")
     for corner in CORNERS:
         for start in STARTS:
             mine = [s for s in searches if s["corner"] == corner and s["start"] == start]
@@ -334,18 +410,20 @@ def study(jobs, out):
             statuses = [sum(s["status"] == name for s in mine) for name in ("settled", "update limit", "held")]
             within = sum(abs(e) <= RESIDUAL_LIMIT_PCT for e in errors)
             report(f"   {corner:<10} {start:6d}   {worst:+10.1f}   {np.mean(errors):+9.1f}   {within:5d}/{len(mine):<3d}"
-                   f"   {most if most is not None else 'never':>11}   {statuses[0]:7d}  {statuses[1]:5d}  {statuses[2]:4d}"
-                   f"   {np.mean([s['seconds'] for s in mine]):5.1f}")
+                   f"   {most if most is not None else 'never':>11}   {statuses[0]:7d}  {statuses[1]:5d}  {statuses[2]:4d}")
             report.verdict(f"residual from {start} at {corner}", abs(worst) <= RESIDUAL_LIMIT_PCT and None not in done,
                            f"worst {worst:+.1f}% against ±{RESIDUAL_LIMIT_PCT:.0f}%")
     longest = max((s["done_clock"] or math.inf) for s in searches)
     report(f"   stretch: done within {SETTLE_STRETCH} clocks in every run: {'yes' if longest <= SETTLE_STRETCH else 'no'}"
            f" (longest {longest})")
-    report("   final codes:")
+    report("   frozen code, status and clocks to done of every seed:")
     for corner in CORNERS:
         for start in STARTS:
-            codes = [s["code"] for s in searches if s["corner"] == corner and s["start"] == start]
-            report(f"     {corner:<10} from {start:2d}: {codes}")
+            mine = [s for s in searches if s["corner"] == corner and s["start"] == start]
+            report(f"     {corner:<10} from {start:2d}")
+            for row in range(0, len(mine), 5):
+                report("       " + "   ".join(f"{s['code']:2d} {s['status'][:7]:<7} {s['done_clock'] or 'never':>7}"
+                                             for s in mine[row:row + 5]))
     report()
 
     # overload
@@ -361,9 +439,12 @@ def study(jobs, out):
     for run in tones:
         report(f"   {run['corner']:<10} code {run['code']:2d} ({run['error_pct']:+.1f}% RC)   SNDR {run['sndr_db']:6.2f} dB"
                f"   {run['seconds']:.1f} CPU s for {TONE_CLOCKS} clocks")
-    per_clock = np.mean([s["seconds"] / s["clocks"] for s in searches])
-    report(f"   search: {1e6 * per_clock:.1f} CPU us a clock, {np.mean([s['seconds'] for s in searches]):.1f} CPU s "
-           f"to done on average, {max(s['seconds'] for s in searches):.1f} at most")
+    for run in corner_runs:
+        report(f"   searches from {run['start']:2d} at {run['corner']:<10} {run['seconds']:6.1f} CPU s for "
+               f"{len(run['searches'])} lanes over {run['clocks']} clocks")
+    for run in runs:
+        report(f"   block run at {run['corner']:<10} offset {run['offset_mv']:+5.1f} mV  {run['seconds']:6.1f} CPU s "
+               f"for {run['centres'].size} lanes")
     report()
     report(f"{len(report.failures)} of the checks above failed" if report.failures else "every check above passed")
 
@@ -377,7 +458,7 @@ def study(jobs, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.search_study", description="Trim search constants against the loop model")
     parser.add_argument("--jobs", type=int, default=3, help="worker processes, at most 3")
-    parser.add_argument("--out", default="build/search_study.txt", help="text copy of the report")
+    parser.add_argument("--out", default="studies/search_study.txt", help="text copy of the report")
     parser.add_argument("--figures", action="append", default=[], metavar="CORNER=FILE",
                         help="block figures of a corner, figures.json of a model bench run")
     args = parser.parse_args(argv)
