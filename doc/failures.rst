@@ -212,3 +212,17 @@ corner that made them.
    The next step is an error measure that P's idle-pattern part cannot
    fold: a larger excitation weight, or a correlation with the known
    excitation phase in place of band power.
+
+3.2 The loop model clipped x1 where OTA1 is still linear
+   OTA1's static transfer was swept over ±0.6 V of differential output
+   (±0.3 V per side), and the model clips x1 at the ends of that table. The
+   transistors stay linear far beyond it: at tt the input error is 0.3 mV
+   at 1.1 V of x1. With the excitation on, x1 reached the clip within 24
+   blocks even at nominal RC, so codes with RC below nominal clipped in the
+   model long before they would in the circuit, and Pnom taken from the
+   clipped model was 8.4% low (1350295 against 1474635). The sweep now
+   drives both outputs into their rails (x1 less the input error from -1.7
+   to +1.7 V, 69 points), and the model uses the whole table. x1 saturates
+   at ±1.18 V at tt, ±0.94 to ±1.06 V at slow_cold and ±1.29 V at
+   fast_hot (model bench runs of commit 2516bd5), and Pnom was generated
+   again from the tt figures.

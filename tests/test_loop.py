@@ -231,6 +231,23 @@ def test_short_input_raises():
 # Plants for studies
 # ----------------------------------------------------------------------------
 
+def rail_table(limit, knee):
+    """OTA1 table linear up to the knee, then steep up to the rail."""
+    out = np.concatenate([np.linspace(-limit, -knee, 5)[:-1], np.linspace(-knee, knee, 41),
+                          np.linspace(knee, limit, 5)[1:]])
+    error = out / 1e4 + np.sign(out) * np.clip(np.abs(out) - knee, 0.0, None) * 100
+    return tuple(out), tuple(error)
+
+
+def test_x1_uses_the_whole_table_and_stops_at_its_end():
+    out, error = rail_table(1.18, 1.12)
+    parameters = replace(loop.Parameters.nominal("tt"), static_out_v=out, static_in_v=error)
+    plant = loop.Plant(parameters, rho=0.3, input=0.6, seed=3)
+    for n in range(4000):
+        plant.clock(0, (n >> 3) & 1, 1)
+    assert 1.1 < plant.peak1 <= 1.18
+
+
 def test_plants_match_single_plants():
     nominal = loop.Parameters.nominal("fast_hot")
     seeds, rhos, levels = [1, 2, 3], [0.6, 1.0, 1.3], [0.01, 0.0, -0.02]
