@@ -309,11 +309,16 @@ def study(jobs, out):
     tasks += [("tt", offset, offset_centres, constants) for offset in OFFSETS_MV if offset]
     tone_tasks = [(corner, round(nominal_code(*corner_parameters(corner)))) for corner in CORNERS]
 
-    # longest first, so that the workers finish together
+    # Longest first, so that the workers finish together. The block runs
+    # at tt and fast_hot take longest, because lanes that reach OTA1's
+    # rails run in substeps.
     with Pool(jobs) as pool:
+        pending_blocks = {index: pool.apply_async(block_run, (tasks[index],)) for index in (0, 2)}
         pending_searches = [pool.apply_async(corner_searches, ((corner, start, constants),))
                             for corner in CORNERS for start in STARTS]
-        pending_blocks = [pool.apply_async(block_run, (task,)) for task in tasks]
+        pending_blocks.update({index: pool.apply_async(block_run, (task,))
+                               for index, task in enumerate(tasks) if index not in pending_blocks})
+        pending_blocks = [pending_blocks[index] for index in range(len(tasks))]
         pending_overload = [pool.apply_async(overload_run, ((code, constants),)) for code in OVERLOAD_CODES]
         pending_tones = [pool.apply_async(tone_run, (task,)) for task in tone_tasks]
         runs = [pending.get() for pending in pending_blocks]
@@ -335,15 +340,19 @@ def study(jobs, out):
         report(f"  {corner}")
         report("    code   RC %    P/Pnom   error   overload   longest run   peak x1 V")
         falls = []
+        dips = []
         previous = None
         for code, row in rows.items():
             centred = by_corner[corner]["peak1"][by_corner[corner]["centres"] == code]
             peak = f"{centred.max():9.3f}" if centred.size else f"{'':9}"
             report(f"    {code:4d} {rc_error_pct(parameters, code, rho):+6.1f}   {row['p']:7.4f}  {row['error']:6.4f}"
                    f"   {row['overload']:8.3f}   {row['longest']:11d}   {peak}")
-            if previous is not None and row["p"] < previous["p"] - 2 * math.hypot(row["error"], previous["error"]):
-                falls.append(code)
+            if previous is not None and row["p"] < previous["p"]:
+                dips.append(code)
+                if row["p"] < previous["p"] - 2 * math.hypot(row["error"], previous["error"]):
+                    falls.append(code)
             previous = row
+        report(f"    mean P below the code under it at codes {dips if dips else 'none'}")
         report.verdict(f"P monotonic in RC at {corner}", not falls,
                        f"P falls by more than two standard errors at codes {falls}" if falls else "no fall beyond two standard errors")
         centres = sorted(rows)
