@@ -165,7 +165,7 @@ cal-flow:
 # one BLAS thread a process, so that the three workers hold three cores
 MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
 
-# trim search constants against the loop model, about 35 minutes on 3
+# trim search constants against the loop model, 25 to 35 minutes on 3
 # cores, report committed in studies/; FIGURES_TT, FIGURES_SLOW_COLD and
 # FIGURES_FAST_HOT name a corner's block figures (figures.json of a model
 # bench run), else it runs on stand-ins
