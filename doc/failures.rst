@@ -226,3 +226,15 @@ corner that made them.
    at ±1.18 V at tt, ±0.94 to ±1.06 V at slow_cold and ±1.29 V at
    fast_hot (model bench runs of commit 2516bd5), and Pnom was generated
    again from the tt figures.
+
+3.3 Block power folds where OTA1 reaches its rails
+   With OTA1's table from rail to rail and Pnom 1474635, ``make
+   search-study`` (report in ``studies/search_study.txt``) gives mean P/Pnom
+   of 0.70 at code 4 (-20.4% RC) at tt, but 1.02, 1.31, 1.35 and 2.00 at
+   codes 3 to 0, where x1 peaks at 1.14 to 1.18 V, OTA1's saturated output.
+   No block there holds one bit value for more than 8 clocks, so the
+   overload rule of the search never fires, and P crosses Pnom a second
+   time near code 3. Eleven of the 20 searches from code 0 at tt freeze at
+   codes 1 to 3. The search is unchanged; a rule that reads OTA1's
+   saturation, or a larger excitation that keeps P rising, is the next
+   step.
