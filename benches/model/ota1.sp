@@ -143,8 +143,6 @@ else
   * --------------------------------------------------------------------------
   * Static transfer, 69 points
   * --------------------------------------------------------------------------
-  * Saturated outputs move by tens of uV a point, so figures get 10 digits.
-  set numdgt=10
   dc v1dm -1.7 1.7 0.05
   let xo = v(outp) - v(outn)
   let xi = v(sump) - v(sumn)
