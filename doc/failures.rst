@@ -274,3 +274,29 @@ corner that made them.
    The next step is an error measure that P's idle-pattern part cannot
    fold: a larger excitation weight, or a correlation with the known
    excitation phase in place of band power.
+
+3.2 The loop model clipped x1 where OTA1 is still linear
+   OTA1's static transfer was swept over ±0.6 V of differential output
+   (±0.3 V per side), and the model clips x1 at the ends of that table. The
+   transistors stay linear far beyond it: at tt the input error is 0.3 mV
+   at 1.1 V of x1. With the excitation on, x1 reached the clip within 24
+   blocks even at nominal RC, so codes with RC below nominal clipped in the
+   model long before they would in the circuit, and Pnom taken from the
+   clipped model was 8.4% low (1350295 against 1474635). The sweep now
+   drives both outputs into their rails (x1 less the input error from -1.7
+   to +1.7 V, 69 points), and the model uses the whole table. x1 saturates
+   at ±1.18 V at tt, ±0.94 to ±1.06 V at slow_cold and ±1.29 V at
+   fast_hot (model bench runs of commit 2516bd5), and Pnom was generated
+   again from the tt figures.
+
+3.3 Block power folds where OTA1 reaches its rails
+   With OTA1's table from rail to rail and Pnom 1474635, ``make
+   search-study`` (report in ``studies/search_study.txt``) gives mean P/Pnom
+   of 0.70 at code 4 (-20.4% RC) at tt, but 1.02, 1.31, 1.35 and 2.00 at
+   codes 3 to 0, where x1 peaks at 1.14 to 1.18 V, OTA1's saturated output.
+   No block there holds one bit value for more than 8 clocks, so the
+   overload rule of the search never fires, and P crosses Pnom a second
+   time near code 3. Eleven of the 20 searches from code 0 at tt freeze at
+   codes 1 to 3. The search is unchanged; a rule that reads OTA1's
+   saturation, or a larger excitation that keeps P rising, is the next
+   step.
