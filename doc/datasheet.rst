@@ -154,9 +154,10 @@ devices, wcs passives, 1.08 V, -10 C) and fast_hot (ff devices, bcs
 passives, 1.32 V, 70 C).
 
 The rows of the specification are listed below, one column per corner. Two
-figures in a cell are at -10 C and 70 C. The model and logic figures come
-from a clean-clone CI run of commit 93dbf79. The transistor figures come
-from the runs that the README names for each row.
+figures in a cell are at -10 C and 70 C. The model figures come from the
+model bench at commit 6d68367 and the logic figures from a clean-clone CI
+run of commit 93dbf79. The transistor figures come from the runs that the
+README names for each row.
 
 .. list-table::
    :header-rows: 1
@@ -212,15 +213,15 @@ from the runs that the README names for each row.
      - schematic
    * - SNDR at -6 dBFS, 500 Hz, after calibration
      - ≥ 76 dB
-     - 83.0 dB
-     - 81.9 dB
-     - 33.7 dB
+     - 78.2 dB
+     - 82.7 dB
+     - 62.2 dB
      - model
    * - Residual RC error after calibration, either end
      - ± 4 %
-     - -6.4 %
-     - +58.7 %
-     - -36.6 %
+     - -24.4 %
+     - +10.6 %
+     - -39.8 %
      - model
    * - Integrator 1 step per clock, model against transistors
      - ± 3 %
@@ -230,9 +231,9 @@ from the runs that the README names for each row.
      - model, schematic
    * - Calibration settled, either end (stretch)
      - ≤ 65536 clocks
-     - 460802
-     - 221186
-     - 165890
+     - 387074
+     - 442370
+     - 239618
      - model
 
 5. Calibration
@@ -294,7 +295,7 @@ of the logic are listed below.
      - 8
      - Holds or clamps in a row before the held exit
    * - Pnom
-     - 2690851
+     - 1474635
      - Nominal block power, from the tt block figures
 
 5.3 Timing and status
@@ -377,16 +378,19 @@ with its reason.
 
 * The trim search freezes far from nominal RC from one end of the range at
   every corner in the model, so the residual RC error is not met, and at
-  fast_hot the code left from code 0 takes the SNDR down to 33.7 dB. The
-  model's block power is flat or falls over some codes and scatters by 1 to
-  10% from block to block.
+  fast_hot the code left from code 0 takes the SNDR down to 62.2 dB. The
+  mean block power crosses Pnom within 0.4 code of nominal RC, but 18.7% of
+  the search decisions step the wrong way, and at tt the power folds below
+  code 4, where OTA1 saturates and the bitstream locks to the excitation.
 * The whole-modulator tracking run stops with "timestep too small" at
   slow_cold and fast_hot. A Newton iterate in the comparator runs away to
   NaN, because the kit's PSP103 has no voltage limiting. It completes at tt.
 * The tracking run takes about 25 CPU-minutes at tt, against an aim of 20.
-* The modulator benches still simulate integrator 1's schematic, because
-  one of 40 offset samples at slow_cold fails its operating point with the
-  extracted cell.
+* The modulator benches still simulate integrator 1's schematic. On the
+  extracted cell every short bench meets its row at every corner, but the
+  tracking run at tt stops with "timestep too small" at 1.441 ms.
+* The transistor runs at slow_cold with a -6 dBFS tone and at fast_hot with
+  code 2 stop in the same way before their 2048 clocks.
 * Calibration does not settle within 65536 clocks, the stretch figure.
 
 9. Plots
@@ -394,7 +398,7 @@ with its reason.
 
 The plots below are written by ``scripts/plots.py`` (``make plots``) from
 the model bench at every corner. These were drawn from the model bench's
-runs in the CI run of commit 93dbf79.
+runs at commit 6d68367.
 
 .. figure:: spectrum.png
 
@@ -403,9 +407,7 @@ runs in the CI run of commit 93dbf79.
 
 .. figure:: sndr_level.png
 
-   SNDR against input level at 500 Hz, tt, model, at the same code. Above
-   -6 dBFS x1 reaches the end of OTA1's measured static table, where the
-   model clips it, so the fall there is partly the model's own limit.
+   SNDR against input level at 500 Hz, tt, model, at the same code.
 
 .. figure:: trim_search.png
 

@@ -33,8 +33,9 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
        rate below 0.1%.
      - The model bench runs the search from codes 0 and 31 at every corner
        and prints ``rc_error_pct`` (``rc_residual``). ``make search-study``
-       holds the wrong-step, monotonic-P and 20-seed runs. The row is not
-       met yet (``signoff/pending``).
+       at 5be50af gave a wrong-step rate of 18.7%, and 1 to 13 of 20 seeds
+       within ±4% from each end (``studies/search_study.txt``). Not met
+       (``signoff/pending``).
    * - F2
      - Pnom from the ideal zero-input loop is never reached by a real part with
        offset, and OTA1's offset reaches the input doubled.
@@ -43,16 +44,19 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
        The crossing must stay within one code for 0, ±9 and ±18 mV.
      - ``make pnom`` takes Pnom from the tt block figures of the model
        bench, with the excitation on, delays, bandwidth and noise, averaged
-       over 64 seeds. ``make search-study`` prints the crossing for each
-       offset case.
+       over 64 seeds. ``make search-study`` at 5be50af moved the crossing
+       by up to -1.15 codes at ±9 mV and -1.78 codes at ±18 mV at tt. Not
+       met (``signoff/pending``: ``search_study_figures``).
    * - F3
      - At k1 = 0.4 the first state peaks at ±0.39 V per side at -6 dBFS and
        rails OTA1 at 1.08 V.
      - high
      - k1 = 0.27 with R1 = 100 kOhm and C1nom = 36.2 pF.
      - ``model/coefficients.py`` prints 0.260 V per side at -6 dBFS and
-       0.297 V at -2 dBFS. The tracking bench prints x1 per side. The
-       -6 dBFS run at slow_cold for 2048 clocks is not built yet.
+       0.297 V at -2 dBFS. The tracking bench prints x1 per side.
+       ``make swing-run`` (-6 dBFS at slow_cold) kept x1 within 0.314 to
+       0.891 V per side, but stopped with "timestep too small" after 1380 of
+       its 2048 clocks (``signoff/pending``: ``x1_swing_run``).
    * - F4
      - Small-signal benches of an active-RC integrator have no DC operating
        point, so OTA1 rails and ngspice reports nothing.
@@ -91,8 +95,12 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
      - The bank values come from ``model/coefficients.py``. The overload rule
        is in ``model/search.py`` and ``rtl/regata_cal.sv``, and ``cal_rtl``
        holds an overload case from each end. The model run at fast_hot from
-       codes 0 and 2 is in ``make search-study``. The transistor run at
-       fast_hot with TRIM = 0 and 2 is not built.
+       codes 0 and 2 is in ``make search-study``. ``make overload-run``
+       runs the transistors at fast_hot with TRIM = 0 and 2. Both integrators
+       swing rail to rail there, but the bitstream locks to the excitation
+       with runs of 8 clocks, so the overload rule never fires. At tt the
+       model's P folds below code 4 for the same reason
+       (``doc/failures.rst``, 3.3). Open (``signoff/pending``).
    * - F8
      - With the excitation missing or the optimum beyond the clamp, no reversal
        comes and done never rises.
@@ -124,9 +132,10 @@ their rules are recorded where those parts will be built.
        a drawn first integrator that loses gain in wiring would pass.
      - high
      - Partly built. Integrator 1 is drawn, and its own configuration judges
-       ``int1_noise`` on the extracted netlist. ``ota_gain`` (loaded by
-       integrator 2) and ``tracking`` must still move to the extracted
-       netlist in ``signoff/regata.toml``, with the same limits.
+       ``int1_noise`` on the extracted netlist. On the extracted cell every
+       short bench of ``signoff/regata.toml`` meets its row at every corner,
+       but the tracking run at tt stops with "timestep too small" at
+       1.441 ms, so the configuration still simulates the schematic.
      - ``signoff run signoff/integrator1.toml``. ``signoff/pending``:
        ``integrator1_extracted_rows``.
    * - R2
@@ -153,9 +162,10 @@ their rules are recorded where those parts will be built.
      - OTA1's distortion near its output limits is never measured, and the
        model would use the small-signal gain alone.
      - medium
-     - Fixed. The model bench sweeps OTA1's static transfer over ±0.3 V per
-       side at the corner of the run (``benches/model/ota1.sp``), and the
-       loop model adds its input error and clips x1 at its ends.
+     - Fixed. The model bench sweeps OTA1's static transfer from rail to
+       rail at the corner of the run (``benches/model/ota1.sp``, x1 from
+       -1.7 to +1.7 V differential), and the loop model adds its input error
+       and clips x1 only at the table's ends, OTA1's saturated outputs.
      - ``model`` bench at every corner.
    * - R5
      - Nothing shorts the input during calibration, and the interface does not
@@ -190,7 +200,9 @@ names the run that covers it.
        logic-driven pins now come from kit buffer cells, and the clock's
        1 ns edges carry a vertex every 0.1 ns, so no step spans the
        decision. tt now runs through, slow_cold and fast_hot still stop
-       (``doc/failures.rst``, 2.5).
+       (``doc/failures.rst``, 2.5). A bisect of the comparator alone shows
+       that every part can be the one that fails and that a smooth clock
+       with no breakpoints stops sooner.
      - ``tracking`` at every corner. ``function`` stays in
        ``signoff/pending`` at slow_cold and fast_hot.
    * - R7
@@ -199,8 +211,10 @@ names the run that covers it.
      - medium
      - One inverter per trim bit serves all four banks, and each idle plate
        is held by one small NMOS, which removed 70 of the 290 transistors.
-       With reltol 1e-3 the run at tt takes 1492 s of CPU time. The aim of 20
-       minutes a corner is not met yet.
+       With reltol 1e-3 the run at tt takes 1492 s of CPU time. A plain
+       falling edge and a 100 ns step limit were run and not kept
+       (``doc/failures.rst``, 2.6). The aim of 20 minutes a corner is not
+       met yet.
      - ``tracking`` with ``rusage`` (README, section 1).
        ``signoff/pending``: ``tracking_cpu_time``.
    * - R8
@@ -254,8 +268,9 @@ raised five more cases. Each row names what now covers it.
      - ``benches/model/step2.sp`` measures k2, k2dac and kx at codes 0, 16
        and 31, and the model reads them.
      - The model bench. ``int2_bank_bits_swapped.patch`` moves k2 at code 16
-       by +17.6% at tt, but every model row it can move already fails, so
-       it is not a fault entry yet (``signoff/pending``).
+       by +17.6% at tt and takes the SNDR at tt from 83.0 to 49.6 dB, but
+       the ``sndr`` row already fails at fast_hot, so it is not a fault
+       entry yet (``signoff/pending``).
    * - G3
      - A picker written as max() hides a negative worst case, and a failed
        measure keeps its old value.

@@ -21,7 +21,7 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim` on the tree of commit 93dbf79). The model and logic rows come from the CI run named in section 1.8.
+The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim` on the tree of commit 93dbf79). The model rows come from `signoff sim signoff/regata.toml model --corner C` at commit 6d68367, and the logic rows from the CI run named in section 1.8.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -33,19 +33,23 @@ The rows of the specification that exist so far are listed below, one column per
 | ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.215 mV | 0.209 mV | 0.224 mV | schematic |
 | int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 112.5 / 66.4 | 120.5 / 71.2 | 85.9 / 62.0 | schematic |
 | int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
-| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 83.0 dB | 81.9 dB | 33.7 dB | model |
-| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -6.4 % | +58.7 % | -36.6 % | model |
+| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 78.2 dB | 82.7 dB | 62.2 dB | model |
+| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -24.4 % | +10.6 % | -39.8 % | model |
 | model_step: model against the transistor step deck, worst code | ± 3 % | -0.26 % | +0.16 % | +0.78 % | model and schematic |
 | cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 777.7 ns, 0.125 ns | | | OpenROAD, OpenSTA |
 
-With integrator 1 extracted (a scratch copy of `signoff/regata.toml` that gives integrator 1 its layout key), the same benches gave the figures below. Its gain figures and those of the crossings (section 1.3) come from the earlier `ota_gain` deck, which read OTA1 at 1 Hz with integrator 2's summing node floating and gave about 5 dB more than the present deck (`doc/failures.rst`, 2.8). One of the 40 `ota_offset` samples at slow_cold failed its operating point there, so `signoff/regata.toml` still simulates integrator 1's schematic, and the move waits in `signoff/pending`.
+With integrator 1 extracted (a branch commit that gives it its layout key in `signoff/regata.toml`, and `signoff sim signoff/regata.toml BENCH --corner C` on it), the short benches gave the figures below, every one met. All 40 `ota_offset` samples give a figure at every corner since the DC fixture dropped its nodeset (`doc/failures.rst`, 2.10). The tracking bench at tt stopped with "timestep too small" at 1.441 ms on the extracted cell, after 4018 s of CPU time, so `signoff/regata.toml` still simulates integrator 1's schematic and the move waits in `signoff/pending`. The extracted cell holds one transistor instance for each finger, 236 against the schematic's 48, which is most of the extra CPU time.
 
 | Row, extracted integrator 1 | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ota1_gain, dB (-10 / 70 C) | 86.0 / 79.4 | 85.5 / 78.4 | 85.9 / 76.2 |
-| ota1_offset sigma, mV | 0.206 | 1 of 40 samples gave no figure | 0.211 |
+| int1_noise, uVrms (-10 / 70 C) | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 |
+| ota1_gain, dB (-10 / 70 C) | 81.1 / 74.1 | 80.9 / 73.4 | 80.7 / 70.6 |
+| ota1_offset sigma, 40 samples, mV | 0.206 | 0.203 | 0.211 |
 | int1_pm / int1_cm_pm, deg | 107.8 / 65.4 | 113.5 / 70.3 | 83.3 / 60.9 |
+| sndr, rc_residual, model_step (model bench) | 83.1 dB, -6.0 %, -0.61 % | 82.1 dB, +60.5 %, -0.46 % | 34.3 dB, -39.5 %, -0.49 % |
+
+The model figures of the last row were made before Pnom was regenerated (section 1.6), so they compare with the CI run of 93dbf79, not with the table above.
 
 The tracking bench also prints the figures below, from the same CI run at tt.
 
@@ -71,6 +75,16 @@ The decks below feed no locked row yet. `make extra` runs them at reltol 1e-4 (`
 | CM recovery from VDD / from VSS | 4.6 / 2.8 us | 4.3 / 4.2 us | 4.5 / 5.5 us |
 
 Integrator 1's trim switches reach Ron Cu of 2.7 ns at slow_cold. `make step-ideal` reruns the step deck at slow_cold with every transmission gate of its bank replaced by a 1 Ohm switch: the step moves from 0.16926 to 0.16925 V at code 16 and from 0.13209 to 0.13208 V at code 31, less than 0.01%, so the switches were not widened.
+
+`make swing-run` and `make overload-run` run the whole modulator on transistors (`studies/transistor_runs.toml`, reltol 1e-3). The swing run applies -6 dBFS at 1 kHz at slow_cold with code 6 (RC 0.5% from nominal there) for 2048 clocks. The overload run holds the input shorted at fast_hot with the excitation on, at codes 0 and 2, which the search applies from code 1. Both runs stop where the tracking bench does (`doc/failures.rst`, 2.5), so two of the three are incomplete and their figures cover only the clocks that ran.
+
+| Run | Clocks run | x1 per side | Longest bit run | Note |
+|---|---|---|---|---|
+| swing, slow_cold, code 6 | 1380 of 2048 | 0.314 to 0.891 V | | x1 peak 0.286 V per side, inside the 0.3 to 0.9 V budget |
+| overload, fast_hot, code 0 | 2048 of 2048 | 0.002 to 1.316 V | 8 clocks | bitstream locked to the excitation from clock 270 |
+| overload, fast_hot, code 2 | 924 of 2048 | 0.005 to 1.315 V | 8 clocks | the same lock from clock 255 |
+
+At codes 0 and 2 both integrators swing from rail to rail and the bitstream becomes a square wave at fs/16 in step with EXCITE. No bit run exceeds 8 clocks, so the search's overload rule (a run longer than 16 clocks) never fires there.
 
 ### 1.3 Crossings
 
@@ -104,9 +118,9 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) 
 
 ### 1.6 Loop model
 
-The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors, switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer (`ota1.sp`), OTA2's gain and bandwidth (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, `model/search.py` runs the search exactly as the logic does, from code 0 and from code 31, and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration. The block runs take about 80 s of ngspice CPU time a corner.
+The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors, switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer from rail to rail (`ota1.sp`), OTA2's gain and bandwidth (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, `model/search.py` runs the search exactly as the logic does, from code 0 and from code 31, and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration. The block runs take about 80 s of ngspice CPU time a corner, and the whole bench about 2 to 4 minutes, since each search stops 64 clocks after done.
 
-The block figures that the model read are listed below, from the model bench's runs in the CI run named in section 1.8.
+The block figures that the model read are listed below, from the model bench's runs in the CI run of commit 93dbf79. Later runs read the same figures.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -118,26 +132,40 @@ The block figures that the model read are listed below, from the model bench's r
 | k2 at codes 0, 16, 31 | 0.532, 0.373, 0.292 | 0.445, 0.312, 0.243 | 0.647, 0.455, 0.355 |
 | Loop delay at 10 uV and 300 mV overdrive, ns | 1.08, 0.83 | 2.05, 1.35 | 0.71, 0.57 |
 
-The search results from both ends and the SNDR after calibration are listed below, from the same CI run. The residual is the RC error of integrator 1 (and of integrator 2, which shares the code) at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz.
+OTA1's static transfer is swept with x1 from -1.7 to +1.7 V differential (69 points). It stays linear to about 1.10 V at tt, 0.94 V at slow_cold and 1.24 V at fast_hot, and saturates at ±1.18, ±1.06 and ±1.29 V, where the model clips x1.
+
+The search results from both ends and the SNDR after calibration are listed below, from `signoff sim signoff/regata.toml model --corner C` at commit 6d68367. The residual is the RC error of integrator 1 (and of integrator 2, which shares the code) at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Frozen code from 0, status, clocks | 11, settled, 294914 | 4, settled, 129026 | 3, settled, 110594 |
-| Frozen code from 31, status, clocks | 12, settled, 460802 | 30, settled, 221186 | 25, settled, 165890 |
-| RC error from 0 / from 31, integrator 1 | -6.4 / -4.4 % | -4.3 / +58.0 % | -36.6 / -0.8 % |
-| SNDR after calibration, lower code | 83.0 dB | 81.9 dB | 33.7 dB |
-| Model step against transistors, codes 0, 16, 31 | -0.26, -0.04, +0.13 % | +0.16, +0.15, +0.12 % | +0.78, +0.34, +0.19 % |
-| Pnom constant / fresh from this run's figures | 1350295 / 1360010 | | |
+| Frozen code from 0, status, clocks | 2, settled, 92162 | 4, settled, 202754 | 1, held, 147458 |
+| Frozen code from 31, status, clocks | 14, settled, 387074 | 10, settled, 442370 | 24, settled, 239618 |
+| RC error from 0 / from 31, integrator 1 | -24.4 / -0.5 % | -4.3 / +10.1 % | -39.8 / -2.4 % |
+| SNDR after calibration, lower code | 78.2 dB | 82.7 dB | 62.2 dB |
+| Model step against transistors, worst of codes 0, 16, 31 | -0.26 % | +0.16 % | +0.78 % |
+| Pnom constant / fresh from this run's figures | 1474635 / 1491000 | | |
 
-The search leaves the code far from nominal from one end at every corner, so `rc_residual` is not met, and at fast_hot the code from 0 (-36.6%) takes the SNDR down to 33.7 dB. The cause and the three recorded attempts are in `doc/failures.rst`, 3.1. The model's step agrees with the transistor step deck within 0.8% at every corner, and the fresh Pnom at tt lies 0.7% above the constant.
+The search leaves the code far from nominal from one end at every corner, so `rc_residual` is not met, and at fast_hot the code from 0 (-39.8%) takes the SNDR down to 62.2 dB. The worst residual at slow_cold is integrator 2's, +10.6%. The cause and the three recorded attempts are in `doc/failures.rst`, 3.1 and 3.3. The model's step agrees with the transistor step deck within 0.8% at every corner, and the fresh Pnom at tt lies 1.1% above the constant, inside its 1.4% standard error.
 
-`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit 93dbf79 (code 11 at tt). SNDR peaks at 83.0 dB at -6 dBFS and falls to 61.2 dB at -2 dBFS, because x1 then reaches the end of OTA1's measured static table, where the model clips it (`signoff/pending`: `ota1_static_span`).
+`make search-study` runs the search over 20 seeds from each end at each corner, the block power against code, the Pnom crossing under input offsets and fixed codes 0 and 2 at fast_hot, and writes `studies/search_study.txt` (about 25 minutes on 3 cores, from the model bench's figures of commit 2516bd5). Its summary is below. P/Pnom is the mean block power over 12 lanes centred at the code.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| P/Pnom at code 1 / at the nominal code / at code 30 | 1.35 / 0.97 (14) / 1.36 | 0.79 / 1.01 (6) / 1.60 | 0.47 / 1.00 (25) / 1.10 |
+| Codes where the mean P falls | 1 to 4, 19 | 30 | 11, 13, 15 |
+| Pnom crossing / code of nominal RC | 14.54 / 14.23 | 5.81 / 5.78 | 25.08 / 25.47 |
+| From 0: worst and mean RC error, searches within ±4 % | -26.3, -14.3 %, 6 of 20 | +7.7, +1.5 %, 10 of 20 | -39.8, -32.2 %, 1 of 20 |
+| From 31: worst and mean RC error, searches within ±4 % | +31.4, +12.3 %, 2 of 20 | +58.0, +45.2 %, 2 of 20 | +4.1, +0.9 %, 13 of 20 |
+
+Over all decisions 18.7% stepped the wrong way, against the 0.1% aim. At tt the Pnom crossing moves by -1.05 and -1.15 codes for input offsets of -9 and +9 mV, and by -1.78 and -1.69 codes for -18 and +18 mV, against one code. The Pnom crossing itself lies within 0.4 code of nominal RC at every corner, so the error measure points at the right code on average. The searches fail because of the scatter and because P folds below code 4 at tt, where OTA1 saturates and the bitstream locks to the excitation with runs of 8 clocks, so the overload rule never fires (`doc/failures.rst`, 3.3).
+
+`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the model bench runs at commit 6d68367 (code 2 at tt). SNDR peaks at 79.0 dB at -9 dBFS, gives 78.2 dB at -6 dBFS and falls to 70.6 dB at -2 dBFS.
 
 ![Spectrum at -6 dBFS](doc/spectrum.png)
 
 ![Trim search from both ends](doc/trim_search.png)
 
-The search constants and the nominal block power Pnom are constants of the logic (`rtl/regata_cal_pkg.sv`, written by `make rtl-constants` from `model/search.py` and `model/pnom.py`). `make pnom FIGURES=...` writes `model/pnom.py` from the tt block figures of a model bench run. The present Pnom, 2690851, was made that way from the tt run of section 1.1 (64 seeds, standard error 8606). At tt the bench also prints `pnom_fresh`, a value computed from the figures of that run, so a stale constant shows as the difference.
+The search constants and the nominal block power Pnom are constants of the logic (`rtl/regata_cal_pkg.sv`, written by `make rtl-constants` from `model/search.py` and `model/pnom.py`). `make pnom FIGURES=...` writes `model/pnom.py` from the tt block figures of a model bench run. The present Pnom, 1474635, was made that way from the tt block figures of commit 2516bd5 (64 seeds, standard error 9830). At tt the bench also prints `pnom_fresh`, a value computed from the figures of that run, so a stale constant shows as the difference.
 
 ### 1.7 Calibration logic
 
