@@ -152,11 +152,11 @@ def main():
         **{f"trim_from_{start}": np.array([row[0] for row in result["trace"]]) for start, result in runs.items()},
         **{f"bits_from_{start}": record for start, record in records.items()})
 
-    # Pnom the logic carries, against one made now
-    print(f"pnom_constant = {constants.pnom}")
+    # nominal measure the logic carries, against one made now
+    print(f"mnom_constant = {constants.mnom}")
     if corner == "tt":
-        from model import pnom_study
-        print(f"pnom_fresh = {pnom_study.fresh_pnom(parameters)}")
+        from model import mnom_study
+        print(f"mnom_fresh = {mnom_study.fresh_mnom(parameters)}")
 
 
 if __name__ == "__main__":
