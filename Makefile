@@ -196,7 +196,7 @@ cal-flow:
 # Loop model studies
 # ----------------------------------------------------------------------------
 
-.PHONY: search-study mnom
+.PHONY: search-study pnom
 
 # one BLAS thread a process, so that the three workers hold three cores
 MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
@@ -213,11 +213,10 @@ search-study:
 	    $(if $(FIGURES_SLOW_COLD),--figures slow_cold=$(FIGURES_SLOW_COLD)) \
 	    $(if $(FIGURES_FAST_HOT),--figures fast_hot=$(FIGURES_FAST_HOT))
 
-# nominal block measure of the logic, from the tt block figures that FIGURES
-# names (the figures.json of a model bench run at tt), else from the
-# stand-in figures
-mnom:
-	$(MODEL_ENV) $(PYTHON) -m model.mnom_study $(if $(FIGURES),--figures $(FIGURES)) --write model/mnom.py
+# Pnom of the logic, from the tt block figures that FIGURES names (the
+# figures.json of a model bench run at tt), else from the stand-in figures
+pnom:
+	$(MODEL_ENV) $(PYTHON) -m model.pnom_study $(if $(FIGURES),--figures $(FIGURES)) --write model/pnom.py
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

@@ -152,11 +152,11 @@ def main():
         **{f"trim_from_{start}": np.array([row[0] for row in result["trace"]]) for start, result in runs.items()},
         **{f"bits_from_{start}": record for start, record in records.items()})
 
-    # nominal measure the logic carries, against one made now
-    print(f"mnom_constant = {constants.mnom}")
+    # Pnom the logic carries, against one made now
+    print(f"pnom_constant = {constants.pnom}")
     if corner == "tt":
-        from model import mnom_study
-        print(f"mnom_fresh = {mnom_study.fresh_mnom(parameters)}")
+        from model import pnom_study
+        print(f"pnom_fresh = {pnom_study.fresh_pnom(parameters)}")
 
 
 if __name__ == "__main__":

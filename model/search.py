@@ -4,7 +4,7 @@
 """The trim search exactly as rtl/regata_cal.sv runs it, in integers.
 
 Run as ``python3 -m model.search --sv`` to print the logic's constant
-package from the constants below and the generated nominal measure.
+package from the constants below and the generated Pnom.
 """
 
 import argparse
@@ -19,14 +19,13 @@ from dataclasses import asdict, dataclass, replace
 CODE_LOW, CODE_HIGH = 1, 30        # clamp, so that c - 1 and c + 1 exist
 CODE_BITS = 5
 RUN_LIMIT = 16                     # longest run of one bit value in a sane block
-MEASURE_BITS = 16                  # block measure, signed
-SUM_BITS = 24                      # summed error over M pairs, signed
+COEFF_FRAC = 12                    # resonator coefficient fraction bits
+INPUT_SHIFT = 6                    # bit enters the resonator as +-64
+STATE_BITS = 18                    # resonator state, saturating
+POWER_BITS = 24                    # block power, saturating
+ERROR_BITS = 16                    # scaled error e, saturating
+SUM_BITS = 40                      # dither correlation over M pairs
 TAIL_CLOCKS = 64                   # clocks run after done, idle outputs held
-
-# Demodulation weights of phases 0 to 7, 4 cos(2 pi (p - 1.5) / 16) rounded.
-# Phases 8 to 15 take the same weights negated, as the excitation does.
-WEIGHTS = (3, 4, 4, 3, 2, 1, -1, -2)
-WEIGHT_BITS = 4
 
 STATUS_RUNNING = 0
 STATUS_SETTLED = 1
@@ -35,15 +34,10 @@ STATUS_HELD = 3
 STATUS_NAMES = {STATUS_RUNNING: "running", STATUS_SETTLED: "settled",
                 STATUS_UPDATE_LIMIT: "update limit", STATUS_HELD: "held"}
 
-MEASURE_MAX = (1 << (MEASURE_BITS - 1)) - 1
+POWER_MAX = (1 << POWER_BITS) - 1
+STATE_MAX = (1 << (STATE_BITS - 1)) - 1
+ERROR_MAX = (1 << (ERROR_BITS - 1)) - 1
 SUM_MAX = (1 << (SUM_BITS - 1)) - 1
-WEIGHT_SUM = 2 * sum(abs(weight) for weight in WEIGHTS)
-
-
-def weight(phase):
-    """Demodulation weight of an excitation phase 0 to 15."""
-    value = WEIGHTS[phase & 7]
-    return -value if phase & 8 else value
 
 
 @dataclass(frozen=True)
@@ -51,45 +45,55 @@ class Constants:
     """Search constants, shared with the logic's package."""
 
     skip: int = 256                # S, covers the settling after a code change
-    length: int = 2048             # L
+    length: int = 2048             # L, 18k clocks a decision with M = 4
     pairs: int = 4                 # M
-    threshold: int = 0             # on the error summed over 2M blocks
+    threshold: int = 1 << 20       # an eighth of the L = 4096, M = 8 value
     updates: int = 64              # U, a walk across the bank with noisy steps
     held: int = 8                  # K, several decisions hold near the crossing
-    lock: int = MEASURE_MAX        # a block measure at or above this is overload
-    mnom: int = 0                  # nominal block measure, from model.mnom
+    radius_shift: int = 5          # 32-clock resonator, settled well inside S
+    power_shift: int = 5           # P near 1.4M at nominal, 10x headroom to saturation
+    error_shift: int = 5           # e stays below 2^15 over the whole RC span
+    pnom: int = 0                  # nominal block power, from model.pnom
 
     def __post_init__(self):
-        for name in ("skip", "length", "pairs", "updates", "held"):
+        for name in ("skip", "length", "pairs", "updates", "held", "radius_shift"):
             value = getattr(self, name)
             if not isinstance(value, int) or value < 1:
                 raise ValueError(f"{name} = {value!r} must be a whole number of at least 1")
-        for name in ("threshold", "lock", "mnom"):
+        for name in ("threshold", "power_shift", "error_shift", "pnom"):
             value = getattr(self, name)
             if not isinstance(value, int) or value < 0:
                 raise ValueError(f"{name} = {value!r} must be a whole number of at least 0")
+        if self.pnom > POWER_MAX:
+            raise ValueError(f"pnom = {self.pnom} exceeds the {POWER_BITS}-bit block power")
         if self.skip + self.length > 1 << 16:
             raise ValueError("skip + length must fit a 16-bit block counter")
-        if WEIGHT_SUM * self.length // 16 + 16 > MEASURE_MAX:
-            raise ValueError(f"length = {self.length} can overflow the {MEASURE_BITS}-bit block measure")
-        for name in ("lock", "mnom"):
-            if getattr(self, name) > MEASURE_MAX:
-                raise ValueError(f"{name} = {getattr(self, name)} exceeds the {MEASURE_BITS}-bit block measure")
-        if 2 * self.pairs * 2 * (MEASURE_MAX + 1) > SUM_MAX:
-            raise ValueError(f"pairs = {self.pairs} can overflow the {SUM_BITS}-bit error sum")
         if self.threshold > SUM_MAX:
-            raise ValueError(f"threshold = {self.threshold} exceeds the {SUM_BITS}-bit error sum")
+            raise ValueError(f"threshold = {self.threshold} exceeds the {SUM_BITS}-bit correlation")
+        if self.pairs * ERROR_MAX * ERROR_MAX > SUM_MAX:
+            raise ValueError(f"pairs = {self.pairs} can overflow the {SUM_BITS}-bit correlation")
 
     @property
-    def overload_error(self):
-        """Error an overloaded block adds, as low as any block can give."""
-        return -(WEIGHT_SUM * self.length // 16) - self.mnom
+    def pole_a(self):
+        """2 r cos(2 pi / 16), in units of 2^-COEFF_FRAC."""
+        radius = 1 - 2.0 ** -self.radius_shift
+        return round(2 * radius * math.cos(2 * math.pi / 16) * (1 << COEFF_FRAC))
+
+    @property
+    def pole_b(self):
+        """r^2, in units of 2^-COEFF_FRAC."""
+        radius = 1 - 2.0 ** -self.radius_shift
+        return round(radius * radius * (1 << COEFF_FRAC))
 
 
 def default_constants():
-    """The constants the logic carries, with the generated nominal measure."""
-    from model import mnom
-    return replace(Constants(), mnom=mnom.MNOM, lock=mnom.LOCK)
+    """The constants the logic carries, with the generated Pnom."""
+    from model import pnom
+    return replace(Constants(), pnom=pnom.PNOM)
+
+
+def _saturate(value, limit):
+    return max(-limit, min(limit, value))
 
 
 # ----------------------------------------------------------------------------
@@ -117,12 +121,14 @@ class Search:
         self.pair = 0
         self.second = False
         self.count = 0
-        self.measure = 0
+        self.state1 = self.state2 = 0
+        self.power = 0
         self.run = 0
         self.last_bit = 0
         self.overload = False
+        self.first_error = 0
         self.first_overload = False
-        self.total = 0
+        self.correlation = 0
         self.decisions = 0
         self.held_run = 0
         self.reversals = 0
@@ -155,15 +161,20 @@ class Search:
                 self._begin()
             return
         constants = self.constants
+        self.phase = (self.phase + 1) & 15
+
+        sample = (1 if bit else -1) << INPUT_SHIFT
+        feedback = (constants.pole_a * self.state1 >> COEFF_FRAC) - (constants.pole_b * self.state2 >> COEFF_FRAC)
+        output = _saturate(sample + feedback, STATE_MAX)
+        self.state1, self.state2 = output, self.state1
 
         if self.count >= constants.skip:
-            value = weight(self.phase)
-            self.measure += value if bit else -value
+            scaled = output >> constants.power_shift
+            self.power = min(self.power + scaled * scaled, POWER_MAX)
             self.run = self.run + 1 if self.count > constants.skip and bit == self.last_bit else 1
             if self.run > RUN_LIMIT:
                 self.overload = True
         self.last_bit = bit
-        self.phase = (self.phase + 1) & 15
 
         self.count += 1
         if self.count == constants.skip + constants.length:
@@ -172,16 +183,17 @@ class Search:
     # block end, pair end and decision
     def _end_block(self):
         constants = self.constants
-        overload = self.overload or self.measure >= constants.lock
-        error = constants.overload_error if overload else self.measure - constants.mnom
+        power = POWER_MAX if self.overload else self.power
+        error = _saturate((power - constants.pnom) >> constants.error_shift, ERROR_MAX)
+        overload = self.overload
         self.count = 0
-        self.measure = 0
+        self.state1 = self.state2 = 0
+        self.power = 0
         self.run = 0
         self.overload = False
 
         if not self.second:
-            self.total += error
-            self.first_overload = overload
+            self.first_error, self.first_overload = error, overload
             self.second = True
             return
         self.second = False
@@ -189,7 +201,11 @@ class Search:
         if self.first_overload and overload:
             self._overload_step()
             return
-        self.total += error
+        if self.pair % 2 == 0:
+            plus, minus = self.first_error, error
+        else:
+            plus, minus = error, self.first_error
+        self.correlation += plus * plus - minus * minus
         self.pair += 1
         if self.pair == constants.pairs:
             self._decide()
@@ -197,13 +213,13 @@ class Search:
     def _decide(self):
         constants = self.constants
         self.decisions += 1
-        if self.total > constants.threshold:
+        if self.correlation > constants.threshold:
             step = -1
-        elif self.total < -constants.threshold:
+        elif self.correlation < -constants.threshold:
             step = 1
         else:
             step = 0
-        self.total = 0
+        self.correlation = 0
         self.pair = 0
         if step == 0 or not CODE_LOW <= self.code + step <= CODE_HIGH:
             self.held_run += 1
@@ -216,7 +232,7 @@ class Search:
         # Both blocks of the pair overloaded, so RC is far too low: step up,
         # and leave the held count alone, so the held exit cannot fire here.
         self.decisions += 1
-        self.total = 0
+        self.correlation = 0
         self.pair = 0
         if self.code < CODE_HIGH:
             self._move(1)
@@ -281,20 +297,23 @@ def package(constants):
     fields = asdict(constants)
     rows = [("SKIP", fields["skip"]), ("LENGTH", fields["length"]), ("PAIRS", fields["pairs"]),
             ("THRESHOLD", fields["threshold"]), ("UPDATES", fields["updates"]), ("HELD", fields["held"]),
-            ("LOCK", fields["lock"]), ("MNOM", fields["mnom"]), ("OVERLOAD_ERROR", constants.overload_error),
-            ("CODE_LOW", CODE_LOW), ("CODE_HIGH", CODE_HIGH), ("RUN_LIMIT", RUN_LIMIT),
-            ("MEASURE_BITS", MEASURE_BITS), ("SUM_BITS", SUM_BITS), ("WEIGHT_BITS", WEIGHT_BITS)]
-    rows += [(f"WEIGHT{phase}", value) for phase, value in enumerate(WEIGHTS)]
+            ("POLE_A", constants.pole_a), ("POLE_B", constants.pole_b),
+            ("POWER_SHIFT", fields["power_shift"]), ("ERROR_SHIFT", fields["error_shift"]),
+            ("PNOM", fields["pnom"]), ("CODE_LOW", CODE_LOW), ("CODE_HIGH", CODE_HIGH),
+            ("RUN_LIMIT", RUN_LIMIT), ("COEFF_FRAC", COEFF_FRAC), ("INPUT_SHIFT", INPUT_SHIFT),
+            ("STATE_BITS", STATE_BITS), ("POWER_BITS", POWER_BITS), ("ERROR_BITS", ERROR_BITS),
+            ("SUM_BITS", SUM_BITS)]
     width = max(len(name) for name, _ in rows)
     lines = ["// " + "=" * 76,
              "// regata_cal_pkg.sv  Trim search constants",
              "// " + "=" * 76,
              "// Generated by `make rtl-constants` (python3 -m model.search --sv) from",
-             "// model/search.py and model/mnom.py. Do not edit.",
+             "// model/search.py and model/pnom.py. Do not edit.",
              "",
              "package regata_cal_pkg;",
              ""]
-    lines += [f"  localparam int {name:<{width}} = {value};"
+    # THRESHOLD can exceed a 32-bit int, so it is declared as a longint.
+    lines += [f"  localparam {'longint' if name == 'THRESHOLD' else 'int':<7} {name:<{width}} = {value};"
               for name, value in rows]
     lines += ["", "endpackage", ""]
     return "\n".join(lines)

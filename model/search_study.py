@@ -4,10 +4,10 @@
 """Run as ``python3 -m model.search_study [--jobs 3] [--out FILE] [--figures CORNER=FILE ...]``.
 
 Every figure comes from model.loop with the constants in model.search and
-the generated nominal measure. A corner runs on the block figures that --figures names
+the generated Pnom. A corner runs on the block figures that --figures names
 (the figures.json of a model bench run there, rho = 1), or else on the
 stand-in figures of Parameters.nominal with the corner's rho.
-Block measures of many seeds come from loop.Plants and mnom_study's integer
+Block powers of many seeds come from loop.Plants and pnom_study's integer
 copy of the search's block arithmetic. The searches of a corner run as lanes
 of one loop.Plants, each deciding in its own model.search.Search, and stop
 when done has risen in every lane.
@@ -25,7 +25,7 @@ from multiprocessing import Pool
 
 import numpy as np
 
-from model import coefficients, loop, mnom_study, search, sndr
+from model import coefficients, loop, pnom_study, search, sndr
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 STARTS = (0, 31)
@@ -33,7 +33,7 @@ OFFSETS_MV = (0.0, 9.0, -9.0, 18.0, -18.0)
 
 # Run lengths
 SEEDS_PER_CODE = 12                # lanes per centre code in the block runs
-WARM_CLOCKS = 300000               # dropped, as the search's first blocks start from rest
+WARM_CLOCKS = 300000               # dropped, the block power drifts for ~400k clocks
 KEPT_CLOCKS = 150000
 OFFSET_CENTRES = 9                 # centre codes either side of nominal for the offsets
 SEARCH_SEEDS = 20
@@ -99,7 +99,7 @@ def run_blocks(constants, clocks):
 # ----------------------------------------------------------------------------
 
 def block_run(task):
-    """Steady block measures of every centre code 1 to 30 at one corner."""
+    """Steady block powers of every centre code 1 to 30 at one corner."""
     corner, offset_mv, centres, constants = task
     parameters, rho = corner_parameters(corner, offset_mv * 1e-3)
     lanes = np.repeat(centres, SEEDS_PER_CODE)
@@ -107,47 +107,44 @@ def block_run(task):
     plants = loop.Plants(parameters, seeds, rho=rho)
     warm = run_blocks(constants, WARM_CLOCKS)
     begin = time.process_time()
-    measures, signs, runs = mnom_study.block_measures(plants, constants, lanes, warm + run_blocks(constants, KEPT_CLOCKS))
+    powers, signs, runs = pnom_study.block_powers(plants, constants, lanes, warm + run_blocks(constants, KEPT_CLOCKS))
     return {"corner": corner, "offset_mv": offset_mv, "centres": lanes,
-            "measures": measures[:, warm:], "signs": signs[warm:], "runs": runs[:, warm:], "peak1": plants.peak1,
+            "powers": powers[:, warm:], "signs": signs[warm:], "runs": runs[:, warm:], "peak1": plants.peak1,
             "seconds": time.process_time() - begin}
 
 
-def applied_measures(run, constants):
-    """Mean measure / nominal, its standard error, overload fraction and
-    longest run for every applied code."""
+def applied_powers(run, pnom):
+    """Mean P / Pnom, its standard error, overload fraction and longest run
+    for every applied code."""
     rows = {}
     centres, signs = run["centres"], run["signs"]
-    overload = mnom_study.overloaded(run["measures"], run["runs"], constants)
     for code in range(loop.CODES):
-        picks = [(centres == code - 1, signs == 1), (centres == code + 1, signs == -1)]
-        parts = [run["measures"][lanes][:, blocks] for lanes, blocks in picks]
-        flags = np.concatenate([overload[lanes][:, blocks].ravel() for lanes, blocks in picks])
-        longest = [run["runs"][lanes][:, blocks] for lanes, blocks in picks]
+        parts = [run["powers"][centres == code - 1][:, signs == 1], run["powers"][centres == code + 1][:, signs == -1]]
+        longest = [run["runs"][centres == code - 1][:, signs == 1], run["runs"][centres == code + 1][:, signs == -1]]
         values = np.concatenate([p.ravel() for p in parts])
         if values.size == 0:
             continue
         # a lane's blocks are correlated, so the error comes from lane means
         lane_means = np.concatenate([p.mean(axis=1) for p in parts if p.size])
-        rows[code] = {"m": values.mean() / constants.mnom,
-                      "error": lane_means.std(ddof=1) / math.sqrt(lane_means.size) / constants.mnom,
-                      "overload": flags.mean(), "longest": int(max(r.max() for r in longest if r.size))}
+        overload = values >= search.POWER_MAX
+        rows[code] = {"p": values.mean() / pnom, "error": lane_means.std(ddof=1) / math.sqrt(lane_means.size) / pnom,
+                      "overload": overload.mean(), "longest": int(max(r.max() for r in longest if r.size))}
     return rows
 
 
-def decisions(run, constants):
+def decisions(run, constants, pnom):
     """Step of every decision that a lane's blocks give, exactly as
     Search._end_block and Search._decide take it, with the code held."""
-    measures, signs = run["measures"], run["signs"]
-    overload = mnom_study.overloaded(measures, run["runs"], constants)
-    error = np.where(overload, constants.overload_error, measures - constants.mnom)
-    both_overloaded = overload[:, signs == 1] & overload[:, signs == -1]
-    pair_error = error[:, signs == 1] + error[:, signs == -1]
+    powers, signs = run["powers"], run["signs"]
+    error = (powers - pnom) >> constants.error_shift
+    error = np.clip(error, -search.ERROR_MAX, search.ERROR_MAX)
+    plus, minus = error[:, signs == 1], error[:, signs == -1]
+    both_overloaded = (powers[:, signs == 1] >= search.POWER_MAX) & (powers[:, signs == -1] >= search.POWER_MAX)
     pairs = constants.pairs
-    count = pair_error.shape[1] // pairs
-    pair_error = pair_error[:, :count * pairs].reshape(-1, count, pairs)
+    count = plus.shape[1] // pairs
+    correlation = (plus * plus - minus * minus)[:, :count * pairs].reshape(-1, count, pairs)
     overloaded = both_overloaded[:, :count * pairs].reshape(-1, count, pairs).any(axis=2)
-    total = pair_error.sum(axis=2)
+    total = correlation.sum(axis=2)
     step = np.where(total > constants.threshold, -1, np.where(total < -constants.threshold, 1, 0))
     # a pair of overloaded blocks steps up at once, whatever the sum
     step = np.where(overloaded, 1, step)
@@ -164,13 +161,13 @@ def search_lanes(parameters, rho, constants, starts, seeds):
 
     Blocks start and end on the same clocks in every running lane, so the
     lanes share one loop.Plants and the resonator runs on arrays. At each
-    block end every running lane's measure goes into its own Search, whose
+    block end every running lane's power goes into its own Search, whose
     _end_block makes the decision and the freeze.
     """
     lanes = len(seeds)
     plants = loop.Plants(parameters, seeds, rho=rho)
     engines = [search.Search(constants, start) for start in starts]
-    weights = np.array([search.weight(phase) for phase in range(16)], np.int64)
+    a, b = constants.pole_a, constants.pole_b
     block = constants.skip + constants.length
     limit = constants.updates * 2 * constants.pairs * block + 3
     done_clock = [None] * lanes
@@ -189,24 +186,31 @@ def search_lanes(parameters, rho, constants, starts, seeds):
         running = np.array([engine.running for engine in engines])
         trims = np.array([engine.outputs()[0] for engine in engines])
         enables = running.astype(np.int64)
-        measure = np.zeros(lanes, np.int64)
+        state1 = np.zeros(lanes, np.int64)
+        state2 = np.zeros(lanes, np.int64)
+        power = np.zeros(lanes, np.int64)
         run = np.zeros(lanes, np.int64)
         longest = np.zeros(lanes, np.int64)
         last = np.zeros(lanes, np.int8)
         for count in range(block):
             bit = plants.clock(trims, (phase >> 3) & 1, enables)
+            phase = (phase + 1) & 15
+            sample = np.where(bit == 1, 1 << search.INPUT_SHIFT, -(1 << search.INPUT_SHIFT))
+            output = sample + ((a * state1) >> search.COEFF_FRAC) - ((b * state2) >> search.COEFF_FRAC)
+            output = np.clip(output, -search.STATE_MAX, search.STATE_MAX)
+            state2, state1 = state1, output
             if count >= constants.skip:
-                measure += np.where(bit == 1, weights[phase], -weights[phase])
+                scaled = output >> constants.power_shift
+                power = np.minimum(power + scaled * scaled, search.POWER_MAX)
                 run = np.where(bit == last, run + 1, 1) if count > constants.skip else np.ones(lanes, np.int64)
                 longest = np.maximum(longest, run)
             last = bit
-            phase = (phase + 1) & 15
         clock += block
 
         # block end in every lane that ran it
         for lane in np.flatnonzero(running):
             engine = engines[lane]
-            engine.measure = int(measure[lane])
+            engine.power = int(power[lane])
             engine.overload = bool(longest[lane] > search.RUN_LIMIT)
             engine.phase = phase
             engine._end_block()
@@ -235,8 +239,8 @@ def overload_run(task):
     code, constants = task
     parameters, rho = corner_parameters("fast_hot")
     plants = loop.Plants(parameters, list(range(8)), rho=rho)
-    measures, _, runs = mnom_study.block_measures(plants, constants, code, OVERLOAD_BLOCKS, dither=False)
-    return {"code": code, "measures": measures, "runs": runs, "peak1": plants.peak1,
+    powers, _, runs = pnom_study.block_powers(plants, constants, code, OVERLOAD_BLOCKS, dither=False)
+    return {"code": code, "powers": powers, "runs": runs, "peak1": plants.peak1,
             "error_pct": rc_error_pct(parameters, code, rho)}
 
 
@@ -282,8 +286,9 @@ def _commit():
 
 def study(jobs, out):
     constants = search.default_constants()
-    if constants.mnom == 0 or constants.lock == 0:
-        raise RuntimeError("model/mnom.py holds no nominal measure yet: run make mnom first")
+    if constants.pnom == 0:
+        raise RuntimeError("model/pnom.py holds no Pnom yet: run make pnom first")
+    pnom = constants.pnom
     report = Report()
     report("Trim search study")
     report("Generated by `make search-study` (python3 -m model.search_study) at commit "
@@ -325,43 +330,43 @@ def study(jobs, out):
     by_corner = {run["corner"]: run for run in runs if run["offset_mv"] == 0.0}
     targets = {}
 
-    # measure against RC
-    report(f"1. Block measure against RC, steady dither: {run_blocks(constants, KEPT_CLOCKS)} blocks a lane after the first "
+    # P against RC
+    report(f"1. Block power against RC, steady dither: {run_blocks(constants, KEPT_CLOCKS)} blocks a lane after the first "
            f"{run_blocks(constants, WARM_CLOCKS)}, {SEEDS_PER_CODE} lanes per centre code")
     report("   Peak x1 is the largest differential x1 of the lanes centred at the code, over the whole run.")
     for corner in CORNERS:
         parameters, rho = corner_parameters(corner)
-        rows = applied_measures(by_corner[corner], constants)
+        rows = applied_powers(by_corner[corner], pnom)
         report(f"  {corner}")
-        report("    code   RC %    m/mnom   error   overload   longest run   peak x1 V")
+        report("    code   RC %    P/Pnom   error   overload   longest run   peak x1 V")
         falls = []
         dips = []
         previous = None
         for code, row in rows.items():
             centred = by_corner[corner]["peak1"][by_corner[corner]["centres"] == code]
             peak = f"{centred.max():9.3f}" if centred.size else f"{'':9}"
-            report(f"    {code:4d} {rc_error_pct(parameters, code, rho):+6.1f}   {row['m']:7.4f}  {row['error']:6.4f}"
+            report(f"    {code:4d} {rc_error_pct(parameters, code, rho):+6.1f}   {row['p']:7.4f}  {row['error']:6.4f}"
                    f"   {row['overload']:8.3f}   {row['longest']:11d}   {peak}")
-            if previous is not None and row["m"] < previous["m"]:
+            if previous is not None and row["p"] < previous["p"]:
                 dips.append(code)
-                if row["m"] < previous["m"] - 2 * math.hypot(row["error"], previous["error"]):
+                if row["p"] < previous["p"] - 2 * math.hypot(row["error"], previous["error"]):
                     falls.append(code)
             previous = row
-        report(f"    mean m below the code under it at codes {dips if dips else 'none'}")
-        report.verdict(f"m monotonic in RC at {corner}", not falls,
-                       f"m falls by more than two standard errors at codes {falls}" if falls else "no fall beyond two standard errors")
+        report(f"    mean P below the code under it at codes {dips if dips else 'none'}")
+        report.verdict(f"P monotonic in RC at {corner}", not falls,
+                       f"P falls by more than two standard errors at codes {falls}" if falls else "no fall beyond two standard errors")
         centres = sorted(rows)
-        targets[corner] = crossing(centres, [rows[c]["m"] for c in centres], 1.0, nominal_code(parameters, rho))
-        report(f"    mnom crossing at code {targets[corner]:.2f}, nominal RC at code {nominal_code(parameters, rho):.2f}")
+        targets[corner] = crossing(centres, [rows[c]["p"] for c in centres], 1.0, nominal_code(parameters, rho))
+        report(f"    Pnom crossing at code {targets[corner]:.2f}, nominal RC at code {nominal_code(parameters, rho):.2f}")
     report()
 
     # wrong steps
     report(f"2. Decisions with the code held, {constants.pairs} pairs each")
-    report("   A step away from the mnom crossing is wrong; centres within one code of it are listed but not counted.")
+    report("   A step away from the Pnom crossing is wrong; centres within one code of it are listed but not counted.")
     counted = wrong = counted_inside = wrong_inside = 0
     for corner in CORNERS:
         run = by_corner[corner]
-        steps, totals = decisions(run, constants)
+        steps, totals = decisions(run, constants, pnom)
         report(f"  {corner} (crossing at code {targets[corner]:.2f})")
         report("    centre   RC %    decisions   toward   hold    away")
         parameters, rho = corner_parameters(corner)
@@ -382,18 +387,18 @@ def study(jobs, out):
     rate = wrong / counted if counted else math.nan
     report.verdict("wrong-step rate", counted > 0 and rate < WRONG_STEP_LIMIT,
                    f"{wrong} of {counted} decisions stepped away, {100 * rate:.2f}% against {100 * WRONG_STEP_LIMIT:.1f}%")
-    report(f"   Within {INFORMATIVE_PCT[0]:+.0f}% to {INFORMATIVE_PCT[1]:+.0f}% RC, where m rises steadily at every corner, "
+    report(f"   Within {INFORMATIVE_PCT[0]:+.0f}% to {INFORMATIVE_PCT[1]:+.0f}% RC, where P rises steadily at every corner, "
            f"{wrong_inside} of {counted_inside} decisions stepped away ({100 * wrong_inside / max(counted_inside, 1):.2f}%).")
     report()
 
     # offsets
-    report("3. mnom crossing at tt against input offset")
+    report("3. Pnom crossing at tt against input offset")
     report("   offset mV   crossing code   nominal code   difference")
     nominal = nominal_code(parameters_tt, rho_tt)
     shifts = []
     for run in sorted((r for r in runs if r["corner"] == "tt"), key=lambda r: abs(r["offset_mv"]) * 10 + r["offset_mv"]):
         centres = sorted(set(run["centres"].tolist()))
-        means = [run["measures"][run["centres"] == c].mean() / constants.mnom for c in centres]
+        means = [run["powers"][run["centres"] == c].mean() / pnom for c in centres]
         code = crossing(centres, means, 1.0, nominal)
         shifts.append(code - nominal)
         report(f"   {run['offset_mv']:+9.1f}   {code:13.2f}   {nominal:12.2f}   {code - nominal:+10.2f}")
@@ -432,10 +437,10 @@ def study(jobs, out):
 
     # overload
     report("5. fast_hot at fixed codes, input shorted, excitation on")
-    report("   code   RC %    m/mnom   overloaded blocks   longest run   peak x1 V")
+    report("   code   RC %    P/Pnom   overloaded blocks   longest run   peak x1 V")
     for run in overloads:
-        report(f"   {run['code']:4d} {run['error_pct']:+6.1f}   {run['measures'].mean() / constants.mnom:6.3f}   "
-               f"{np.mean(mnom_study.overloaded(run['measures'], run['runs'], constants)):17.3f}   {run['runs'].max():11d}   {run['peak1'].max():8.3f}")
+        report(f"   {run['code']:4d} {run['error_pct']:+6.1f}   {run['powers'].mean() / pnom:6.3f}   "
+               f"{np.mean(run['powers'] >= search.POWER_MAX):17.3f}   {run['runs'].max():11d}   {run['peak1'].max():8.3f}")
     report()
 
     # SNDR and run time

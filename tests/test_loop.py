@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import coefficients as co
-from model import loop, mnom_study, search
+from model import loop, pnom_study, search
 
 VALUES = co.component_values(co.loop_filter())
 
@@ -261,14 +261,14 @@ def test_plants_match_single_plants():
 
 
 class HeldSearch(search.Search):
-    """The logic's search with its code held, keeping each block measure."""
+    """The logic's search with its code held, keeping each block power."""
 
     def __init__(self, constants, start_code):
         super().__init__(constants, start_code)
-        self.measures = []
+        self.powers = []
 
     def _end_block(self):
-        self.measures.append(self.measure)
+        self.powers.append(search.POWER_MAX if self.overload else self.power)
         super()._end_block()
 
     def _move(self, step):
@@ -276,8 +276,8 @@ class HeldSearch(search.Search):
 
 
 @pytest.mark.parametrize("corner, code, rho", [("tt", 16, 1.0), ("fast_hot", 1, 0.805)])
-def test_block_measures_match_the_search(corner, code, rho):
-    constants = search.Constants(skip=32, length=160, pairs=2, updates=100)
+def test_block_powers_match_the_search(corner, code, rho):
+    constants = search.Constants(skip=32, length=160, pairs=2, radius_shift=5, power_shift=3, updates=100)
     parameters = loop.Parameters.nominal(corner)
     held = HeldSearch(constants, code)
     plant = loop.Plant(parameters, rho=rho, seed=7)
@@ -285,6 +285,6 @@ def test_block_measures_match_the_search(corner, code, rho):
     for clock in range(2 + blocks * (constants.skip + constants.length)):
         outputs = held.outputs()
         held.clock(plant.clock(*outputs[:3]), int(clock == 1))
-    measures, signs, _ = mnom_study.block_measures(loop.Plants(parameters, [7], rho=rho), constants, [code], blocks)
-    assert list(measures[0]) == held.measures
+    powers, signs, _ = pnom_study.block_powers(loop.Plants(parameters, [7], rho=rho), constants, [code], blocks)
+    assert list(powers[0]) == held.powers
     assert list(signs) == [1, -1, -1, 1, 1, -1, -1, 1]

@@ -8,20 +8,20 @@ import pytest
 
 from model import search as se
 
-SHORT = se.Constants(skip=1, length=15, pairs=1, threshold=0, updates=40, held=3, mnom=500)
+SHORT = se.Constants(skip=1, length=15, pairs=1, threshold=0, updates=40, held=3, error_shift=0)
 
 
 class Scripted(se.Search):
-    """Search whose block measure is a function of the applied code, so
-    that every decision can be worked out by hand."""
+    """Search whose block power is a function of the applied code, so that
+    every decision can be worked out by hand."""
 
-    def __init__(self, constants, start_code, measure, overload=lambda code: False):
-        self.measure_of, self.overload_of = measure, overload
+    def __init__(self, constants, start_code, power, overload=lambda code: False):
+        self.power_of, self.overload_of = power, overload
         super().__init__(constants, start_code)
 
     def _end_block(self):
         applied = self.code + self.dither()
-        self.measure = self.measure_of(applied)
+        self.power = self.power_of(applied)
         self.overload = self.overload_of(applied)
         super()._end_block()
 
@@ -39,8 +39,8 @@ def finish(search, bit=0, limit=100000):
     return clocks
 
 
-def linear(code):
-    return 100 * code
+def square(code):
+    return 100 * code * code
 
 
 # ----------------------------------------------------------------------------
@@ -72,7 +72,7 @@ def test_dither_alternates_within_and_between_pairs():
 
 
 def test_start_is_ignored_once_done():
-    search = Scripted(SHORT, 16, measure=lambda code: 500)
+    search = Scripted(SHORT, 16, power=lambda code: 500)
     finish(start(search))
     frozen = search.outputs()
     search.clock(0, 1)
@@ -93,7 +93,7 @@ def test_excite_is_bit_three_of_the_phase_from_start():
 
 
 def test_excite_enable_falls_with_done():
-    search = Scripted(SHORT, 16, measure=lambda code: 500)
+    search = Scripted(SHORT, 16, power=lambda code: 500)
     finish(start(search))
     assert search.outputs()[1:4] == (0, 0, 1)
 
@@ -103,48 +103,38 @@ def test_excite_enable_falls_with_done():
 # ----------------------------------------------------------------------------
 
 def test_settles_after_three_reversals():
-    # m = 100 c against mnom = m(10.5): climbs to 10, then 11, 10, 11, 10
-    search = Scripted(replace(SHORT, mnom=1050), 0, linear)
+    # P = 100 c^2 against Pnom = P(10.5): climbs to 10, then 11, 10, 11, 10
+    search = Scripted(replace(SHORT, pnom=11025), 0, square)
     finish(start(search))
     assert (search.status, search.code, search.decisions, search.reversals) == (se.STATUS_SETTLED, 10, 13, 3)
 
 
 def test_update_limit():
-    search = Scripted(replace(SHORT, mnom=1050, updates=5), 0, linear)
+    search = Scripted(replace(SHORT, pnom=11025, updates=5), 0, square)
     finish(start(search))
     assert (search.status, search.code, search.decisions) == (se.STATUS_UPDATE_LIMIT, 6, 5)
 
 
 def test_held_when_the_step_would_leave_the_clamp():
-    search = Scripted(replace(SHORT, mnom=10000), 31, linear)
+    search = Scripted(replace(SHORT, pnom=100000), 31, square)
     finish(start(search))
     assert (search.status, search.code, search.decisions) == (se.STATUS_HELD, 30, 3)
 
 
 def test_held_without_excitation():
-    search = Scripted(SHORT, 16, measure=lambda code: 500)
+    search = Scripted(SHORT, 16, power=lambda code: 500)
     finish(start(search))
     assert (search.status, search.code, search.decisions) == (se.STATUS_HELD, 16, 3)
 
 
-def test_threshold_holds_a_sum_that_does_not_exceed_it():
-    # e(11) + e(9) = 1100 + 900 at c = 10, mnom = 0
-    def code(threshold, sign):
-        search = Scripted(replace(SHORT, threshold=threshold, updates=1, mnom=0), 10,
-                          lambda code: sign * linear(code))
+def test_threshold_holds_a_correlation_that_does_not_exceed_it():
+    # e^2(11) - e^2(9) = 12100^2 - 8100^2 = 80800000 at c = 10, Pnom = 0
+    def code(threshold):
+        search = Scripted(replace(SHORT, threshold=threshold, updates=1), 10, square)
         finish(start(search))
         return search.code
-    assert code(1999, 1) == 9
-    assert code(2000, 1) == 10
-    assert code(1999, -1) == 11
-    assert code(2000, -1) == 10
-
-
-def test_both_dither_sides_count_alike():
-    # e(c + 1) = +30 and e(c - 1) = -20 sum to +10 in either order
-    search = Scripted(replace(SHORT, pairs=2, updates=1, mnom=0), 10, lambda code: 30 if code == 11 else -20)
-    finish(start(search))
-    assert search.code == 9
+    assert code(80799999) == 9
+    assert code(80800000) == 10
 
 
 # ----------------------------------------------------------------------------
@@ -152,31 +142,17 @@ def test_both_dither_sides_count_alike():
 # ----------------------------------------------------------------------------
 
 def test_overload_step_goes_up_without_counting_holds():
-    search = Scripted(replace(SHORT, updates=3), 0, measure=lambda code: 0,
+    search = Scripted(replace(SHORT, updates=3), 0, power=lambda code: 0,
                       overload=lambda code: True)
     finish(start(search))
     assert (search.status, search.code, search.held_run) == (se.STATUS_UPDATE_LIMIT, 4, 0)
 
 
 def test_overload_step_stops_at_the_clamp():
-    search = Scripted(replace(SHORT, updates=4), 31, measure=lambda code: 0,
+    search = Scripted(replace(SHORT, updates=4), 31, power=lambda code: 0,
                       overload=lambda code: True)
     finish(start(search))
     assert (search.status, search.code, search.held_run) == (se.STATUS_UPDATE_LIMIT, 30, 0)
-
-
-def test_one_overloaded_block_pushes_up():
-    # the c - 1 block alone would step down, the locked c + 1 block outweighs it
-    search = Scripted(replace(SHORT, mnom=1050, updates=1), 20, linear, overload=lambda code: code == 21)
-    finish(start(search))
-    assert search.code == 21
-
-
-@pytest.mark.parametrize("measure, code", [(3999, 15), (4000, 17)])
-def test_a_measure_at_the_lock_limit_overloads(measure, code):
-    search = Scripted(replace(SHORT, mnom=1050, lock=4000, updates=1), 16, lambda applied: measure)
-    finish(start(search))
-    assert search.code == code
 
 
 @pytest.mark.parametrize("run, overloaded", [(16, False), (17, True)])
@@ -198,8 +174,8 @@ def test_held_bits_overload_the_real_block():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("fields", [{"skip": 0}, {"length": 0}, {"pairs": 0}, {"threshold": -1},
-                                    {"threshold": se.SUM_MAX + 1}, {"pairs": 64}, {"mnom": se.MEASURE_MAX + 1},
-                                    {"lock": -1}, {"length": 13200}, {"held": 1.5}])
+                                    {"threshold": se.SUM_MAX + 1}, {"pairs": 600}, {"pnom": se.POWER_MAX + 1},
+                                    {"skip": 1 << 15, "length": (1 << 15) + 1}, {"radius_shift": 1.5}])
 def test_bad_constants_raise(fields):
     with pytest.raises(ValueError):
         se.Constants(**fields)
@@ -254,32 +230,13 @@ def test_bad_run_length_raises():
 # ----------------------------------------------------------------------------
 
 def test_package_text():
-    text = se.package(se.Constants(skip=70, length=2048, threshold=5000, mnom=812, lock=1624))
+    text = se.package(se.Constants(skip=70, threshold=5000000000, pnom=812))
     lines = text.splitlines()
     assert lines[1].startswith("// regata_cal_pkg.sv")
     assert "package regata_cal_pkg;" in lines and "endpackage" in lines
-    assert "  localparam int SKIP           = 70;" in lines
-    assert "  localparam int THRESHOLD      = 5000;" in lines
-    assert "  localparam int MNOM           = 812;" in lines
-    assert "  localparam int LOCK           = 1624;" in lines
-    assert "  localparam int OVERLOAD_ERROR = -5932;" in lines
-    assert "  localparam int WEIGHT7        = -2;" in lines
+    assert "  localparam int     SKIP        = 70;" in lines
+    assert "  localparam longint THRESHOLD   = 5000000000;" in lines
+    assert "  localparam int     POLE_A      = 7332;" in lines
+    assert "  localparam int     POLE_B      = 3844;" in lines
+    assert "  localparam int     PNOM        = 812;" in lines
     assert text.endswith("endpackage\n")
-
-
-# ----------------------------------------------------------------------------
-# Measure
-# ----------------------------------------------------------------------------
-
-def test_weights_follow_the_excitation_half_period():
-    assert [se.weight(phase) for phase in range(16)] == [3, 4, 4, 3, 2, 1, -1, -2, -3, -4, -4, -3, -2, -1, 1, 2]
-
-
-def test_measure_of_a_bitstream_following_the_weights():
-    # every block reaches 40 a period, the largest measure, and locks
-    search = start(se.Search(se.Constants(skip=16, length=64, pairs=1, lock=160), 16))
-    for _ in range(16 + 63):
-        search.clock(int(se.weight(search.phase) > 0))
-    assert search.measure == 160 - 2
-    search.clock(int(se.weight(search.phase) > 0))
-    assert search.code + search.dither() == 15 and search.first_overload

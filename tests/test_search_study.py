@@ -6,15 +6,14 @@ from dataclasses import replace
 
 import pytest
 
-from model import loop, mnom_study, search, search_study
+from model import loop, pnom_study, search, search_study
 
 SHORT = search.Constants(skip=32, length=160, pairs=2, threshold=0, updates=20, held=4)
 
 
 def short_constants(parameters, rho):
-    measures, _, _ = mnom_study.block_measures(loop.Plants(parameters, [1], rho=rho), SHORT, [14], 8)
-    nominal = int(measures.mean())
-    return replace(SHORT, mnom=nominal, lock=mnom_study.lock(nominal))
+    powers, _, _ = pnom_study.block_powers(loop.Plants(parameters, [1], rho=rho), SHORT, [14], 8)
+    return replace(SHORT, pnom=int(powers.mean()))
 
 
 @pytest.mark.parametrize("corner, rho", [("tt", 1.0), ("fast_hot", 0.805), ("fast_hot", 0.45)])
