@@ -251,7 +251,7 @@ corner that made them.
    is flat or falls, the dither correlation points the wrong way and three
    reversals freeze the code there. The square-wave excitation at fs/16
    does not dominate the band power, so idle patterns of the 1-bit loop
-   still set its shape. Three attempts are recorded, each from codes 0 and
+   still set its shape. Four attempts are recorded, each from codes 0 and
    31 in the model bench:
 
    1. S = 512, L = 4096, M = 8, threshold 2^23, with Pnom from the stand-in
@@ -270,10 +270,42 @@ corner that made them.
       code 0 and code 31: tt codes 11 and 12 (-6.4% and -4.4%), slow_cold
       codes 4 and 30 (-4.3% and +58.7%), fast_hot codes 3 and 25 (-36.6%
       and -0.8%). SNDR after calibration is 83.0, 81.9 and 33.7 dB.
+   4. The band power is replaced by a synchronous demodulation of the
+      bitstream at the excitation phase. Each block sums b(n) w(p) over L
+      clocks, with b = ±1 and weights 3, 4, 4, 3, 2, 1, -1, -2 for phases
+      0 to 7 of the excitation (4 cos(2π(p - 1.5)/16), rounded), negated
+      for phases 8 to 15. The error of a block is m - mnom, the errors of
+      both dither sides are summed over M pairs, and a positive sum steps
+      the code down. A bit run over 16 clocks or a measure at or above
+      the lock limit 4422 (2.5 mnom) makes a block overloaded, and an
+      overloaded block adds the lowest error that a block can give. S =
+      256, L = 2048, M = 4, threshold 0, and mnom = 1769 from the tt block
+      figures. The model bench at commit 577cef6 gives, from code 0 and
+      code 31, tt codes 14 and 13 (-0.5% and -2.5%), slow_cold codes 5 and
+      5 (-1.9%) and fast_hot codes 25 and 23 (-0.8% and -4.0%), so
+      ``rc_residual`` is met at tt and slow_cold and missed at fast_hot
+      (-4.025%). SNDR after calibration is 83.2, 82.4 and 83.4 dB, and
+      ``settle_clocks`` is 497666, 534530 and 589826.
+      ``make search-study`` at the same commit (report in
+      ``studies/search_study_demodulated.txt``) finds the mean measure
+      monotonic in RC at every corner, with mnom crossings at codes 13.92,
+      5.81 and 25.02 against nominal RC at 14.23, 5.78 and 25.47. The low
+      codes no longer trap the search, because the measure at tt codes 0
+      to 3 stays below mnom (0.86 to 0.94 of it) and the few locked blocks
+      at code 0 count as overload. Still, 2.00% of the decisions step
+      away from the crossing (181 of 9072), 149 of them within three codes
+      of it, and 20-seed searches freeze up to +5.5%, +5.3% and +5.7% RC
+      from code 0 and up to +7.5%, +7.7% and +7.4% from code 31 at tt,
+      slow_cold and fast_hot (13 to 18 of each 20 within ±4%). An input
+      offset of either sign moves the crossing down, by 1.6 codes at
+      ±9 mV and by 2.1 codes at ±18 mV. The scatter near the crossing is
+      likely the idle pattern of the loop, which can lock to the
+      excitation and then holds its part of the measure over many blocks
+      instead of averaging away. The search is unchanged.
 
-   The next step is an error measure that P's idle-pattern part cannot
-   fold: a larger excitation weight, or a correlation with the known
-   excitation phase in place of band power.
+   The next step is an error measure that the idle pattern cannot hold
+   over a decision, for example a dither of the excitation's phase from
+   block to block, or a longer decision near the crossing.
 
 3.2 The loop model clipped x1 where OTA1 is still linear
    OTA1's static transfer was swept over ±0.6 V of differential output
