@@ -154,9 +154,8 @@ devices, wcs passives, 1.08 V, -10 C) and fast_hot (ff devices, bcs
 passives, 1.32 V, 70 C).
 
 The rows of the specification are listed below, one column per corner. Two
-figures in a cell are at -10 C and 70 C. The model figures come from the
-model bench at commit 6d68367 and the logic figures from a clean-clone CI
-run of commit 93dbf79. The transistor figures come from the runs that the
+figures in a cell are at -10 C and 70 C. The model figures come from a
+clean-clone CI run of commit c1ea418, as are the logic figures. The transistor figures come from the runs that the
 README names for each row.
 
 .. list-table::
@@ -213,15 +212,15 @@ README names for each row.
      - schematic
    * - SNDR at -6 dBFS, 500 Hz, after calibration
      - ≥ 76 dB
-     - 78.2 dB
-     - 82.7 dB
-     - 62.2 dB
+     - 82.5 dB
+     - 82.4 dB
+     - 71.5 dB
      - model
    * - Residual RC error after calibration, either end
      - ± 4 %
-     - -24.4 %
-     - +10.6 %
-     - -39.8 %
+     - +12.0 %
+     - +13.0 %
+     - -33.3 %
      - model
    * - Integrator 1 step per clock, model against transistors
      - ± 3 %
@@ -231,9 +230,9 @@ README names for each row.
      - model, schematic
    * - Calibration settled, either end (stretch)
      - ≤ 65536 clocks
-     - 387074
-     - 442370
-     - 239618
+     - 368642
+     - 423938
+     - 276482
      - model
 
 5. Calibration
@@ -338,8 +337,8 @@ areas are listed below.
      - Area
    * - Integrator 1, drawn (OTA1, CMFB1, R1in, R1dac, both banks)
      - 0.508 mm²
-   * - regata_cal, routed (4870 cells)
-     - 53990 µm²
+   * - regata_cal, routed (4721 cells)
+     - 52704 µm²
 
 .. figure:: integrator1_layout.png
 
@@ -351,7 +350,7 @@ areas are listed below.
 ``regata_cal`` goes through the stock OpenROAD flow for ihp-sg13g2 with a
 1.024 MHz clock. OpenSTA then times it at the slow (1.08 V, 125 C) and the
 fast (1.32 V, -40 C) Liberty corner, each alone, with a 5% derate. The
-results of the CI run of commit 93dbf79 are listed below.
+results of the CI run of commit c1ea418 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -361,11 +360,11 @@ results of the CI run of commit 93dbf79 are listed below.
      - Slow
      - Fast
    * - Worst setup slack
-     - 777.7 ns
-     - 779.7 ns
+     - 778.3 ns
+     - 779.9 ns
    * - Worst hold slack
-     - 0.364 ns
-     - 0.125 ns
+     - 0.371 ns
+     - 0.127 ns
    * - Detailed-route violations
      - 0
      -
@@ -378,7 +377,7 @@ with its reason.
 
 * The trim search freezes far from nominal RC from one end of the range at
   every corner in the model, so the residual RC error is not met, and at
-  fast_hot the code left from code 0 takes the SNDR down to 62.2 dB. The
+  fast_hot the code left from code 0 takes the SNDR down to 71.5 dB. The
   mean block power crosses Pnom within 0.4 code of nominal RC, but 18.7% of
   the search decisions step the wrong way, and at tt the power folds below
   code 4, where OTA1 saturates and the bitstream locks to the excitation.
@@ -398,7 +397,7 @@ with its reason.
 
 The plots below are written by ``scripts/plots.py`` (``make plots``) from
 the model bench at every corner. These were drawn from the model bench's
-runs at commit 6d68367.
+runs in the CI run of commit c1ea418.
 
 .. figure:: spectrum.png
 

@@ -34,8 +34,11 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
      - The model bench runs the search from codes 0 and 31 at every corner
        and prints ``rc_error_pct`` (``rc_residual``). ``make search-study``
        at 5be50af gave a wrong-step rate of 18.7%, and 1 to 13 of 20 seeds
-       within ±4% from each end (``studies/search_study.txt``). Not met
-       (``signoff/pending``).
+       within ±4% from each end (``studies/search_study.txt``). A
+       demodulation of the bitstream at the excitation phase in place of
+       band power gave a monotonic measure and 2.0% wrong steps, with
+       20-seed residuals up to +7.7% (``doc/failures.rst``, 3.1, attempt
+       4), so the search is unchanged. Not met (``signoff/pending``).
    * - F2
      - Pnom from the ideal zero-input loop is never reached by a real part with
        offset, and OTA1's offset reaches the input doubled.

@@ -21,7 +21,7 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim` on the tree of commit 93dbf79). The model rows come from `signoff sim signoff/regata.toml model --corner C` at commit 6d68367, and the logic rows from the CI run named in section 1.8.
+The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim` on the tree of commit 93dbf79). The model and logic rows come from the CI run of commit c1ea418 (`.ci/run` on a clean clone with an empty HOME), named in section 1.8.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -33,11 +33,11 @@ The rows of the specification that exist so far are listed below, one column per
 | ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.215 mV | 0.209 mV | 0.224 mV | schematic |
 | int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 112.5 / 66.4 | 120.5 / 71.2 | 85.9 / 62.0 | schematic |
 | int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
-| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 78.2 dB | 82.7 dB | 62.2 dB | model |
-| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -24.4 % | +10.6 % | -39.8 % | model |
+| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 82.5 dB | 82.4 dB | 71.5 dB | model |
+| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | +12.0 % | +13.0 % | -33.3 % | model |
 | model_step: model against the transistor step deck, worst code | ± 3 % | -0.26 % | +0.16 % | +0.78 % | model and schematic |
 | cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 777.7 ns, 0.125 ns | | | OpenROAD, OpenSTA |
+| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 778.3 ns, 0.127 ns | | | OpenROAD, OpenSTA |
 
 With integrator 1 extracted (a branch commit that gives it its layout key in `signoff/regata.toml`, and `signoff sim signoff/regata.toml BENCH --corner C` on it), the short benches gave the figures below, every one met. All 40 `ota_offset` samples give a figure at every corner since the DC fixture dropped its nodeset (`doc/failures.rst`, 2.10). The tracking bench at tt stopped with "timestep too small" at 1.441 ms on the extracted cell, after 4018 s of CPU time, so `signoff/regata.toml` still simulates integrator 1's schematic and the move waits in `signoff/pending`. The extracted cell holds one transistor instance for each finger, 236 against the schematic's 48, which is most of the extra CPU time.
 
@@ -59,7 +59,7 @@ The tracking bench also prints the figures below, from the same CI run at tt.
 | Window truncation term, worst level | 0.047 %FS |
 | Output common modes settled to 10 mV, from the end of the supply ramp | 9.8 us |
 | x1 range per side, x2 range per side | 0.283 to 0.923 V, 0.279 to 0.927 V |
-| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 |
+| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 (2469 s in the CI run of c1ea418, with the same timepoints and iterations, on a machine with five more busy processes) |
 
 At slow_cold and fast_hot the tracking run stops with "timestep too small" at a rising clock edge. The cause is known and not removed: a Newton iterate runs away to NaN while the comparator decides, because the kit's PSP103 has no voltage limiting (`doc/failures.rst`, 2.5).
 
@@ -120,7 +120,7 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) 
 
 The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors, switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer from rail to rail (`ota1.sp`), OTA2's gain and bandwidth (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, `model/search.py` runs the search exactly as the logic does, from code 0 and from code 31, and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration. The block runs take about 80 s of ngspice CPU time a corner, and the whole bench about 2 to 4 minutes, since each search stops 64 clocks after done.
 
-The block figures that the model read are listed below, from the model bench's runs in the CI run of commit 93dbf79. Later runs read the same figures.
+The block figures that the model read are listed below, from the model bench's runs in the CI run of commit 93dbf79. The CI run of c1ea418 read the same scalar figures.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -134,18 +134,18 @@ The block figures that the model read are listed below, from the model bench's r
 
 OTA1's static transfer is swept with x1 from -1.7 to +1.7 V differential (69 points). It stays linear to about 1.10 V at tt, 0.94 V at slow_cold and 1.24 V at fast_hot, and saturates at ±1.18, ±1.06 and ±1.29 V, where the model clips x1.
 
-The search results from both ends and the SNDR after calibration are listed below, from `signoff sim signoff/regata.toml model --corner C` at commit 6d68367. The residual is the RC error of integrator 1 (and of integrator 2, which shares the code) at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz.
+The search results from both ends and the SNDR after calibration are listed below, from the CI run of commit c1ea418. The model bench at commit 6d68367, before the DC fixture of `benches/model/ota1.sp` lost its nodeset, read OTA1 at a slightly different operating point, and its searches froze at other codes (-24.4%, +10.6% and -39.8% worst), which shows how far the frozen code moves with small changes. The residual is the RC error of integrator 1 (and of integrator 2, which shares the code) at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Frozen code from 0, status, clocks | 2, settled, 92162 | 4, settled, 202754 | 1, held, 147458 |
-| Frozen code from 31, status, clocks | 14, settled, 387074 | 10, settled, 442370 | 24, settled, 239618 |
-| RC error from 0 / from 31, integrator 1 | -24.4 / -0.5 % | -4.3 / +10.1 % | -39.8 / -2.4 % |
-| SNDR after calibration, lower code | 78.2 dB | 82.7 dB | 62.2 dB |
+| Frozen code from 0, status, clocks | 15, settled, 368642 | 5, settled, 184322 | 5, settled, 276482 |
+| Frozen code from 31, status, clocks | 20, settled, 294914 | 11, settled, 423938 | 24, settled, 239618 |
+| RC error from 0 / from 31, integrator 1 | +1.5 / +11.5 % | -1.9 / +12.5 % | -33.3 / -2.4 % |
+| SNDR after calibration, lower code | 82.5 dB | 82.4 dB | 71.5 dB |
 | Model step against transistors, worst of codes 0, 16, 31 | -0.26 % | +0.16 % | +0.78 % |
-| Pnom constant / fresh from this run's figures | 1474635 / 1491000 | | |
+| Pnom constant / fresh from this run's figures | 1474635 / 1450925 | | |
 
-The search leaves the code far from nominal from one end at every corner, so `rc_residual` is not met, and at fast_hot the code from 0 (-39.8%) takes the SNDR down to 62.2 dB. The worst residual at slow_cold is integrator 2's, +10.6%. The cause and the three recorded attempts are in `doc/failures.rst`, 3.1 and 3.3. The model's step agrees with the transistor step deck within 0.8% at every corner, and the fresh Pnom at tt lies 1.1% above the constant, inside its 1.4% standard error.
+The search leaves the code far from nominal from one end at every corner, so `rc_residual` is not met, and at fast_hot the code from 0 (-33.3%) takes the SNDR down to 71.5 dB. The worst residuals at tt and slow_cold are integrator 2's, +12.0% and +13.0%. The cause and the three recorded attempts are in `doc/failures.rst`, 3.1 and 3.3. The model's step agrees with the transistor step deck within 0.8% at every corner, and the fresh Pnom at tt lies 1.6% below the constant, about one standard error of the fresh value (1.4%).
 
 `make search-study` runs the search over 20 seeds from each end at each corner, the block power against code, the Pnom crossing under input offsets and fixed codes 0 and 2 at fast_hot, and writes `studies/search_study.txt` (about 25 minutes on 3 cores, from the model bench's figures of commit 2516bd5). Its summary is below. P/Pnom is the mean block power over 12 lanes centred at the code.
 
@@ -159,7 +159,7 @@ The search leaves the code far from nominal from one end at every corner, so `rc
 
 Over all decisions 18.7% stepped the wrong way, against the 0.1% aim. At tt the Pnom crossing moves by -1.05 and -1.15 codes for input offsets of -9 and +9 mV, and by -1.78 and -1.69 codes for -18 and +18 mV, against one code. The Pnom crossing itself lies within 0.4 code of nominal RC at every corner, so the error measure points at the right code on average. The searches fail because of the scatter and because P folds below code 4 at tt, where OTA1 saturates and the bitstream locks to the excitation with runs of 8 clocks, so the overload rule never fires (`doc/failures.rst`, 3.3).
 
-`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the model bench runs at commit 6d68367 (code 2 at tt). SNDR peaks at 79.0 dB at -9 dBFS, gives 78.2 dB at -6 dBFS and falls to 70.6 dB at -2 dBFS.
+`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit c1ea418 (code 15 at tt).
 
 ![Spectrum at -6 dBFS](doc/spectrum.png)
 
@@ -176,14 +176,14 @@ The search constants and the nominal block power Pnom are constants of the logic
 | Mismatching clocks, 14 cases | 0 |
 | Unknown outputs after reset, 34135 clocks | 0 |
 | Detailed-route violations | 0 |
-| Worst setup slack, slow / fast | 777.7 / 779.7 ns |
-| Worst hold slack, slow / fast | 0.364 / 0.125 ns |
-| Area (routed, buffers included), cells | 53990 um2, 4870 |
+| Worst setup slack, slow / fast | 778.3 / 779.9 ns |
+| Worst hold slack, slow / fast | 0.371 / 0.127 ns |
+| Area (routed, buffers included), cells | 52704 um2, 4721 |
 | CPU time of cal-rtl, cal-flow | 73 s, about 7.4 min |
 
 ### 1.8 CI
 
-`.ci/run` on a clean clone of commit 93dbf79 with an empty HOME took 41 minutes (2483 s) on 8 cores, with a three-process model study running beside it from minute 9, and ended with `SIGNOFF OPEN` for regata (every failure is in `signoff/pending`), `SIGNOFF PASS` for integrator1 and 203 tests passed. The spec runs took 1586 s, led by the tracking run at tt, and the four planted faults of regata took 823 s. Every fault was caught, as listed below. The tracking run gave the same bit means, power, cm_settle_us and truncation term as the run of 1887b3a quoted in section 1.1.
+`.ci/run` on a clean clone of commit c1ea418 with an empty HOME took 48 minutes (about 2890 s) on 8 cores, with a search study and a comparator study (five processes in all) running beside it, and ended with `SIGNOFF OPEN` for regata (every failure is in `signoff/pending`), `SIGNOFF PASS` for integrator1 and 212 tests passed. The spec runs took 2471 s, led by the tracking run at tt (2469 s of CPU time under that load, 1492 s in the CI run of 1887b3a for the same timepoints), and the four planted faults of regata took 293 s. Every fault was caught, as listed below. The tracking run gave the same bit means, power, cm_settle_us and truncation term as the run of 1887b3a quoted in section 1.1.
 
 | Fault | Caught by |
 |---|---|
