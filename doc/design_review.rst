@@ -11,8 +11,8 @@ Regata design review
 
 The plan was broken by working concrete cases through it before design started.
 The table below keeps each finding with its failing case, its severity, the fix
-and the test or run that covers it. "Not built yet" marks a part that comes
-later. That part's row stands in ``signoff/pending`` with the rule it must keep.
+and the test or run that covers it. A row that is not met yet stands in
+``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +117,9 @@ later. That part's row stands in ``signoff/pending`` with the rule it must keep.
 2. Second review of the plan
 ============================
 
-A second reading of the plan raised five more cases. R3 was simulated, since
-its parts exist. The others concern parts not built yet or the interface, and
-their rules are recorded where those parts will be built.
+A second reading of the plan raised five more cases. R3 was simulated when
+it was raised, since its parts existed. The others concerned parts built
+later or the interface, and each row names the run that now covers it.
 
 .. list-table::
    :header-rows: 1
