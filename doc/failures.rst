@@ -145,10 +145,7 @@ corner that made them.
 
    A later bisect ran the comparator alone at fast_hot, with a 2 mV sine
    between its inputs, an ideal 1 ns clock edge and reltol 1e-3, for
-   2 ms (about 2046 clocks). The stop times below are each at the first
-   instant of a clock edge, at the breakpoint itself, before the clock has
-   moved. Newton then fails at every step down to 6e-20 s, so the bad value
-   is already in the state carried from the last accepted point.
+   2 ms (about 2046 clocks). Each stop below comes at a clock edge.
 
    ======================================================  ===============
    Comparator variant                                       Stop
@@ -171,6 +168,79 @@ corner that made them.
    backward Euler makes it far worse. The whole-modulator runs of
    ``make swing-run`` (slow_cold) and ``make overload-run`` (fast_hot,
    code 2) stopped the same way at 1.431 ms and 0.986 ms.
+
+   The cause was then found with a probe around the kit's PSP103
+   evaluation, outside the project, that logs the terminal voltages each
+   device is given and flags any current or charge that is not finite. The
+   probe changes no value, and the runs stop at the same instants with it.
+   The accepted solution before each stop is sound, and the NaN is made
+   inside the step that fails:
+
+   - At fast_hot (stop at 111.375 us) the last accepted point is 0.3 ns into
+     the rising edge, and the failing step is 0.4 ns long, where the edges
+     before it took 0.15 ns from the same point. In its first iterations
+     the clock inverter's output clkb falls to -0.54 V against a solution
+     near 0.16 V, the buffered clock rises to 1.56 V, the tail falls to
+     -1.2 V and xn and xp to -5.5 V. The latch then swings wider at every
+     iteration, to 1e7 V by about the 35th, where PSP103 returns NaN.
+   - At slow_cold (stop at 1.68657 ms) the failing step is 0.11 ns long and
+     starts 1.25 ns after the edge, while ln and lp regenerate (0.71 and
+     0.33 V). The iterates ring between -4 and +4 V for ten iterations,
+     jump to kilovolts in the SR latch at the eleventh and are NaN by the
+     twentieth.
+
+   ngspice then cuts the step by 8 and retries, but it starts every retry
+   from the last iterate of the failed one. The built-in models predict
+   their terminal voltages from their own stored state at the first
+   iteration of a step, while an OSDI model reads them from that iterate,
+   so every retry is NaN from its first iteration until the step reaches
+   6e-20 s. A Newton failure is therefore fatal once its iterate is NaN,
+   and the rate of such failures is what moves with every change in the
+   table. PSP103 as
+   compiled uses no ``$limit`` or ``limexp``, and it puts a fixed 1e-15 S
+   between its internal drain and source in place of the simulator's gmin,
+   so neither gmin nor itl4 (which ngspice raises to 100 in any case) can
+   hold it back. ngspice has no option that restores the last accepted
+   solution before a retry. In an operating point, a device with drain and
+   source held at exactly the same voltage, at zero and at full gate drive,
+   gives finite results, so the NaN does not come from an exact singular
+   point of the model.
+
+   The whole modulator fails the same way. In its tracking run at fast_hot
+   with chgtol 1e-16 (stop at 0.296 ms, table below), the first NaN comes
+   from the NMOS of the comparator's buffer on ln, given a drain iterate of
+   -3.4e9 V, in a step that ends 5 ns after a rising edge.
+
+   Options and bench changes that shorten the steps at the decision were
+   then run on the comparator alone for 2 ms, with the results below
+   ("none" is a complete run, and an empty cell was not run).
+
+   ==============================================  ==========  ==========  ==========
+   Comparator alone                                fast_hot    tt          slow_cold
+   ==============================================  ==========  ==========  ==========
+   Ideal 1 ns edge, as in the table above          111.375 us  345.750 us  1.68657 ms
+   Ideal edge, trtol 1                             1.957 ms
+   Ideal edge, chgtol 1e-16                        none        1.939 ms    none
+   0.1 ns vertices on both edges                   none        none        none
+   The same, on to 2 ns after the rising edge      none        none        none
+   ==============================================  ==========  ==========  ==========
+
+   On the whole modulator the same changes only move the stop, as the
+   table below shows. The first row repeats the third attempt above, and
+   each other row is ``signoff sim`` of ``signoff/regata.toml`` at c1ea418
+   with the one change named.
+
+   ==============================================  ==========  ==========
+   Tracking bench                                  fast_hot    slow_cold
+   ==============================================  ==========  ==========
+   As committed (0.1 ns vertices on both edges)    1.142 ms    1.281 ms
+   The same, on to 2 ns after the rising edge                  0.346 ms
+   chgtol 1e-16                                    0.296 ms
+   ==============================================  ==========  ==========
+
+   A cure needs either voltage limiting in the compiled PSP103 or an
+   ngspice that restarts a failed step from the last accepted solution,
+   and neither is the project's to change.
 
 2.6 Tracking bench CPU time
    The whole modulator took about 80 CPU-minutes at tt at reltol 1e-4.
