@@ -235,7 +235,7 @@ corner that made them.
    ==============================================  ==========  ==========
    As committed (0.1 ns vertices on both edges)    1.142 ms    1.281 ms
    The same, on to 2 ns after the rising edge                  0.346 ms
-   chgtol 1e-16                                    0.296 ms
+   chgtol 1e-16                                    0.296 ms    1.326 ms
    ==============================================  ==========  ==========
 
    A cure needs either voltage limiting in the compiled PSP103 or an
