@@ -209,7 +209,11 @@ corner that made them.
    The whole modulator fails the same way. In its tracking run at fast_hot
    with chgtol 1e-16 (stop at 0.296 ms, table below), the first NaN comes
    from the NMOS of the comparator's buffer on ln, given a drain iterate of
-   -3.4e9 V, in a step that ends 5 ns after a rising edge.
+   -3.4e9 V, in a step that ends 5 ns after a rising edge. The committed
+   bench at slow_cold stops at 1.28148 ms with the probe, as without it,
+   in a step that also ends 5 ns after a rising edge. There the first NaN
+   comes from a PMOS of integrator 2's OTA, given a drain iterate of
+   2.3e7 V, once the diverging iterate has spread from the comparator.
 
    Options and bench changes that shorten the steps at the decision were
    then run on the comparator alone for 2 ms, with the results below
