@@ -213,7 +213,7 @@ corner that made them.
    bench at slow_cold stops at 1.28148 ms with the probe, as without it,
    in a step that also ends 5 ns after a rising edge. There the first NaN
    comes from a PMOS of integrator 2's OTA, given a drain iterate of
-   2.3e7 V, once the diverging iterate has spread from the comparator.
+   2.3e7 V.
 
    Options and bench changes that shorten the steps at the decision were
    then run on the comparator alone for 2 ms, with the results below
