@@ -382,8 +382,9 @@ with its reason.
   the search decisions step the wrong way, and at tt the power folds below
   code 4, where OTA1 saturates and the bitstream locks to the excitation.
 * The whole-modulator tracking run stops with "timestep too small" at
-  slow_cold and fast_hot. A Newton iterate in the comparator runs away to
-  NaN, because the kit's PSP103 has no voltage limiting. It completes at tt.
+  slow_cold and fast_hot. One Newton step at the comparator's decision
+  diverges to NaN, because the kit's PSP103 has no voltage limiting, and
+  ngspice retries every shorter step from that NaN. It completes at tt.
 * The tracking run takes about 25 CPU-minutes at tt, against an aim of 20.
 * The modulator benches still simulate integrator 1's schematic. On the
   extracted cell every short bench meets its row at every corner, but the

@@ -203,9 +203,11 @@ names the run that covers it.
        logic-driven pins now come from kit buffer cells, and the clock's
        1 ns edges carry a vertex every 0.1 ns, so no step spans the
        decision. tt now runs through, slow_cold and fast_hot still stop
-       (``doc/failures.rst``, 2.5). A bisect of the comparator alone shows
-       that every part can be the one that fails and that a smooth clock
-       with no breakpoints stops sooner.
+       (``doc/failures.rst``, 2.5). A probe around the model's evaluation
+       showed one diverging Newton step at the decision, and that ngspice
+       starts every shorter retry from its NaN iterate, because an OSDI
+       model reads its voltages from it. The cure lies in the compiled
+       model or the simulator, not in the project.
      - ``tracking`` at every corner. ``function`` stays in
        ``signoff/pending`` at slow_cold and fast_hot.
    * - R7

@@ -61,7 +61,7 @@ The tracking bench also prints the figures below, from the same CI run at tt.
 | x1 range per side, x2 range per side | 0.283 to 0.923 V, 0.279 to 0.927 V |
 | CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 (2469 s in the CI run of c1ea418, with the same timepoints and iterations, on a machine with five more busy processes) |
 
-At slow_cold and fast_hot the tracking run stops with "timestep too small" at a rising clock edge. The cause is known and not removed: a Newton iterate runs away to NaN while the comparator decides, because the kit's PSP103 has no voltage limiting (`doc/failures.rst`, 2.5).
+At slow_cold and fast_hot the tracking run stops with "timestep too small" just after a rising clock edge. The cause is known and cannot be removed in the project. One Newton step at the comparator's decision diverges to NaN, because the kit's PSP103 has no voltage limiting, and ngspice starts every shorter retry from that NaN, because an OSDI model reads its terminal voltages from the failed iterate (`doc/failures.rst`, 2.5). Shorter steps at the decision (trtol, chgtol, more clock vertices) move the stop but do not remove it.
 
 ### 1.2 Decks outside CI
 
