@@ -39,7 +39,7 @@ The rows of the specification that exist so far are listed below, one column per
 | cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 778.3 ns, 0.127 ns | | | OpenROAD, OpenSTA |
 
-With integrator 1 extracted (a branch commit that gives it its layout key in `signoff/regata.toml`, and `signoff sim signoff/regata.toml BENCH --corner C` on it), the short benches gave the figures below, every one met. All 40 `ota_offset` samples give a figure at every corner since the DC fixture dropped its nodeset (`doc/failures.rst`, 2.10). The tracking bench at tt stopped with "timestep too small" at 1.441 ms on the extracted cell, after 4018 s of CPU time, so `signoff/regata.toml` still simulates integrator 1's schematic and the move waits in `signoff/pending`. The extracted cell holds one transistor instance for each finger, 236 against the schematic's 48, which is most of the extra CPU time.
+With integrator 1 extracted (`studies/extracted.toml`, which gives it its layout key, run as `signoff sim studies/extracted.toml BENCH --corner C` after `make layout`), the short benches gave the figures below, every one met. They were run on a commit with the same circuits and decks as this tree, apart from integrator 1's estimated wire loads, which the extracted cell does not read. All 40 `ota_offset` samples give a figure at every corner since the DC fixture dropped its nodeset (`doc/failures.rst`, 2.10). The tracking bench at tt stopped with "timestep too small" at 1.441 ms on the extracted cell, after 4018 s of CPU time, so `signoff/regata.toml` still simulates integrator 1's schematic and the move waits in `signoff/pending`. The extracted cell holds one transistor instance for each finger, 236 against the schematic's 48, which is most of the extra CPU time.
 
 | Row, extracted integrator 1 | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -272,8 +272,8 @@ Other targets are listed below. Only `cal-rtl` and `cal-flow` run in CI, as benc
 | `rtl/`, `tb/`, `flow/` | Calibration logic, its testbenches and its OpenROAD flow script |
 | `tests/` | pytest, planted faults in `tests/faults/` |
 | `signoff/` | Configurations, locked limits and the pending list |
-| `crossings/`, `studies/` | Configurations for the runs outside CI |
+| `crossings/`, `studies/` | Configurations for the runs outside CI, and the reports that `make search-study` writes |
 | `doc/` | Datasheet, design review table, design failures and plots |
-| `scripts/` | Netlist builder |
+| `scripts/` | Netlist builder and datasheet plots |
 
 Block netlists are generated into `build/netlist/` by `scripts/netlist.sh` from the schematics and the hand-written SPICE, and are never committed. The GDS, extraction and waveforms stay in `build/` too.
