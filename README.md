@@ -59,7 +59,7 @@ The tracking bench also prints the figures below, from the same CI run at tt.
 | Window truncation term, worst level | 0.047 %FS |
 | Output common modes settled to 10 mV, from the end of the supply ramp | 9.8 us |
 | x1 range per side, x2 range per side | 0.283 to 0.923 V, 0.279 to 0.927 V |
-| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 (2469 s in the CI run of c1ea418, with the same timepoints and iterations, on a machine with five more busy processes) |
+| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 (1855 s in the CI run of 1b1fe00 and 2469 s in that of c1ea418, beside five busy processes, for the same timepoints and iterations) |
 
 At slow_cold and fast_hot the tracking run stops with "timestep too small" just after a rising clock edge. The cause is known and cannot be removed in the project. One Newton step at the comparator's decision diverges to NaN, because the kit's PSP103 has no voltage limiting, and ngspice starts every shorter retry from that NaN, because an OSDI model reads its terminal voltages from the failed iterate (`doc/failures.rst`, 2.5). Shorter steps at the decision (trtol, chgtol, more clock vertices) move the stop but do not remove it.
 
@@ -183,7 +183,7 @@ The search constants and the nominal block power Pnom are constants of the logic
 
 ### 1.8 CI
 
-`.ci/run` on a clean clone of commit c1ea418 with an empty HOME took 48 minutes (about 2890 s) on 8 cores, with a search study and a comparator study (five processes in all) running beside it, and ended with `SIGNOFF OPEN` for regata (every failure is in `signoff/pending`), `SIGNOFF PASS` for integrator1 and 212 tests passed. The spec runs took 2471 s, led by the tracking run at tt (2469 s of CPU time under that load, 1492 s in the CI run of 1887b3a for the same timepoints), and the four planted faults of regata took 293 s. Every fault was caught, as listed below. The tracking run gave the same bit means, power, cm_settle_us and truncation term as the run of 1887b3a quoted in section 1.1.
+`.ci/run` on a clean clone of commit 1b1fe00 with an empty HOME took 37.5 minutes (2249 s) on 8 cores with nothing else running, and ended with `SIGNOFF OPEN` for regata (every failure is in `signoff/pending`), `SIGNOFF PASS` for integrator1 and 212 tests passed. The spec runs took 1856 s, led by the tracking run at tt (1855 s of CPU time), and the four planted faults of regata took 279 s. Its model, logic and tracking figures equal those of the CI run of c1ea418 that the tables above quote, which took 48 minutes beside five other busy processes (tracking 2469 s of CPU time). Every fault was caught, as listed below.
 
 | Fault | Caught by |
 |---|---|
