@@ -32,6 +32,36 @@ SEED = 20260
 # Block powers, many lanes at once
 # ----------------------------------------------------------------------------
 
+def measure_block(plants, constants, trims, enables, phase):
+    """One block of every lane, in the search's own integer arithmetic.
+
+    Returns the block power summed after the skip, the longest run of one
+    bit value after the skip, and the excitation phase at the block's end.
+    """
+    a, b = constants.pole_a, constants.pole_b
+    lanes = plants.lanes
+    state1 = np.zeros(lanes, np.int64)
+    state2 = np.zeros(lanes, np.int64)
+    power = np.zeros(lanes, np.int64)
+    run = np.zeros(lanes, np.int64)
+    longest = np.zeros(lanes, np.int64)
+    last = np.zeros(lanes, np.int8)
+    for count in range(constants.skip + constants.length):
+        bit = plants.clock(trims, (phase >> 3) & 1, enables)
+        phase = (phase + 1) & 15
+        sample = np.where(bit == 1, 1 << search.INPUT_SHIFT, -(1 << search.INPUT_SHIFT))
+        output = sample + ((a * state1) >> search.COEFF_FRAC) - ((b * state2) >> search.COEFF_FRAC)
+        output = np.clip(output, -search.STATE_MAX, search.STATE_MAX)
+        state2, state1 = state1, output
+        if count >= constants.skip:
+            scaled = output >> constants.power_shift
+            power = np.minimum(power + scaled * scaled, search.POWER_MAX)
+            run = np.where(bit == last, run + 1, 1) if count > constants.skip else np.ones(lanes, np.int64)
+            longest = np.maximum(longest, run)
+        last = bit
+    return power, longest, phase
+
+
 def block_powers(plants, constants, centres, blocks, dither=True):
     """Block powers P of every lane, in the search's own integer arithmetic.
 
@@ -41,7 +71,6 @@ def block_powers(plants, constants, centres, blocks, dither=True):
     sign of every block and the longest run of one bit value per block.
     """
     centres = np.broadcast_to(np.asarray(centres, np.int64), (plants.lanes,))
-    a, b = constants.pole_a, constants.pole_b
     lanes = plants.lanes
     powers = np.zeros((lanes, blocks), np.int64)
     runs = np.zeros((lanes, blocks), np.int64)
@@ -59,25 +88,7 @@ def block_powers(plants, constants, centres, blocks, dither=True):
         signs[block] = sign
         trims = centres + sign
 
-        state1 = np.zeros(lanes, np.int64)
-        state2 = np.zeros(lanes, np.int64)
-        power = np.zeros(lanes, np.int64)
-        run = np.zeros(lanes, np.int64)
-        longest = np.zeros(lanes, np.int64)
-        last = np.zeros(lanes, np.int8)
-        for count in range(constants.skip + constants.length):
-            bit = plants.clock(trims, (phase >> 3) & 1, 1)
-            phase = (phase + 1) & 15
-            sample = np.where(bit == 1, 1 << search.INPUT_SHIFT, -(1 << search.INPUT_SHIFT))
-            output = sample + ((a * state1) >> search.COEFF_FRAC) - ((b * state2) >> search.COEFF_FRAC)
-            output = np.clip(output, -search.STATE_MAX, search.STATE_MAX)
-            state2, state1 = state1, output
-            if count >= constants.skip:
-                scaled = output >> constants.power_shift
-                power = np.minimum(power + scaled * scaled, search.POWER_MAX)
-                run = np.where(bit == last, run + 1, 1) if count > constants.skip else np.ones(lanes, np.int64)
-                longest = np.maximum(longest, run)
-            last = bit
+        power, longest, phase = measure_block(plants, constants, trims, 1, phase)
         powers[:, block] = np.where(longest > search.RUN_LIMIT, search.POWER_MAX, power)
         runs[:, block] = longest
     return powers, signs, runs

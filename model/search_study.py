@@ -167,7 +167,6 @@ def search_lanes(parameters, rho, constants, starts, seeds):
     lanes = len(seeds)
     plants = loop.Plants(parameters, seeds, rho=rho)
     engines = [search.Search(constants, start) for start in starts]
-    a, b = constants.pole_a, constants.pole_b
     block = constants.skip + constants.length
     limit = constants.updates * 2 * constants.pairs * block + 3
     done_clock = [None] * lanes
@@ -186,25 +185,7 @@ def search_lanes(parameters, rho, constants, starts, seeds):
         running = np.array([engine.running for engine in engines])
         trims = np.array([engine.outputs()[0] for engine in engines])
         enables = running.astype(np.int64)
-        state1 = np.zeros(lanes, np.int64)
-        state2 = np.zeros(lanes, np.int64)
-        power = np.zeros(lanes, np.int64)
-        run = np.zeros(lanes, np.int64)
-        longest = np.zeros(lanes, np.int64)
-        last = np.zeros(lanes, np.int8)
-        for count in range(block):
-            bit = plants.clock(trims, (phase >> 3) & 1, enables)
-            phase = (phase + 1) & 15
-            sample = np.where(bit == 1, 1 << search.INPUT_SHIFT, -(1 << search.INPUT_SHIFT))
-            output = sample + ((a * state1) >> search.COEFF_FRAC) - ((b * state2) >> search.COEFF_FRAC)
-            output = np.clip(output, -search.STATE_MAX, search.STATE_MAX)
-            state2, state1 = state1, output
-            if count >= constants.skip:
-                scaled = output >> constants.power_shift
-                power = np.minimum(power + scaled * scaled, search.POWER_MAX)
-                run = np.where(bit == last, run + 1, 1) if count > constants.skip else np.ones(lanes, np.int64)
-                longest = np.maximum(longest, run)
-            last = bit
+        power, longest, phase = pnom_study.measure_block(plants, constants, trims, enables, phase)
         clock += block
 
         # block end in every lane that ran it
