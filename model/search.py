@@ -19,6 +19,13 @@ from dataclasses import asdict, dataclass, replace
 CODE_LOW, CODE_HIGH = 1, 30        # clamp, so that c - 1 and c + 1 exist
 CODE_BITS = 5
 RUN_LIMIT = 16                     # longest run of one bit value in a sane block
+STEP_LIMIT = 4                     # largest code step of one decision
+OVERLOAD_STEP = 4                  # step up after a pair of overloaded blocks
+SETTLES = 3                        # single-code reversals that freeze the code
+LFSR_BITS = 15                     # dither sequence, x^15 + x^14 + 1
+LFSR_SEED = 1
+BAND_FRACTION = 0.03               # error e at which one step is taken, of Pnom
+NOMINAL_FACTOR = 0.967             # C(code) / C0 at nominal RC, 1 / 1.034
 COEFF_FRAC = 12                    # resonator coefficient fraction bits
 INPUT_SHIFT = 6                    # bit enters the resonator as +-64
 STATE_BITS = 18                    # resonator state, saturating
@@ -47,20 +54,20 @@ class Constants:
     skip: int = 256                # S, covers the settling after a code change
     length: int = 2048             # L, 18k clocks a decision with M = 4
     pairs: int = 4                 # M
-    threshold: int = 1 << 20       # an eighth of the L = 4096, M = 8 value
+    threshold: int = 1 << 24       # T0, Sigma of one code's step at nominal RC
     updates: int = 64              # U, a walk across the bank with noisy steps
     held: int = 8                  # K, several decisions hold near the crossing
     radius_shift: int = 5          # 32-clock resonator, settled well inside S
     power_shift: int = 5           # P near 1.4M at nominal, 10x headroom to saturation
-    error_shift: int = 5           # e stays below 2^15 over the whole RC span
+    error_shift: int = 6           # e unsaturated for +-9 mV of input offset
     pnom: int = 0                  # nominal block power, from model.pnom
 
     def __post_init__(self):
-        for name in ("skip", "length", "pairs", "updates", "held", "radius_shift"):
+        for name in ("skip", "length", "pairs", "threshold", "updates", "held", "radius_shift"):
             value = getattr(self, name)
             if not isinstance(value, int) or value < 1:
                 raise ValueError(f"{name} = {value!r} must be a whole number of at least 1")
-        for name in ("threshold", "power_shift", "error_shift", "pnom"):
+        for name in ("power_shift", "error_shift", "pnom"):
             value = getattr(self, name)
             if not isinstance(value, int) or value < 0:
                 raise ValueError(f"{name} = {value!r} must be a whole number of at least 0")
@@ -68,10 +75,21 @@ class Constants:
             raise ValueError(f"pnom = {self.pnom} exceeds the {POWER_BITS}-bit block power")
         if self.skip + self.length > 1 << 16:
             raise ValueError("skip + length must fit a 16-bit block counter")
-        if self.threshold > SUM_MAX:
+        if (2 * STEP_LIMIT - 1) * max(self.half_steps) > SUM_MAX:
             raise ValueError(f"threshold = {self.threshold} exceeds the {SUM_BITS}-bit correlation")
         if self.pairs * ERROR_MAX * ERROR_MAX > SUM_MAX:
             raise ValueError(f"pairs = {self.pairs} can overflow the {SUM_BITS}-bit correlation")
+
+    @property
+    def half_steps(self):
+        """Half of T(c) for every code, so that |Sigma| >= (2k - 1) HALF[c]
+        rounds -Sigma / T(c) to k codes or more.
+
+        One code is a larger part of RC at low codes, where the bank is
+        small, so T scales with the square of the code's step in RC.
+        """
+        return tuple(max(1, round(self.threshold * (NOMINAL_FACTOR / (0.70 + 0.6 * code / 31)) ** 2 / 2))
+                     for code in range(1 << CODE_BITS))
 
     @property
     def pole_a(self):
@@ -86,10 +104,34 @@ class Constants:
         return round(radius * radius * (1 << COEFF_FRAC))
 
 
+def nominal_threshold(pnom, pairs, error_shift):
+    """T0 = 2 (4M) (0.03 Pnom / 2^E)^2: the Sigma that M pairs give when
+    the two dithered codes sit 3% of Pnom either side of it."""
+    return max(1, round(2 * 4 * pairs * (BAND_FRACTION * pnom / (1 << error_shift)) ** 2))
+
+
 def default_constants():
-    """The constants the logic carries, with the generated Pnom."""
+    """The constants the logic carries, with the generated Pnom and the T0
+    that follows from it."""
     from model import pnom
-    return replace(Constants(), pnom=pnom.PNOM)
+    constants = Constants()
+    return replace(constants, pnom=pnom.PNOM,
+                   threshold=nominal_threshold(pnom.PNOM, constants.pairs, constants.error_shift))
+
+
+def lfsr_next(state):
+    """One shift of the dither register, feedback from bits 14 and 13."""
+    feedback = ((state >> (LFSR_BITS - 1)) ^ (state >> (LFSR_BITS - 2))) & 1
+    return ((state << 1) & ((1 << LFSR_BITS) - 1)) | feedback
+
+
+def lfsr_bits(count, state=LFSR_SEED):
+    """The dither bits of count clocks from a state, and the state after."""
+    bits = []
+    for _ in range(count):
+        bits.append(state & 1)
+        state = lfsr_next(state)
+    return bits, state
 
 
 def _saturate(value, limit):
@@ -118,6 +160,7 @@ class Search:
         self.status = STATUS_RUNNING
         self.code = self.start_code
         self.phase = 0
+        self.lfsr = LFSR_SEED
         self.pair = 0
         self.second = False
         self.count = 0
@@ -131,8 +174,9 @@ class Search:
         self.correlation = 0
         self.decisions = 0
         self.held_run = 0
-        self.reversals = 0
-        self.direction = 0
+        self.moved = False
+        self.last_step = 0
+        self.settles = 0
 
     def _begin(self):
         start_code = self.start_code
@@ -141,16 +185,16 @@ class Search:
         self.running = True
 
     # outputs, all registered
-    def dither(self):
+    def code_dither(self):
         """+1 for the block that applies c + 1, -1 for c - 1."""
         plus_first = self.pair % 2 == 0
         return 1 if plus_first != self.second else -1
 
     def outputs(self):
-        """trim, excite, excite_en, done, status for the coming clock."""
+        """trim, excite, dither, excite_en, done, status for the coming clock."""
         if self.running:
-            return self.code + self.dither(), (self.phase >> 3) & 1, 1, 0, STATUS_RUNNING
-        return self.code, 0, 0, int(self.done), self.status
+            return self.code + self.code_dither(), (self.phase >> 3) & 1, self.lfsr & 1, 1, 0, STATUS_RUNNING
+        return self.code, 0, 0, 0, int(self.done), self.status
 
     # one clock
     def clock(self, bit, start=0):
@@ -162,6 +206,7 @@ class Search:
             return
         constants = self.constants
         self.phase = (self.phase + 1) & 15
+        self.lfsr = lfsr_next(self.lfsr)
 
         sample = (1 if bit else -1) << INPUT_SHIFT
         feedback = (constants.pole_a * self.state1 >> COEFF_FRAC) - (constants.pole_b * self.state2 >> COEFF_FRAC)
@@ -198,8 +243,12 @@ class Search:
             return
         self.second = False
 
+        # Both blocks of the pair overloaded, so RC is far too low: a full
+        # step up at once, whatever the sum so far.
         if self.first_overload and overload:
-            self._overload_step()
+            self.correlation = 0
+            self.pair = 0
+            self._apply(OVERLOAD_STEP)
             return
         if self.pair % 2 == 0:
             plus, minus = self.first_error, error
@@ -208,45 +257,42 @@ class Search:
         self.correlation += plus * plus - minus * minus
         self.pair += 1
         if self.pair == constants.pairs:
-            self._decide()
+            step = self.step(self.correlation, self.code)
+            self.correlation = 0
+            self.pair = 0
+            self._apply(step)
 
-    def _decide(self):
-        constants = self.constants
+    def step(self, correlation, code):
+        """clamp(round(-Sigma / T(c)), -4, 4) by comparisons with HALF[c]."""
+        half = self.constants.half_steps[code]
+        size = sum(1 for k in range(1, STEP_LIMIT + 1) if abs(correlation) >= (2 * k - 1) * half)
+        return -size if correlation > 0 else size
+
+    def _apply(self, step):
         self.decisions += 1
-        if self.correlation > constants.threshold:
-            step = -1
-        elif self.correlation < -constants.threshold:
-            step = 1
+        code = min(max(self.code + step, CODE_LOW), CODE_HIGH)
+        applied = code - self.code
+        if applied == 0:
+            # A search that starts on a flat stretch at the clamp must not
+            # freeze there, so holds count only once the code has moved.
+            if self.moved:
+                self.held_run += 1
         else:
-            step = 0
-        self.correlation = 0
-        self.pair = 0
-        if step == 0 or not CODE_LOW <= self.code + step <= CODE_HIGH:
-            self.held_run += 1
-        else:
-            self._move(step)
+            self.moved = True
             self.held_run = 0
+            # Only a reversal between single-code steps is a settle at the
+            # crossing; a wide swing also reverses and must not count.
+            if abs(applied) > 1:
+                self.settles = 0
+            elif self.last_step == -applied:
+                self.settles += 1
+            self.last_step = applied
+            self.code = code
         self._check_freeze()
-
-    def _overload_step(self):
-        # Both blocks of the pair overloaded, so RC is far too low: step up,
-        # and leave the held count alone, so the held exit cannot fire here.
-        self.decisions += 1
-        self.correlation = 0
-        self.pair = 0
-        if self.code < CODE_HIGH:
-            self._move(1)
-        self._check_freeze()
-
-    def _move(self, step):
-        if self.direction and step != self.direction:
-            self.reversals += 1
-        self.direction = step
-        self.code += step
 
     def _check_freeze(self):
         constants = self.constants
-        if self.reversals >= 3:
+        if self.settles >= SETTLES:
             self._freeze(STATUS_SETTLED)
         elif self.held_run >= constants.held:
             self._freeze(STATUS_HELD)
@@ -264,8 +310,8 @@ class Search:
 # ----------------------------------------------------------------------------
 
 def run(plant, constants, start_code, max_clocks, start_clock=1, tail=TAIL_CLOCKS):
-    """Search around a plant, whose clock(trim, excite, excite_en) returns
-    the bit. Returns the outputs and bit of every clock as lists of tuples,
+    """Search around a plant, whose clock(trim, excite, dither, excite_en)
+    returns the bit. Returns the outputs and bit of every clock as lists of tuples,
     and the clock at which done rose (None if it never did).
 
     The run ends tail clocks after done rises, or at max_clocks.
@@ -279,7 +325,7 @@ def run(plant, constants, start_code, max_clocks, start_clock=1, tail=TAIL_CLOCK
         if done_clock is not None and clock >= done_clock + tail:
             break
         outputs = search.outputs()
-        bit = plant.clock(*outputs[:3])
+        bit = plant.clock(*outputs[:4])
         trace.append(outputs + (bit,))
         search.clock(bit, int(clock == start_clock))
         if search.done and done_clock is None:
@@ -302,7 +348,8 @@ def package(constants):
             ("PNOM", fields["pnom"]), ("CODE_LOW", CODE_LOW), ("CODE_HIGH", CODE_HIGH),
             ("RUN_LIMIT", RUN_LIMIT), ("COEFF_FRAC", COEFF_FRAC), ("INPUT_SHIFT", INPUT_SHIFT),
             ("STATE_BITS", STATE_BITS), ("POWER_BITS", POWER_BITS), ("ERROR_BITS", ERROR_BITS),
-            ("SUM_BITS", SUM_BITS)]
+            ("SUM_BITS", SUM_BITS), ("STEP_LIMIT", STEP_LIMIT), ("OVERLOAD_STEP", OVERLOAD_STEP),
+            ("SETTLES", SETTLES), ("LFSR_BITS", LFSR_BITS), ("LFSR_SEED", LFSR_SEED)]
     width = max(len(name) for name, _ in rows)
     lines = ["// " + "=" * 76,
              "// regata_cal_pkg.sv  Trim search constants",
@@ -315,7 +362,15 @@ def package(constants):
     # THRESHOLD can exceed a 32-bit int, so it is declared as a longint.
     lines += [f"  localparam {'longint' if name == 'THRESHOLD' else 'int':<7} {name:<{width}} = {value};"
               for name, value in rows]
-    lines += ["", "endpackage", ""]
+    # HALF[c] as a case table, which every tool reads as a constant ROM
+    lines += ["",
+              "  function automatic longint half_step(input logic [4:0] code);",
+              "    case (code)"]
+    lines += [f"      5'd{code:<2}: half_step = {half};" for code, half in enumerate(constants.half_steps[:-1])]
+    lines += [f"      default: half_step = {constants.half_steps[-1]};",
+              "    endcase",
+              "  endfunction",
+              "", "endpackage", ""]
     return "\n".join(lines)
 
 
