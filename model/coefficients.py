@@ -28,6 +28,7 @@ K1 = 0.27                          # x1 within 0.3 V per side up to -2 dBFS
 K2 = 0.40                          # x2 within 0.3 V per side up to -2 dBFS
 C2_NOMINAL = 20e-12                # F per side, sets R2a near 120 kohm
 EXCITE_WEIGHT = 0.5                # excitation against DAC2
+DITHER_WEIGHT = 0.05               # dither against DAC1, R1x = 20 R1dac
 TRIM_CENTRE = 1.034                # C0 / Cnom, centres the codes the corners need
 TRIM_SPAN = (0.70, 1.30)           # C(code) / C0 at codes 0 and 31
 TRIM_CODES = 31
@@ -86,6 +87,7 @@ class Values:
     c2: float
     r1_in: float
     r1_dac: float
+    r1_x: float
     r2a: float
     r2_dac: float
     r2_excite: float
@@ -104,7 +106,7 @@ def component_values(loop, k1=K1, k2=K2, c2=C2_NOMINAL):
     return Values(
         k1=k1, k2=k2, k2_dac=k2_dac,
         c1=T / (k1 * R1), c2=c2,
-        r1_in=R1, r1_dac=R1,
+        r1_in=R1, r1_dac=R1, r1_x=R1 / DITHER_WEIGHT,
         r2a=T / (k2 * c2), r2_dac=r2_dac, r2_excite=r2_dac / EXCITE_WEIGHT,
     )
 
@@ -224,6 +226,7 @@ def report(delay=0.0, out=sys.stdout):
     line(f"k2              {values.k2:.4f}")
     line(f"k2dac           {values.k2_dac:.4f}")
     line(f"R1in, R1dac     {values.r1_in / 1e3:8.1f} kohm")
+    line(f"R1x             {values.r1_x / 1e3:8.1f} kohm")
     line(f"C1 nominal      {values.c1 * 1e12:8.2f} pF")
     line(f"R2a             {values.r2a / 1e3:8.1f} kohm")
     line(f"R2dac           {values.r2_dac / 1e3:8.1f} kohm")

@@ -7,16 +7,18 @@ Both integrators are active-RC stages around a one-pole OTA. Each is held as
 two differential states: y, the charge on the bank over its capacitance, and
 x, the OTA output, which follows y through the closed-loop bandwidth pole.
 
-    y1' = f1 / T (-k1in u + k1dac FS b - (k1in + k1dac) verr1(x1))
+    y1' = f1 / T (-k1in u + k1dac FS b + k1x FS d - (k1in + k1dac + k1x) verr1(x1))
     x1' = (y1 - x1) / tau1
     y2' = f2 / T (-k2 x1 - k2dac FS b - kx FS e - (k2 + k2dac + kx) x2 / A2)
     x2' = (y2 - x2) / tau2
 
-u is the differential input with offset and noise, b and e are +-1, verr1 is
+u is the differential input with offset and noise, b, d and e are +-1, verr1 is
 OTA1's static input error (its table), f = 1 / (1 + sum(k) / (T wu)) is the
-finite-bandwidth gain error and tau = f / wu. Between events the system is
-linear, so each clock is one exact state-space step, with the DAC edge at the
-comparator's delay after the clock edge.
+finite-bandwidth gain error and tau = f / wu. The dither leg (k1x) and the
+excitation leg (kx) float while excite_en is low, and then leave both the
+drive and the sums of gains. Between events the system is linear, so each
+clock is one exact state-space step, with the DAC edge at the comparator's
+delay after the clock edge.
 """
 
 import bisect
@@ -66,6 +68,7 @@ class Parameters:
 
     r1_in: float
     r1_dac: float
+    r1_x: float                    # dither leg
     ron1: float                    # bank switch of bit 4 (16 units), integrator 1
     c1: tuple                      # C1(code), 32 values
     r2a: float
@@ -89,7 +92,7 @@ class Parameters:
     kx: dict = field(default=None)
 
     def __post_init__(self):
-        for name in ("r1_in", "r1_dac", "r2a", "r2_dac", "r2_excite",
+        for name in ("r1_in", "r1_dac", "r1_x", "r2a", "r2_dac", "r2_excite",
                      "ota1_a0", "ota1_ugf_hz", "ota2_a0", "ota2_ugf_hz", "x2_limit_v"):
             value = _number(getattr(self, name), name)
             if not value > 0:
@@ -149,7 +152,7 @@ class Parameters:
         overdrive, delays = _delay_table(delay, change)
         out, error = _static_table(OTA_GAIN, swing)
         return cls(
-            r1_in=values.r1_in, r1_dac=values.r1_dac, ron1=0.0,
+            r1_in=values.r1_in, r1_dac=values.r1_dac, r1_x=values.r1_x, ron1=0.0,
             c1=tuple(coefficients.trim_bank(values.c1)["built"]),
             r2a=values.r2a, r2_dac=values.r2_dac, r2_excite=values.r2_excite, ron2=0.0,
             c2=tuple(coefficients.trim_bank(values.c2)["built"]),
@@ -179,7 +182,7 @@ class Parameters:
                 raise ValueError(f"block figure {name} is missing")
             return figures[name]
 
-        names = ("r1_in", "r1_dac", "ron1", "c1", "r2a", "r2_dac", "r2_excite", "ron2", "c2",
+        names = ("r1_in", "r1_dac", "r1_x", "ron1", "c1", "r2a", "r2_dac", "r2_excite", "ron2", "c2",
                  "ota1_a0", "ota1_ugf_hz", "ota2_a0", "ota2_ugf_hz", "static_out_v",
                  "delay_overdrive_v", "delay_s", "noise_uvrms", "k2", "k2dac", "kx")
         values = {name: figure(name) for name in names}
@@ -194,12 +197,14 @@ class Parameters:
         return self.r1_dac * self.c1[_code(code)]
 
     def gains(self, code, rho=1.0, excite_en=1):
-        """Per-clock gains k1in, k1dac, k2, k2dac, kx at a code, before the
-        finite-bandwidth factor, with every capacitance scaled by rho."""
+        """Per-clock gains k1in, k1dac, k2, k2dac, kx, k1x at a code, before
+        the finite-bandwidth factor, with every capacitance scaled by rho.
+        kx and k1x are zero while excite_en is low."""
         code = _code(code)
         c1, c2 = rho * self.c1[code], rho * self.c2[code]
         k1_in = T / (self.r1_in * c1)
         k1_dac = T / (self.r1_dac * c1)
+        k1_x = T / (self.r1_x * c1)
         if self.k2 is None:
             k2 = T / (self.r2a * c2)
             k2_dac = T / (self.r2_dac * c2)
@@ -207,7 +212,9 @@ class Parameters:
         else:
             k2, k2_dac, k_excite = (_interpolate_code(measured, self.c2, code) / rho
                                     for measured in (self.k2, self.k2dac, self.kx))
-        return k1_in, k1_dac, k2, k2_dac, k_excite if excite_en else 0.0
+        if not excite_en:
+            k_excite = k1_x = 0.0
+        return k1_in, k1_dac, k2, k2_dac, k_excite, k1_x
 
     def switch_lead(self, code, rho=1.0):
         """How far each output leads its charge, in s, from the bank switches.
@@ -310,9 +317,9 @@ def _code(code):
 # ----------------------------------------------------------------------------
 
 def _continuous(parameters, code, rho, excite_en):
-    """A (4x4) and B (4x4, inputs u, FS b, FS e, delta) of one code."""
-    k1_in, k1_dac, k2, k2_dac, k_excite = parameters.gains(code, rho, excite_en)
-    sum1 = k1_in + k1_dac
+    """A (4x4) and B (4x5, inputs u, FS b, FS e, FS d, delta) of one code."""
+    k1_in, k1_dac, k2, k2_dac, k_excite, k1_x = parameters.gains(code, rho, excite_en)
+    sum1 = k1_in + k1_dac + k1_x
     sum2 = k2 + k2_dac + k_excite
     factor1 = 1 / (1 + sum1 / (T * 2 * math.pi * parameters.ota1_ugf_hz))
     # measured integrator-2 gains already hold OTA2's bandwidth error
@@ -325,12 +332,12 @@ def _continuous(parameters, code, rho, excite_en):
     leak2 = 1 / parameters.ota2_a0
 
     a = np.zeros((4, 4))
-    b = np.zeros((4, 4))
+    b = np.zeros((4, 5))
     a[0, 1] = -factor1 * sum1 * leak1 / T
-    b[0] = [-factor1 * k1_in / T, factor1 * k1_dac / T, 0.0, -factor1 * sum1 / T]
+    b[0] = [-factor1 * k1_in / T, factor1 * k1_dac / T, 0.0, factor1 * k1_x / T, -factor1 * sum1 / T]
     a[2, 1] = -factor2 * k2 / T
     a[2, 3] = -factor2 * sum2 * leak2 / T
-    b[2] = [0.0, -factor2 * k2_dac / T, -factor2 * k_excite / T, 0.0]
+    b[2] = [0.0, -factor2 * k2_dac / T, -factor2 * k_excite / T, 0.0, 0.0]
     for y, x, tau in ((0, 1, tau1), (2, 3, tau2)):
         if tau > 0:
             a[x, y], a[x, x] = 1 / tau, -1 / tau
@@ -490,10 +497,10 @@ class Plant:
         return float(value)
 
     # one clock
-    def clock(self, trim, excite, excite_en):
+    def clock(self, trim, excite, dither, excite_en):
         """Decide the bit at this clock edge and run the loop to the next."""
-        if excite not in (0, 1) or excite_en not in (0, 1):
-            raise ValueError(f"excite {excite!r} and excite_en {excite_en!r} must be 0 or 1")
+        if excite not in (0, 1) or dither not in (0, 1) or excite_en not in (0, 1):
+            raise ValueError(f"excite {excite!r}, dither {dither!r} and excite_en {excite_en!r} must be 0 or 1")
         step = self._step(trim, excite_en)
 
         x2 = self.state[3]
@@ -507,7 +514,10 @@ class Plant:
             raise ValueError(f"the input holds {self._input.size} clocks, clock {self.clocks} was asked for")
         u = level + self.parameters.offset_v + (self._next_noise() if self._sigma else 0.0)
         new = FULL_SCALE if bit else -FULL_SCALE
-        drive = (u, new, (FULL_SCALE if excite else -FULL_SCALE) if excite_en else 0.0)
+        if excite_en:
+            drive = (u, new, FULL_SCALE if excite else -FULL_SCALE, FULL_SCALE if dither else -FULL_SCALE)
+        else:
+            drive = (u, new, 0.0, 0.0)
 
         state = self._advance(step.full, self.state, drive, self.dac - new, delay)
         x1 = state[1]
@@ -527,8 +537,8 @@ class Plant:
         matrix, gammas, edges = step
         p00, p01, p10, p11, p20, p21, p22, p23, p30, p31, p32, p33 = matrix
         y1, x1, y2, x2 = state
-        u, b, e = drive
-        gu, gb, ge, gd = gammas
+        u, b, e, d = drive
+        gu, gb, ge, gt, gv = gammas
 
         # DAC edge inside the step, from the delay grid
         c0 = c1 = c2 = c3 = 0.0
@@ -542,20 +552,20 @@ class Plant:
             c2 = edge * (low[2] + fraction * (high[2] - low[2]))
             c3 = edge * (low[3] + fraction * (high[3] - low[3]))
 
-        y1n = p00 * y1 + p01 * x1 + gu[0] * u + gb[0] * b + ge[0] * e + c0
-        x1n = p10 * y1 + p11 * x1 + gu[1] * u + gb[1] * b + ge[1] * e + c1
-        y2n = p20 * y1 + p21 * x1 + p22 * y2 + p23 * x2 + gu[2] * u + gb[2] * b + ge[2] * e + c2
-        x2n = p30 * y1 + p31 * x1 + p32 * y2 + p33 * x2 + gu[3] * u + gb[3] * b + ge[3] * e + c3
+        y1n = p00 * y1 + p01 * x1 + gu[0] * u + gb[0] * b + ge[0] * e + gt[0] * d + c0
+        x1n = p10 * y1 + p11 * x1 + gu[1] * u + gb[1] * b + ge[1] * e + gt[1] * d + c1
+        y2n = p20 * y1 + p21 * x1 + p22 * y2 + p23 * x2 + gu[2] * u + gb[2] * b + ge[2] * e + gt[2] * d + c2
+        x2n = p30 * y1 + p31 * x1 + p32 * y2 + p33 * x2 + gu[3] * u + gb[3] * b + ge[3] * e + gt[3] * d + c3
         if not self._linear:
             # OTA1's table beyond its slope, as a held input error: predicted
             # from the start, then averaged over the step by Simpson's rule
             first = self._excess_at(x1)
-            end = x1n + gd[1] * first
+            end = x1n + gv[1] * first
             mean = (first + 4 * self._excess_at(0.5 * (x1 + end)) + self._excess_at(end)) / 6
-            y1n += gd[0] * mean
-            x1n += gd[1] * mean
-            y2n += gd[2] * mean
-            x2n += gd[3] * mean
+            y1n += gv[0] * mean
+            x1n += gv[1] * mean
+            y2n += gv[2] * mean
+            x2n += gv[3] * mean
 
         # Clip at the ends of OTA1's table, which reach its output rails, and
         # at OTA2's limit.
@@ -655,11 +665,12 @@ class Plants:
         value = excess[i] + fraction * (excess[i + 1] - excess[i])
         return np.where(position <= 0.0, excess[0], np.where(whole >= excess.size - 1, excess[-1], value))
 
-    def clock(self, trims, excite, excite_en):
+    def clock(self, trims, excite, dither, excite_en):
         """One clock of every lane, returning the bits as an array of 0 and 1."""
-        trims = np.broadcast_to(np.asarray(trims, np.int64), (self.lanes,))
-        excite = np.broadcast_to(np.asarray(excite, np.int64), (self.lanes,))
-        enables = np.broadcast_to(np.asarray(excite_en, np.int64), (self.lanes,))
+        trims = _lanes(trims, "trims", self.lanes)
+        excite = _lanes(excite, "excite", self.lanes, (0, 1))
+        dither = _lanes(dither, "dither", self.lanes, (0, 1))
+        enables = _lanes(excite_en, "excite_en", self.lanes, (0, 1))
         self._gather(trims, enables)
         tables = self._tables
 
@@ -669,7 +680,9 @@ class Plants:
         noise = self._next_noise() if tables.sigma else 0.0
         u = self.level + self.parameters.offset_v + noise
         new = np.where(bit, FULL_SCALE, -FULL_SCALE)
-        drive = (u, new, np.where(enables == 1, np.where(excite == 1, FULL_SCALE, -FULL_SCALE), 0.0))
+        connected = enables == 1
+        drive = (u, new, np.where(connected, np.where(excite == 1, FULL_SCALE, -FULL_SCALE), 0.0),
+                 np.where(connected, np.where(dither == 1, FULL_SCALE, -FULL_SCALE), 0.0))
         edge = self.dac - new
 
         old = self.state
@@ -698,9 +711,9 @@ class Plants:
     def _advance(self, pack, state, drive, edge, delay, lanes):
         matrix, gammas, edges = pack
         p00, p01, p10, p11, p20, p21, p22, p23, p30, p31, p32, p33 = (m[lanes] for m in matrix)
-        gu, gb, ge, gd = (g[:, lanes] for g in gammas)
+        gu, gb, ge, gt, gv = (g[:, lanes] for g in gammas)
         y1, x1, y2, x2 = state
-        u, b, e = drive
+        u, b, e, d = drive
         tables = self._tables
 
         if edge is not None:
@@ -714,18 +727,18 @@ class Plants:
         else:
             c = [0.0] * 4
 
-        y1n = p00 * y1 + p01 * x1 + gu[0] * u + gb[0] * b + ge[0] * e + c[0]
-        x1n = p10 * y1 + p11 * x1 + gu[1] * u + gb[1] * b + ge[1] * e + c[1]
-        y2n = p20 * y1 + p21 * x1 + p22 * y2 + p23 * x2 + gu[2] * u + gb[2] * b + ge[2] * e + c[2]
-        x2n = p30 * y1 + p31 * x1 + p32 * y2 + p33 * x2 + gu[3] * u + gb[3] * b + ge[3] * e + c[3]
+        y1n = p00 * y1 + p01 * x1 + gu[0] * u + gb[0] * b + ge[0] * e + gt[0] * d + c[0]
+        x1n = p10 * y1 + p11 * x1 + gu[1] * u + gb[1] * b + ge[1] * e + gt[1] * d + c[1]
+        y2n = p20 * y1 + p21 * x1 + p22 * y2 + p23 * x2 + gu[2] * u + gb[2] * b + ge[2] * e + gt[2] * d + c[2]
+        x2n = p30 * y1 + p31 * x1 + p32 * y2 + p33 * x2 + gu[3] * u + gb[3] * b + ge[3] * e + gt[3] * d + c[3]
         if not tables.linear:
             first = self._excess_at(x1)
-            end = x1n + gd[1] * first
+            end = x1n + gv[1] * first
             mean = (first + 4 * self._excess_at(0.5 * (x1 + end)) + self._excess_at(end)) / 6
-            y1n = y1n + gd[0] * mean
-            x1n = x1n + gd[1] * mean
-            y2n = y2n + gd[2] * mean
-            x2n = x2n + gd[3] * mean
+            y1n = y1n + gv[0] * mean
+            x1n = x1n + gv[1] * mean
+            y2n = y2n + gv[2] * mean
+            x2n = x2n + gv[3] * mean
 
         high1 = x1n > tables.high
         low1 = x1n < tables.low
@@ -737,6 +750,16 @@ class Plants:
         y2n = np.where(high2, limit, np.where(low2, -limit, y2n))
         x2n = np.where(high2, limit, np.where(low2, -limit, x2n))
         return [y1n, x1n, y2n, x2n]
+
+
+def _lanes(value, name, lanes, allowed=None):
+    array = np.asarray(value)
+    if array.dtype.kind not in "iub":
+        raise ValueError(f"{name} must be whole numbers, got {array.dtype}")
+    array = np.broadcast_to(array.astype(np.int64, copy=False), (lanes,))
+    if allowed is not None and not np.all((array == allowed[0]) | (array == allowed[1])):
+        raise ValueError(f"{name} must be {allowed[0]} or {allowed[1]} in every lane")
+    return array
 
 
 def _rho(rho):
@@ -762,7 +785,7 @@ def bits(parameters, code, input_volts_array, seed, rho=1.0):
     volts = _array(input_volts_array, "input_volts_array")
     plant = Plant(parameters, rho=rho, input=volts, seed=seed)
     clock = plant.clock
-    return np.fromiter((2 * clock(code, 0, 0) - 1 for _ in range(volts.size)), dtype=np.int8, count=volts.size)
+    return np.fromiter((2 * clock(code, 0, 0, 0) - 1 for _ in range(volts.size)), dtype=np.int8, count=volts.size)
 
 
 def step_per_clock(parameters, code):

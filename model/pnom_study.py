@@ -5,7 +5,8 @@
 
 Pnom is the mean block power of the nominal loop while the search dithers
 around it: nominal RC at the centre code, the typical corner's delay and
-OTA bandwidth, thermal noise and the excitation on. Both dither sides are
+OTA bandwidth, thermal noise, and the excitation and the LFSR dither on as
+the search applies them. Both code-dither sides are
 averaged, because the search holds where e^2(c+1) = e^2(c-1), and for a P
 linear in RC with equal scatter on both sides that is where their mean
 equals Pnom.
@@ -32,11 +33,12 @@ SEED = 20260
 # Block powers, many lanes at once
 # ----------------------------------------------------------------------------
 
-def measure_block(plants, constants, trims, enables, phase):
+def measure_block(plants, constants, trims, enables, phase, lfsr):
     """One block of every lane, in the search's own integer arithmetic.
 
     Returns the block power summed after the skip, the longest run of one
-    bit value after the skip, and the excitation phase at the block's end.
+    bit value after the skip, and the excitation phase and the dither
+    register at the block's end.
     """
     a, b = constants.pole_a, constants.pole_b
     lanes = plants.lanes
@@ -47,8 +49,9 @@ def measure_block(plants, constants, trims, enables, phase):
     longest = np.zeros(lanes, np.int64)
     last = np.zeros(lanes, np.int8)
     for count in range(constants.skip + constants.length):
-        bit = plants.clock(trims, (phase >> 3) & 1, enables)
+        bit = plants.clock(trims, (phase >> 3) & 1, lfsr & 1, enables)
         phase = (phase + 1) & 15
+        lfsr = search.lfsr_next(lfsr)
         sample = np.where(bit == 1, 1 << search.INPUT_SHIFT, -(1 << search.INPUT_SHIFT))
         output = sample + ((a * state1) >> search.COEFF_FRAC) - ((b * state2) >> search.COEFF_FRAC)
         output = np.clip(output, -search.STATE_MAX, search.STATE_MAX)
@@ -59,7 +62,7 @@ def measure_block(plants, constants, trims, enables, phase):
             run = np.where(bit == last, run + 1, 1) if count > constants.skip else np.ones(lanes, np.int64)
             longest = np.maximum(longest, run)
         last = bit
-    return power, longest, phase
+    return power, longest, phase, lfsr
 
 
 def block_powers(plants, constants, centres, blocks, dither=True):
@@ -78,9 +81,9 @@ def block_powers(plants, constants, centres, blocks, dither=True):
 
     # search.run holds the start code for two clocks before the first block
     for _ in range(2):
-        plants.clock(centres, 0, 0)
+        plants.clock(centres, 0, 0, 0)
 
-    phase = 0
+    phase, lfsr = 0, search.LFSR_SEED
     for block in range(blocks):
         pair, second = divmod(block, 2)
         pair %= constants.pairs
@@ -88,7 +91,7 @@ def block_powers(plants, constants, centres, blocks, dither=True):
         signs[block] = sign
         trims = centres + sign
 
-        power, longest, phase = measure_block(plants, constants, trims, 1, phase)
+        power, longest, phase, lfsr = measure_block(plants, constants, trims, 1, phase, lfsr)
         powers[:, block] = np.where(longest > search.RUN_LIMIT, search.POWER_MAX, power)
         runs[:, block] = longest
     return powers, signs, runs

@@ -175,17 +175,17 @@ def search_lanes(parameters, rho, constants, starts, seeds):
     # start code held for two clocks, start asserted on the second
     for clock in range(2):
         trims = np.array([engine.outputs()[0] for engine in engines])
-        bits = plants.clock(trims, 0, 0)
+        bits = plants.clock(trims, 0, 0, 0)
         for engine, bit in zip(engines, bits):
             engine.clock(int(bit), clock)
 
     clock = 2
-    phase = 0
+    phase, lfsr = 0, search.LFSR_SEED
     while clock < limit and not all(engine.done for engine in engines):
         running = np.array([engine.running for engine in engines])
         trims = np.array([engine.outputs()[0] for engine in engines])
         enables = running.astype(np.int64)
-        power, longest, phase = pnom_study.measure_block(plants, constants, trims, enables, phase)
+        power, longest, phase, lfsr = pnom_study.measure_block(plants, constants, trims, enables, phase, lfsr)
         clock += block
 
         # block end in every lane that ran it
@@ -194,6 +194,7 @@ def search_lanes(parameters, rho, constants, starts, seeds):
             engine.power = int(power[lane])
             engine.overload = bool(longest[lane] > search.RUN_LIMIT)
             engine.phase = phase
+            engine.lfsr = lfsr
             engine._end_block()
             if engine.done:
                 done_clock[lane] = clock

@@ -52,7 +52,7 @@ class IdealLoop:
         low, high = coefficients.TRIM_SPAN
         return self.rho * coefficients.TRIM_CENTRE * (low + trim * (high - low) / coefficients.TRIM_CODES)
 
-    def clock(self, trim, excite, excite_en):
+    def clock(self, trim, excite, dither, excite_en):
         values, full_scale = self.values, coefficients.FULL_SCALE
         factor = self.rc_factor(trim)
         bit = 1.0 if self.x2 > 0 else -1.0
@@ -72,15 +72,15 @@ class WithoutExcitation:
     def __init__(self, plant):
         self.plant = plant
 
-    def clock(self, trim, excite, excite_en):
-        return self.plant.clock(trim, 0, 0)
+    def clock(self, trim, excite, dither, excite_en):
+        return self.plant.clock(trim, 0, 0, 0)
 
 
 class ToneLoop:
     """A loop that returns the excitation itself, which drives the resonator
     at its own frequency."""
 
-    def clock(self, trim, excite, excite_en):
+    def clock(self, trim, excite, dither, excite_en):
         return excite if excite_en else 0
 
 
@@ -122,7 +122,7 @@ def drive(plant, constants, start_code, clocks, starts, resets=()):
             events["overload_steps"] += search.overload_steps
             search = CountingSearch(constants, start_code)
         outputs = search.outputs()
-        bit = plant.clock(*outputs[:3])
+        bit = plant.clock(*outputs[:4])
         start = int(clock in starts)
         rows.append((int(not in_reset), start, bit) + outputs)
         if not in_reset:
@@ -160,7 +160,7 @@ def nominal_power(constants, seed):
     search.clock(0, 1)
     while search.running:
         outputs = search.outputs()
-        search.clock(plant.clock(*outputs[:3]))
+        search.clock(plant.clock(*outputs[:4]))
     return sum(search.powers) // len(search.powers)
 
 

@@ -56,7 +56,7 @@ def test_pickers_refuse_garbled_values(picker, values):
 
 def _figures(parameters):
     figures = {name: getattr(parameters, name) for name in (
-        "r1_in", "r1_dac", "ron1", "c1", "r2a", "r2_dac", "r2_excite", "ron2", "c2",
+        "r1_in", "r1_dac", "r1_x", "ron1", "c1", "r2a", "r2_dac", "r2_excite", "ron2", "c2",
         "ota1_a0", "ota1_ugf_hz", "ota2_a0", "ota2_ugf_hz", "static_out_v",
         "delay_overdrive_v", "delay_s", "noise_uvrms")}
     figures["static_in_v"] = [-value for value in parameters.static_in_v]

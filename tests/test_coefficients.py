@@ -33,6 +33,7 @@ def test_integrator_one_values():
     values = co.component_values(co.loop_filter())
     assert values.c1 == pytest.approx(36.17e-12, rel=1e-3)
     assert values.r1_in == values.r1_dac == 100e3
+    assert values.r1_x == pytest.approx(20 * values.r1_dac)
 
 
 def test_integrator_two_ratios():

@@ -23,7 +23,7 @@ def figures():
     """Block figures as model.blocks returns them, here from the nominal set."""
     nominal = loop.Parameters.nominal()
     table = {name: getattr(nominal, name) for name in (
-        "r1_in", "r1_dac", "ron1", "r2a", "r2_dac", "r2_excite", "ron2", "ota1_a0", "ota1_ugf_hz",
+        "r1_in", "r1_dac", "r1_x", "ron1", "r2a", "r2_dac", "r2_excite", "ron2", "ota1_a0", "ota1_ugf_hz",
         "ota2_a0", "ota2_ugf_hz", "noise_uvrms", "offset_v")}
     table.update({name: np.array(getattr(nominal, name)) for name in (
         "c1", "c2", "static_out_v", "delay_overdrive_v", "delay_s")})
@@ -46,7 +46,7 @@ def test_ideal_parameters_give_the_coefficient_bits(level):
     ideal = loop.Parameters.ideal()
     expected = co.simulate(VALUES, level, clocks=3000, settle=1)["bits"]
     plant = loop.Plant(ideal, rho=exact_rho(ideal), input=level)
-    bits = np.array([2 * plant.clock(14, 0, 0) - 1 for _ in range(3000)])
+    bits = np.array([2 * plant.clock(14, 0, 0, 0) - 1 for _ in range(3000)])
     np.testing.assert_array_equal(bits[1:], expected)
 
 
@@ -107,9 +107,58 @@ def test_excitation_only_acts_when_enabled():
     runs = []
     for excite, enable in ((0, 0), (1, 0), (1, 1)):
         plant = loop.Plant(nominal, seed=1)
-        runs.append([plant.clock(16, excite if n % 16 < 8 else 1 - excite, enable) for n in range(400)])
+        runs.append([plant.clock(16, excite if n % 16 < 8 else 1 - excite, 0, enable) for n in range(400)])
     assert runs[0] == runs[1]
     assert runs[0] != runs[2]
+
+
+# ----------------------------------------------------------------------------
+# Dither leg
+# ----------------------------------------------------------------------------
+
+def test_dither_only_acts_when_enabled():
+    nominal = replace(loop.Parameters.nominal(), noise_uvrms=0.0)
+    sequence, _ = search.lfsr_bits(400)
+    runs = []
+    for dithered, enable in ((0, 0), (1, 0), (0, 1), (1, 1)):
+        plant = loop.Plant(nominal, seed=1)
+        runs.append([plant.clock(16, (n >> 3) & 1, sequence[n] if dithered else 0, enable) for n in range(400)])
+    assert runs[0] == runs[1]
+    assert runs[2] != runs[3]
+
+
+@pytest.mark.parametrize("code", [0, 14, 31])
+def test_dither_steps_x1_as_the_dac_does(code):
+    # One clock from rest with dither high and low: the difference in x1 is
+    # 2 k1x FS, with the sign of BIT high.
+    ideal = loop.Parameters.ideal()
+    k1_x = co.T / (ideal.r1_x * ideal.c1[code])
+    assert k1_x == pytest.approx(co.DITHER_WEIGHT * co.T / (ideal.r1_dac * ideal.c1[code]))
+    x1 = []
+    for dither in (1, 0):
+        plant = loop.Plant(ideal)
+        plant.clock(code, 0, dither, 1)
+        x1.append(plant.state[1])
+    assert x1[0] - x1[1] == pytest.approx(2 * k1_x * co.FULL_SCALE, rel=1e-9)
+    bit_high = loop.Plant(ideal)
+    bit_high.state = [0.0, 0.0, 0.0, 1e-3]
+    bit_high.dac = co.FULL_SCALE
+    bit_high.clock(code, 0, 0, 0)
+    assert np.sign(bit_high.state[1]) == np.sign(x1[0] - x1[1])
+
+
+def test_dither_leg_joins_the_sum_of_gains():
+    nominal = loop.Parameters.nominal()
+    k1_in, k1_dac, _, _, k_excite, k1_x = nominal.gains(16, excite_en=1)
+    assert nominal.gains(16, excite_en=0)[4:] == (0.0, 0.0)
+    assert k1_x == pytest.approx(co.T / (nominal.r1_x * nominal.c1[16]))
+    wu = 2 * math.pi * nominal.ota1_ugf_hz * co.T
+    expected = (1 + (k1_in + k1_dac) / wu) / (1 + (k1_in + k1_dac + k1_x) / wu)
+    _, floating = loop._continuous(nominal, 16, 1.0, 0)
+    _, connected = loop._continuous(nominal, 16, 1.0, 1)
+    assert connected[0, 1] / floating[0, 1] == pytest.approx(expected, rel=1e-12)
+    assert connected[0, 3] / connected[0, 1] == pytest.approx(k1_x / k1_dac, rel=1e-12)
+    assert floating[0, 3] == 0.0
 
 
 # ----------------------------------------------------------------------------
@@ -135,7 +184,7 @@ def test_plant_uses_the_same_delay():
 def test_delay_moves_the_bits():
     quick = replace(loop.Parameters.nominal(), noise_uvrms=0.0, delay_overdrive_v=(1e-3, 1.0), delay_s=(0.0, 0.0))
     slow = replace(quick, delay_s=(20e-9, 20e-9))
-    ones = [loop.Plant(p, input=0.1).clock(16, 0, 0) for p in (quick, slow)]
+    ones = [loop.Plant(p, input=0.1).clock(16, 0, 0, 0) for p in (quick, slow)]
     assert ones[0] == ones[1]
     assert not np.array_equal(loop.bits(quick, 16, np.full(2000, 0.1), 1), loop.bits(slow, 16, np.full(2000, 0.1), 1))
 
@@ -216,10 +265,13 @@ def test_bad_plant_arguments_raise(arguments):
         loop.Plant(loop.Parameters.nominal(), **arguments)
 
 
-@pytest.mark.parametrize("trim, excite, enable", [(32, 0, 1), (-1, 0, 1), (16, 2, 1), (16, 0, -1), (3.5, 0, 1)])
-def test_bad_clock_inputs_raise(trim, excite, enable):
+@pytest.mark.parametrize("trim, excite, dither, enable", [
+    (32, 0, 0, 1), (-1, 0, 0, 1), (16, 2, 0, 1), (16, 0, 0, -1), (3.5, 0, 0, 1), (16, 0, 2, 1), (16, 0, -1, 1)])
+def test_bad_clock_inputs_raise(trim, excite, dither, enable):
     with pytest.raises(ValueError):
-        loop.Plant(loop.Parameters.nominal()).clock(trim, excite, enable)
+        loop.Plant(loop.Parameters.nominal()).clock(trim, excite, dither, enable)
+    with pytest.raises(ValueError):
+        loop.Plants(loop.Parameters.nominal(), [1, 2]).clock(trim, excite, dither, enable)
 
 
 def test_short_input_raises():
@@ -244,7 +296,7 @@ def test_x1_uses_the_whole_table_and_stops_at_its_end():
     parameters = replace(loop.Parameters.nominal("tt"), static_out_v=out, static_in_v=error)
     plant = loop.Plant(parameters, rho=0.3, input=0.6, seed=3)
     for n in range(4000):
-        plant.clock(0, (n >> 3) & 1, 1)
+        plant.clock(0, (n >> 3) & 1, 0, 1)
     assert 1.1 < plant.peak1 <= 1.18
 
 
@@ -253,10 +305,13 @@ def test_plants_match_single_plants():
     seeds, rhos, levels = [1, 2, 3], [0.6, 1.0, 1.3], [0.01, 0.0, -0.02]
     singles = [loop.Plant(nominal, rho=r, input=v, seed=s) for s, r, v in zip(seeds, rhos, levels)]
     batch = loop.Plants(nominal, seeds, rho=rhos, level=levels)
+    sequence, _ = search.lfsr_bits(3000)
     for n in range(3000):
         trims = [n // 700 % 32, 5, 31 - n // 500 % 32]
-        expected = [plant.clock(trim, (n >> 3) & 1, 1) for plant, trim in zip(singles, trims)]
-        assert list(batch.clock(np.array(trims), (n >> 3) & 1, 1)) == expected
+        dither = [sequence[n], 1 - sequence[n], sequence[n]]
+        enable = int(n % 1100 < 900)
+        expected = [plant.clock(trim, (n >> 3) & 1, d, enable) for plant, trim, d in zip(singles, trims, dither)]
+        assert list(batch.clock(np.array(trims), (n >> 3) & 1, np.array(dither), enable)) == expected
     assert batch.peak1 == pytest.approx([plant.peak1 for plant in singles])
 
 
@@ -271,8 +326,8 @@ class HeldSearch(search.Search):
         self.powers.append(search.POWER_MAX if self.overload else self.power)
         super()._end_block()
 
-    def _move(self, step):
-        pass
+    def _apply(self, step):
+        self.decisions += 1
 
 
 @pytest.mark.parametrize("corner, code, rho", [("tt", 16, 1.0), ("fast_hot", 1, 0.805)])
@@ -284,7 +339,7 @@ def test_block_powers_match_the_search(corner, code, rho):
     blocks = 8
     for clock in range(2 + blocks * (constants.skip + constants.length)):
         outputs = held.outputs()
-        held.clock(plant.clock(*outputs[:3]), int(clock == 1))
+        held.clock(plant.clock(*outputs[:4]), int(clock == 1))
     powers, signs, _ = pnom_study.block_powers(loop.Plants(parameters, [7], rho=rho), constants, [code], blocks)
     assert list(powers[0]) == held.powers
     assert list(signs) == [1, -1, -1, 1, 1, -1, -1, 1]

@@ -8,12 +8,13 @@ import pytest
 
 from model import loop, pnom_study, search, search_study
 
-SHORT = search.Constants(skip=32, length=160, pairs=2, threshold=0, updates=20, held=4)
+SHORT = search.Constants(skip=32, length=160, pairs=2, updates=20, held=4)
 
 
 def short_constants(parameters, rho):
     powers, _, _ = pnom_study.block_powers(loop.Plants(parameters, [1], rho=rho), SHORT, [14], 8)
-    return replace(SHORT, pnom=int(powers.mean()))
+    pnom = int(powers.mean())
+    return replace(SHORT, pnom=pnom, threshold=search.nominal_threshold(pnom, SHORT.pairs, SHORT.error_shift))
 
 
 @pytest.mark.parametrize("corner, rho", [("tt", 1.0), ("fast_hot", 0.805), ("fast_hot", 0.45)])
@@ -28,11 +29,13 @@ def test_lanes_match_the_search_one_by_one(corner, rho):
             single["code"], search.STATUS_NAMES[single["status"]], single["done_clock"], single["decisions"])
 
 
-def test_held_and_limit_exits_match():
+def test_limit_exit_matches():
+    # a threshold too large for any step: the code never moves, so no hold
+    # counts and the update limit ends the search
     parameters = loop.Parameters.nominal("tt")
-    constants = replace(short_constants(parameters, 1.0), threshold=search.SUM_MAX, held=3, updates=5)
+    constants = replace(short_constants(parameters, 1.0), threshold=search.SUM_MAX // 8, held=3, updates=5)
     results, _, _ = search_study.search_lanes(parameters, 1.0, constants, [0, 31], [1, 2])
     for start, seed, result in zip([0, 31], [1, 2], results):
         single = search.run(loop.Plant(parameters, seed=seed), constants, start, 10 ** 6, tail=0)
-        assert result["status"] == search.STATUS_NAMES[single["status"]] == "held"
+        assert result["status"] == search.STATUS_NAMES[single["status"]] == "update limit"
         assert result["done_clock"] == single["done_clock"]
