@@ -18,7 +18,7 @@ xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 * DAC held in one state, its dividers give vcm and vcmt
 vq     q      0  {vdd}
 vqb    qb     0  0
-xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+xdac   q qb 0 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd 0  dac
 
 * trim code 0 and its complement, as logic outputs
 vtrim   trim_drive   0  0
@@ -44,7 +44,7 @@ rinn   inn_src  inn  1k
 rd1p   vcm2  d1p  100
 rd1n   vcm2  d1n  100
 
-xdut   inp inn d1p d1n outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
+xdut   inp inn d1p d1n dthn dthp outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
 +      trimb trimb trimb trimb trimb vcm vcmt ota1 cmfb1 vdd 0  integrator1
 rleakp outp sump 10meg
 rleakn outn sumn 10meg

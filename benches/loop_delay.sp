@@ -58,7 +58,7 @@ rinn      inn_src  inn  1k
 * Comparator and DAC
 * ----------------------------------------------------------------------------
 xcmp      inp inn clk q qb vdd_cmp 0  comparator
-xdac      q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd_dac 0  dac
+xdac      q qb 0 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd_dac 0  dac
 
 * ----------------------------------------------------------------------------
 * DAC loads into the integrators' virtual grounds

@@ -12,7 +12,7 @@ rinp   inp_src  inp  1k
 rinn   inn_src  inn  1k
 
 * integrator 1 with the DAC crossed as in the loop
-xdut   inp inn dac1n dac1p outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
+xdut   inp inn dac1n dac1p dthn dthp outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
 +      trimb trimb trimb trimb trimb vcm vcmt ota1 cmfb1 vdd 0  integrator1
 
 .control

@@ -14,7 +14,7 @@ rd1p   vcm2  d1p  100
 rd1n   vcm2  d1n  100
 
 * integrator 1
-xdut   inp inn d1p d1n outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
+xdut   inp inn d1p d1n dthn dthp outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
 +      trimb trimb trimb trimb trimb vcm vcmt ota1 cmfb1 vdd 0  integrator1
 
 .control

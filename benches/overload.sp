@@ -51,7 +51,7 @@ vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4
 + {tclk} 0) r=0 td={tramp}
 rclk sclk clk 50
 
-* TRIM, EXCITE and EXCITE_EN come from the calibration logic's cells.
+* TRIM, EXCITE, DITHER and EXCITE_EN come from the calibration logic's cells.
 * The code is held at trim_code (above) for the whole run, as one block of
 * the search holds it.
 .param tb0 = {trim_code - 2 * floor(trim_code / 2)}
@@ -83,6 +83,11 @@ vexc exc_in 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0
 + {16 * tclk} 0) r=0 td={tramp + 8 * tclk}
 xbex excite    exc_in  vdd 0 sg13g2_buf_1
 
+* DITHER is held low, so while EXCITE_EN is high the dither leg adds a
+* constant -1 at 0.05 of DAC1's weight instead of the search's LFSR bits.
+vcode_lo code_lo 0 0
+xbdt dither    code_lo vdd 0 sg13g2_buf_1
+
 * ----------------------------------------------------------------------------
 * Modulator, loaded by the logic's input, as tracking.sp
 * ----------------------------------------------------------------------------
@@ -93,8 +98,8 @@ cpad_ib   ibias     0 1p
 cpad_rp   vrefp     0 1p
 cpad_rn   vrefn     0 1p
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite excite_en vrefp vrefn ibias
-+ bit bitb vdd 0 regata
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite dither excite_en vrefp vrefn
++ ibias bit bitb vdd 0 regata
 xload_bit  bit  0 cparasitic c=10f
 xload_bitb bitb 0 cparasitic c=10f
 

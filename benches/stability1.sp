@@ -14,7 +14,7 @@ rinn   inn_src  inn  1k
 * integrator 1 with both loops brought out
 * The differential loop opens between the summing nodes and the OTA inputs,
 * the CM loop between the CMFB error amplifier and the first-stage load gates.
-xdut   inp inn dac1n dac1p outp outn sump sumn gp gn cmo cmi trim trim trim trim trim
+xdut   inp inn dac1n dac1p dthn dthp outp outn sump sumn gp gn cmo cmi trim trim trim trim trim
 +      trimb trimb trimb trimb trimb vcm vcmt ota1 cmfb1 vdd 0  integrator1
 
 * loop-break sources, Middlebrook double injection

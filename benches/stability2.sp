@@ -25,7 +25,7 @@ xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 
 vq     q   0  {vdd}
 vqb    qb  0  0
-xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+xdac   q qb 0 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd 0  dac
 
 vx1    x1src  0  {vcm}
 xrx1p  x1src  inp  0  rppd w=1e-6 l=7.47e-6 b=0 m=1
@@ -75,7 +75,7 @@ iref   vdd   iref  {ibias}
 xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 vq     q   0  {vdd}
 vqb    qb  0  0
-xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+xdac   q qb 0 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd 0  dac
 vx1    x1src  0  {vcm}
 xrx1p  x1src  inp  0  rppd w=1e-6 l=7.47e-6 b=0 m=1
 xrx1n  x1src  inn  0  rppd w=1e-6 l=7.47e-6 b=0 m=1

@@ -52,9 +52,9 @@ rt3 c3 t3 1k
 rt4 c4 t4 1k
 iib   vdd ibias {ibias}
 xbias ibias ib_ota ib_cmfb ib2_ota ib2_cmfb vdd lo bias
-xdac  q qb lo lo vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd lo dac
+xdac  q qb lo lo lo vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd lo dac
 xtrim t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd lo trim_driver
-xint  vin vin dac1n dac1p outp outn sump sumn sump sumn cm cm t0 t1 t2 t3 t4
+xint  vin vin dac1n dac1p dthn dthp outp outn sump sumn sump sumn cm cm t0 t1 t2 t3 t4
 +     tb0 tb1 tb2 tb3 tb4 vcm vcmt ib_ota ib_cmfb vdd lo integrator1
 rleakp outp sump 1G
 rleakn outn sumn 1G

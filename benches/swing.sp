@@ -64,7 +64,7 @@ vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4
 + {tclk} 0) r=0 td={tramp}
 rclk sclk clk 50
 
-* TRIM, EXCITE and EXCITE_EN come from the calibration logic's cells.
+* TRIM, EXCITE, DITHER and EXCITE_EN come from the calibration logic's cells.
 * The code (trim_code, above) is the one nearest nominal RC at slow_cold, where the search
 * aims: R1 = 108.73 kOhm and C1 = 28.66 + 0.796 pF a code (README 1.6) make
 * RC at code 6 0.5% above T/k1 (code 14, nominal at tt, is 20% above it and
@@ -87,6 +87,7 @@ xbt2 trim2     tin2    vdd 0 sg13g2_buf_1
 xbt3 trim3     tin3    vdd 0 sg13g2_buf_1
 xbt4 trim4     tin4    vdd 0 sg13g2_buf_1
 xbex excite    code_lo vdd 0 sg13g2_buf_1
+xbdt dither    code_lo vdd 0 sg13g2_buf_1
 xben excite_en code_lo vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -99,8 +100,8 @@ cpad_ib   ibias     0 1p
 cpad_rp   vrefp     0 1p
 cpad_rn   vrefn     0 1p
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite excite_en vrefp vrefn ibias
-+ bit bitb vdd 0 regata
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite dither excite_en vrefp vrefn
++ ibias bit bitb vdd 0 regata
 xload_bit  bit  0 cparasitic c=10f
 xload_bitb bitb 0 cparasitic c=10f
 

@@ -46,7 +46,7 @@ vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4
 rclk sclk clk 50
 
 * trim code 14 puts C1 at its nominal value
-* TRIM, EXCITE and EXCITE_EN come from the calibration logic's cells
+* TRIM, EXCITE, DITHER and EXCITE_EN come from the calibration logic's cells
 vcode_hi code_hi 0 pwl(0 0 {tramp} {vdd})
 vcode_lo code_lo 0 0
 xbt0 trim0     code_lo vdd 0 sg13g2_buf_1
@@ -55,6 +55,7 @@ xbt2 trim2     code_hi vdd 0 sg13g2_buf_1
 xbt3 trim3     code_hi vdd 0 sg13g2_buf_1
 xbt4 trim4     code_lo vdd 0 sg13g2_buf_1
 xbex excite    code_lo vdd 0 sg13g2_buf_1
+xbdt dither    code_lo vdd 0 sg13g2_buf_1
 xben excite_en code_lo vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -68,8 +69,8 @@ cpad_ib   ibias     0 1p
 cpad_rp   vrefp     0 1p
 cpad_rn   vrefn     0 1p
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite excite_en vrefp vrefn ibias
-+ bit bitb vdd 0 regata
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 excite dither excite_en vrefp vrefn
++ ibias bit bitb vdd 0 regata
 xload_bit  bit  0 cparasitic c=10f
 xload_bitb bitb 0 cparasitic c=10f
 

@@ -2,11 +2,11 @@
 * regata.spice  Second-order CT delta-sigma modulator, top level
 * ============================================================================
 
-.subckt regata inp inn clk trim0 trim1 trim2 trim3 trim4 excite excite_en
-+ vrefp vrefn ibias bit bitb vdd vss
+.subckt regata inp inn clk trim0 trim1 trim2 trim3 trim4 excite dither
++ excite_en vrefp vrefn ibias bit bitb vdd vss
 
-* first integrator, DAC1 crossed for negative feedback
-xint1 inp inn dac1n dac1p x1p x1n sum1p sum1n sum1p sum1n cm1 cm1
+* first integrator, DAC1 and the dither leg crossed for negative feedback
+xint1 inp inn dac1n dac1p dthn dthp x1p x1n sum1p sum1n sum1p sum1n cm1 cm1
 + trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vcm vcmt
 + ib_ota1 ib_cmfb1 vdd vss integrator1
 
@@ -21,9 +21,9 @@ xtrim trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd vss
 * quantizer, no retiming between latch and DAC
 xcmp x2p x2n clk bit bitb vdd vss comparator
 
-* feedback and excitation switches, mid-rail dividers
-xdac bit bitb excite excite_en vrefp vrefn dac1p dac1n dac2p dac2n excp excn
-+ vcm vcmt vdd vss dac
+* feedback, excitation and dither switches, mid-rail dividers
+xdac bit bitb excite dither excite_en vrefp vrefn dac1p dac1n dac2p dac2n excp
++ excn dthp dthn vcm vcmt vdd vss dac
 
 * bias mirrors from the bench current
 xbias ibias ib_ota1 ib_cmfb1 ib_ota2 ib_cmfb2 vdd vss bias

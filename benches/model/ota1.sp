@@ -48,7 +48,7 @@ xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 
 vq     q      0  {vdd}
 vqb    qb     0  0
-xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+xdac   q qb 0 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd 0  dac
 
 * trim code 0 and its complement, as logic outputs
 vtrim   trim_drive   0  0
@@ -87,7 +87,7 @@ vinn   inn_src  0  dc {vcm} ac 0.5 180
 rinp   inp_src  inp  1k  noisy=0
 rinn   inn_src  inn  1k  noisy=0
 
-xdut   inp inn dac1n dac1p outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
+xdut   inp inn dac1n dac1p dthn dthp outp outn sump sumn sump sumn cm1 cm1 trim trim trim trim trim
 +      trimb trimb trimb trimb trimb vcm vcmt ota1 cmfb1 vdd 0  integrator1
 
 .control

@@ -34,7 +34,7 @@ xbias  iref ota1 cmfb1 ota2 cmfb2 vdd 0  bias
 
 vq     q      0  {vdd}
 vqb    qb     0  0
-xdac   q qb 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+xdac   q qb 0 0 0 vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd 0  dac
 
 vtrim   trim_drive   0  0
 rtrim   trim_drive   trim   1k

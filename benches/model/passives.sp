@@ -12,7 +12,7 @@ regata loop model: resistors, trim bank capacitance per code and switch on-resis
 * the summing nodes.
 *
 * Resistors: DC, input and integrator-2 input legs 10 mV either side of vcm,
-* DAC and excitation legs at vrefp and vrefn, as they are in operation.
+* DAC, dither and excitation legs at vrefp and vrefn, as they are in operation.
 * Banks: AC at 10 kHz on the outputs, current into the summing nodes, for
 * each code 0 to 31. Switch: AC current into bit 4's bank node at code 16.
 
@@ -49,11 +49,13 @@ vi1p   i1p    0  {vcm + dv}
 vi1n   i1n    0  {vcm - dv}
 vd1p   d1p    0  {vrefp}
 vd1n   d1n    0  {vrefn}
+vdt1p  dt1p   0  {vrefp}
+vdt1n  dt1n   0  {vrefn}
 vs1p   s1p    0  {vcm}
 vs1n   s1n    0  {vcm}
 vo1p   o1p    0  dc {vcm} ac 0
 vo1n   o1n    0  dc {vcm} ac 0
-xint1  i1p i1n d1p d1n o1p o1n s1p s1n vcm vcm cm1 cm1 t0 t1 t2 t3 t4
+xint1  i1p i1n d1p d1n dt1p dt1n o1p o1n s1p s1n vcm vcm cm1 cm1 t0 t1 t2 t3 t4
 +      tb0 tb1 tb2 tb3 tb4 vcm vcmt 0 0 vdd 0  integrator1
 
 * ----------------------------------------------------------------------------
@@ -96,20 +98,24 @@ let r1inp  = (@vi1p[dc] - vcm_value) / -i(vi1p)
 let r1inn  = (@vi1n[dc] - vcm_value) / -i(vi1n)
 let r1dacp = (@vd1p[dc] - vcm_value) / -i(vd1p)
 let r1dacn = (@vd1n[dc] - vcm_value) / -i(vd1n)
+let r1xp   = (@vdt1p[dc] - vcm_value) / -i(vdt1p)
+let r1xn   = (@vdt1n[dc] - vcm_value) / -i(vdt1n)
 let r2ap   = (@vi2p[dc] - vcm_value) / -i(vi2p)
 let r2an   = (@vi2n[dc] - vcm_value) / -i(vi2n)
 let r2dacp = (@vd2p[dc] - vcm_value) / -i(vd2p)
 let r2dacn = (@vd2n[dc] - vcm_value) / -i(vd2n)
 let r2xp   = (@vx2p[dc] - vcm_value) / -i(vx2p)
 let r2xn   = (@vx2n[dc] - vcm_value) / -i(vx2n)
-echo "sides: r1in $&r1inp $&r1inn r1dac $&r1dacp $&r1dacn r2a $&r2ap $&r2an r2dac $&r2dacp $&r2dacn r2x $&r2xp $&r2xn"
+echo "sides: r1in $&r1inp $&r1inn r1dac $&r1dacp $&r1dacn r1x $&r1xp $&r1xn r2a $&r2ap $&r2an r2dac $&r2dacp $&r2dacn r2x $&r2xp $&r2xn"
 let fig_r1_in     = (r1inp + r1inn) / 2
 let fig_r1_dac    = (r1dacp + r1dacn) / 2
+let fig_r1_x      = (r1xp + r1xn) / 2
 let fig_r2a       = (r2ap + r2an) / 2
 let fig_r2_dac    = (r2dacp + r2dacn) / 2
 let fig_r2_excite = (r2xp + r2xn) / 2
 echo "r1_in = $&fig_r1_in"
 echo "r1_dac = $&fig_r1_dac"
+echo "r1_x = $&fig_r1_x"
 echo "r2a = $&fig_r2a"
 echo "r2_dac = $&fig_r2_dac"
 echo "r2_excite = $&fig_r2_excite"

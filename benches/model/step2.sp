@@ -123,7 +123,7 @@ rt3    c3  t3  1k
 rt4    c4  t4  1k
 iib    vdd  ibias  {ibias}
 xbias  ibias ib_ota1 ib_cmfb1 ib_ota2 ib_cmfb2 vdd 0  bias
-xdac   q qb excite en vrefp vrefn dac1p dac1n dac2p dac2n excp excn vcm vcmt vdd 0  dac
+xdac   q qb excite 0 en vrefp vrefn dac1p dac1n dac2p dac2n excp excn dthp dthn vcm vcmt vdd 0  dac
 xtrim  t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0  trim_driver
 xint   x1p x1n dac2p dac2n excp excn x2p x2n t0 t1 t2 t3 t4
 +      tb0 tb1 tb2 tb3 tb4 vcm vcmt ib_ota2 ib_cmfb2 vdd 0  integrator2

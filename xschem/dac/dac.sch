@@ -10,19 +10,22 @@ dac.sch  DAC reference switches, drivers and mid-rail dividers
 C {ipin.sym} 0 -100 0 0 {name=p1 lab=q}
 C {ipin.sym} 160 -100 0 0 {name=p2 lab=qb}
 C {ipin.sym} 320 -100 0 0 {name=p3 lab=excite}
-C {ipin.sym} 480 -100 0 0 {name=p4 lab=excite_en}
-C {iopin.sym} 640 -100 0 0 {name=p5 lab=vrefp}
-C {iopin.sym} 800 -100 0 0 {name=p6 lab=vrefn}
-C {opin.sym} 960 -100 0 0 {name=p7 lab=dac1p}
-C {opin.sym} 1120 -100 0 0 {name=p8 lab=dac1n}
-C {opin.sym} 1280 -100 0 0 {name=p9 lab=dac2p}
-C {opin.sym} 1440 -100 0 0 {name=p10 lab=dac2n}
-C {opin.sym} 1600 -100 0 0 {name=p11 lab=excp}
-C {opin.sym} 1760 -100 0 0 {name=p12 lab=excn}
-C {opin.sym} 1920 -100 0 0 {name=p13 lab=vcm}
-C {opin.sym} 2080 -100 0 0 {name=p14 lab=vcmt}
-C {iopin.sym} 2240 -100 0 0 {name=p15 lab=vdd}
-C {iopin.sym} 2400 -100 0 0 {name=p16 lab=vss}
+C {ipin.sym} 480 -100 0 0 {name=p4 lab=dither}
+C {ipin.sym} 640 -100 0 0 {name=p5 lab=excite_en}
+C {iopin.sym} 800 -100 0 0 {name=p6 lab=vrefp}
+C {iopin.sym} 960 -100 0 0 {name=p7 lab=vrefn}
+C {opin.sym} 1120 -100 0 0 {name=p8 lab=dac1p}
+C {opin.sym} 1280 -100 0 0 {name=p9 lab=dac1n}
+C {opin.sym} 1440 -100 0 0 {name=p10 lab=dac2p}
+C {opin.sym} 1600 -100 0 0 {name=p11 lab=dac2n}
+C {opin.sym} 1760 -100 0 0 {name=p12 lab=excp}
+C {opin.sym} 1920 -100 0 0 {name=p13 lab=excn}
+C {opin.sym} 2080 -100 0 0 {name=p14 lab=dthp}
+C {opin.sym} 2240 -100 0 0 {name=p15 lab=dthn}
+C {opin.sym} 2400 -100 0 0 {name=p16 lab=vcm}
+C {opin.sym} 2560 -100 0 0 {name=p17 lab=vcmt}
+C {iopin.sym} 2720 -100 0 0 {name=p18 lab=vdd}
+C {iopin.sym} 2880 -100 0 0 {name=p19 lab=vss}
 T {switch drivers} 0 400 0 0 0.30 0.30 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 520 0 0 {name=x_drvp VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 520 0 0 {name=l17 sig_type=std_logic lab=q}
@@ -171,3 +174,52 @@ C {lab_pin.sym} 1920 2470 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2240 2440 0 0 {name=C_excn model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2240 2410 0 0 {name=l111 sig_type=std_logic lab=excn}
 C {lab_pin.sym} 2240 2470 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {dither gating} 1920 1360 0 0 0.30 0.30 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1920 1480 0 0 {name=x_dthb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1880 1480 0 0 {name=l113 sig_type=std_logic lab=dither}
+C {lab_pin.sym} 1960 1480 0 0 {name=l114 sig_type=std_logic lab=ditherb}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2240 1480 0 0 {name=x_gdpp VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2180 1460 0 0 {name=l115 sig_type=std_logic lab=dither}
+C {lab_pin.sym} 2180 1500 0 0 {name=l116 sig_type=std_logic lab=excite_en}
+C {lab_pin.sym} 2300 1480 0 0 {name=l117 sig_type=std_logic lab=gdpp}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2560 1480 0 0 {name=x_gdpn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2500 1460 0 0 {name=l118 sig_type=std_logic lab=dither}
+C {lab_pin.sym} 2500 1500 0 0 {name=l119 sig_type=std_logic lab=excite_enb}
+C {lab_pin.sym} 2620 1480 0 0 {name=l120 sig_type=std_logic lab=gdpn}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2880 1480 0 0 {name=x_gdnp VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2820 1460 0 0 {name=l121 sig_type=std_logic lab=ditherb}
+C {lab_pin.sym} 2820 1500 0 0 {name=l122 sig_type=std_logic lab=excite_en}
+C {lab_pin.sym} 2940 1480 0 0 {name=l123 sig_type=std_logic lab=gdnp}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3200 1480 0 0 {name=x_gdnn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3140 1460 0 0 {name=l124 sig_type=std_logic lab=ditherb}
+C {lab_pin.sym} 3140 1500 0 0 {name=l125 sig_type=std_logic lab=excite_enb}
+C {lab_pin.sym} 3260 1480 0 0 {name=l126 sig_type=std_logic lab=gdnn}
+T {dither switches} 1280 1680 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1800 0 0 {name=M_dpp model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 1830 0 0 {name=l127 sig_type=std_logic lab=dthp}
+C {lab_pin.sym} 1260 1800 0 0 {name=l128 sig_type=std_logic lab=gdpp}
+C {lab_pin.sym} 1300 1770 0 0 {name=l129 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 1300 1800 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {Ron below 2.5 kOhm against 2 MOhm, small for little charge at the enable edges} 1320 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M_dpn model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 1770 0 0 {name=l131 sig_type=std_logic lab=dthp}
+C {lab_pin.sym} 1580 1800 0 0 {name=l132 sig_type=std_logic lab=gdpn}
+C {lab_pin.sym} 1620 1830 0 0 {name=l133 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1620 1800 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1800 0 0 {name=M_dnp model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 1830 0 0 {name=l135 sig_type=std_logic lab=dthn}
+C {lab_pin.sym} 1900 1800 0 0 {name=l136 sig_type=std_logic lab=gdnp}
+C {lab_pin.sym} 1940 1770 0 0 {name=l137 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 1940 1800 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1800 0 0 {name=M_dnn model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2260 1770 0 0 {name=l139 sig_type=std_logic lab=dthn}
+C {lab_pin.sym} 2220 1800 0 0 {name=l140 sig_type=std_logic lab=gdnn}
+C {lab_pin.sym} 2260 1830 0 0 {name=l141 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 2260 1800 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 2440 0 0 {name=C_dthp model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2560 2410 0 0 {name=l143 sig_type=std_logic lab=dthp}
+C {lab_pin.sym} 2560 2470 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 2440 0 0 {name=C_dthn model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2880 2410 0 0 {name=l145 sig_type=std_logic lab=dthn}
+C {lab_pin.sym} 2880 2470 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {routing to integrator 1} 2600 2485 0 0 0.15 0.15 {}
