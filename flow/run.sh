@@ -6,6 +6,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/flow}
+cores=${NUM_CORES:-3}
 work=$out/orfs
 platform=ihp-sg13g2
 
@@ -35,7 +36,7 @@ logs=$work/logs/$platform/regata_cal/base
 
 # Stop before GDS merge and LVS, which sign-off does not read from this run.
 make -C "$FLOW_HOME" --no-print-directory \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" NUM_CORES=3 \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" NUM_CORES="$cores" \
     "$results/6_final.v" > "$out/flow.log" 2>&1 \
     || { tail -n 30 "$out/flow.log" >&2; fail "the flow stopped, see $out/flow.log"; }
 for file in 6_final.v 6_final.spef; do

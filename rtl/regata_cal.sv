@@ -13,6 +13,7 @@ module regata_cal
   input  logic       bit_in,
   output logic [4:0] trim,
   output logic       excite,
+  output logic       dither,
   output logic       excite_en,
   output logic       done,
   output logic [1:0] status
@@ -34,15 +35,19 @@ module regata_cal
   localparam int ACCUM_BITS    = (SQUARE_BITS > POWER_BITS ? SQUARE_BITS : POWER_BITS) + 1;
   localparam int DIFF_BITS     = POWER_BITS + 1;
   localparam int ENERGY_BITS   = 2 * ERROR_BITS - 2;
+  localparam int SETTLE_BITS   = $clog2(SETTLES + 1);
+  localparam int STEP_MAX      = STEP_LIMIT > OVERLOAD_STEP ? STEP_LIMIT : OVERLOAD_STEP;
+  localparam int STEP_BITS     = $clog2(STEP_MAX + 1) + 1;
+  localparam int TARGET_BITS   = STEP_BITS > 6 ? STEP_BITS + 1 : 7;
 
   localparam logic signed [STATE_BITS-1:0]   STATE_MAX    = {1'b0, {(STATE_BITS - 1){1'b1}}};
   localparam logic signed [STATE_BITS-1:0]   STATE_MIN    = -STATE_MAX;
   localparam logic        [POWER_BITS-1:0]   POWER_MAX    = '1;
   localparam logic signed [ERROR_BITS-1:0]   ERROR_MAX    = {1'b0, {(ERROR_BITS - 1){1'b1}}};
   localparam logic signed [ERROR_BITS-1:0]   ERROR_MIN    = -ERROR_MAX;
-  localparam logic signed [SUM_BITS-1:0]     LIMIT        = SUM_BITS'(THRESHOLD);
   localparam logic signed [PRODUCT_BITS-1:0] SAMPLE       = 1 <<< INPUT_SHIFT;
   localparam logic        [COUNT_BITS-1:0]   BLOCK_CLOCKS = COUNT_BITS'(SKIP + LENGTH);
+  localparam logic        [LFSR_BITS-1:0]    SEED         = LFSR_BITS'(LFSR_SEED);
 
   localparam logic [1:0] STATUS_RUNNING      = 2'd0;
   localparam logic [1:0] STATUS_SETTLED      = 2'd1;
@@ -56,30 +61,27 @@ module regata_cal
   // Registers
   // --------------------------------------------------------------------------
 
-  logic                            running, running_next;
-  logic                            done_next;
-  logic [1:0]                      status_next;
-  logic [4:0]                      code, code_next;
-  logic [4:0]                      trim_next;
-  logic                            excite_next;
-  logic [3:0]                      phase, phase_next;
-  logic [PAIR_BITS-1:0]            pair, pair_next;
-  logic                            second, second_next;
-  logic [COUNT_BITS-1:0]           count, count_next;
-  logic signed [STATE_BITS-1:0]    state1, state1_next;
-  logic signed [STATE_BITS-1:0]    state2, state2_next;
-  logic [POWER_BITS-1:0]           power, power_next;
-  logic [RUN_BITS-1:0]             run, run_next;
-  logic                            last_bit, last_bit_next;
-  logic                            overload, overload_next;
-  logic [ENERGY_BITS-1:0]          first_energy, first_energy_next;
-  logic                            first_overload, first_overload_next;
-  logic signed [SUM_BITS-1:0]      correlation, correlation_next;
-  logic [DECISION_BITS-1:0]        decisions, decisions_next;
-  logic [HELD_BITS-1:0]            held_run, held_run_next;
-  logic [1:0]                      reversals, reversals_next;
-  logic                            moved, moved_next;
-  logic                            moved_up, moved_up_next;
+  logic                            running;
+  logic [4:0]                      code;
+  logic [3:0]                      phase;
+  logic [LFSR_BITS-1:0]            lfsr;
+  logic [PAIR_BITS-1:0]            pair;
+  logic                            second;
+  logic [COUNT_BITS-1:0]           count;
+  logic signed [STATE_BITS-1:0]    state1;
+  logic signed [STATE_BITS-1:0]    state2;
+  logic [POWER_BITS-1:0]           power;
+  logic [RUN_BITS-1:0]             run;
+  logic                            last_bit;
+  logic                            overload;
+  logic [ENERGY_BITS-1:0]          first_energy;
+  logic                            first_overload;
+  logic signed [SUM_BITS-1:0]      correlation;
+  logic [DECISION_BITS-1:0]        decisions;
+  logic [HELD_BITS-1:0]            held_run;
+  logic [SETTLE_BITS-1:0]          settles;
+  logic                            moved;
+  logic signed [STEP_BITS-1:0]     last_step;
 
   // --------------------------------------------------------------------------
   // Resonator at fs/16
@@ -194,168 +196,117 @@ module regata_cal
   assign energy_difference = $signed({1'b0, energy_plus}) - $signed({1'b0, energy_minus});
 
   // --------------------------------------------------------------------------
-  // Search
+  // Step from the correlation
   // --------------------------------------------------------------------------
 
-  logic signed [SUM_BITS-1:0] correlation_sum;
+  logic signed [SUM_BITS-1:0]   correlation_sum;
+  logic        [SUM_BITS-1:0]   sigma_magnitude;
+  logic        [SUM_BITS-1:0]   half;
+  logic        [SUM_BITS-1:0]   bound [STEP_LIMIT];
+  logic        [STEP_LIMIT-1:0] reached;
+  logic        [STEP_BITS-1:0]  step_size;
+  logic signed [STEP_BITS-1:0]  proportional_step;
 
   assign correlation_sum = correlation + SUM_BITS'(energy_difference);
+  assign sigma_magnitude = correlation_sum[SUM_BITS-1] ? -correlation_sum : correlation_sum;
+  assign half            = SUM_BITS'(half_step(code));
 
-  always_comb begin
-    running_next        = running;
-    done_next           = done;
-    status_next         = status;
-    code_next           = code;
-    phase_next          = phase;
-    pair_next           = pair;
-    second_next         = second;
-    count_next          = count;
-    state1_next         = state1;
-    state2_next         = state2;
-    power_next          = power;
-    run_next            = run;
-    last_bit_next       = last_bit;
-    overload_next       = overload;
-    first_energy_next   = first_energy;
-    first_overload_next = first_overload;
-    correlation_next    = correlation;
-    decisions_next      = decisions;
-    held_run_next       = held_run;
-    reversals_next      = reversals;
-    moved_next          = moved;
-    moved_up_next       = moved_up;
-
-    if (!running) begin
-
-      // start, with the code clamped first
-      if (start && !done) begin
-        running_next        = 1'b1;
-        status_next         = STATUS_RUNNING;
-        code_next           = CLAMPED_START;
-        phase_next          = '0;
-        pair_next           = '0;
-        second_next         = 1'b0;
-        count_next          = '0;
-        state1_next         = '0;
-        state2_next         = '0;
-        power_next          = '0;
-        run_next            = '0;
-        last_bit_next       = 1'b0;
-        overload_next       = 1'b0;
-        first_energy_next   = '0;
-        first_overload_next = 1'b0;
-        correlation_next    = '0;
-        decisions_next      = '0;
-        held_run_next       = '0;
-        reversals_next      = '0;
-        moved_next          = 1'b0;
-        moved_up_next       = 1'b0;
-      end
-
-    end else begin
-
-      // one clock of measurement
-      phase_next    = phase + 1'b1;
-      state1_next   = resonator_out;
-      state2_next   = state1;
-      last_bit_next = bit_in;
-      count_next    = count + 1'b1;
-      if (in_block) begin
-        power_next    = power_accum;
-        run_next      = run_accum;
-        overload_next = overload_accum;
-      end
-
-      // block end
-      if (block_end) begin
-        count_next    = '0;
-        state1_next   = '0;
-        state2_next   = '0;
-        power_next    = '0;
-        run_next      = '0;
-        overload_next = 1'b0;
-
-        if (!second) begin
-          first_energy_next   = energy;
-          first_overload_next = overload_accum;
-          second_next         = 1'b1;
-        end else begin
-          second_next = 1'b0;
-
-          if (first_overload && overload_accum) begin
-            // Both blocks overloaded, so RC is far too low. Step up without
-            // touching the held count, so that the held exit cannot fire.
-            decisions_next   = decisions + 1'b1;
-            correlation_next = '0;
-            pair_next        = '0;
-            if (code < 5'(CODE_HIGH)) begin
-              if (moved && !moved_up)
-                reversals_next = reversals + 1'b1;
-              moved_next    = 1'b1;
-              moved_up_next = 1'b1;
-              code_next     = code + 1'b1;
-            end
-          end else begin
-            correlation_next = correlation_sum;
-            pair_next        = pair + 1'b1;
-
-            // decision
-            if (pair + 1'b1 == PAIR_BITS'(PAIRS)) begin
-              decisions_next   = decisions + 1'b1;
-              correlation_next = '0;
-              pair_next        = '0;
-              if (correlation_sum > LIMIT && code > 5'(CODE_LOW)) begin
-                if (moved && moved_up)
-                  reversals_next = reversals + 1'b1;
-                moved_next    = 1'b1;
-                moved_up_next = 1'b0;
-                code_next     = code - 1'b1;
-                held_run_next = '0;
-              end else if (correlation_sum < -LIMIT && code < 5'(CODE_HIGH)) begin
-                if (moved && !moved_up)
-                  reversals_next = reversals + 1'b1;
-                moved_next    = 1'b1;
-                moved_up_next = 1'b1;
-                code_next     = code + 1'b1;
-                held_run_next = '0;
-              end else begin
-                held_run_next = held_run + 1'b1;
-              end
-            end
-          end
-
-          // freeze
-          if (reversals_next == 2'd3) begin
-            running_next = 1'b0;
-            done_next    = 1'b1;
-            status_next  = STATUS_SETTLED;
-          end else if (held_run_next == HELD_BITS'(HELD)) begin
-            running_next = 1'b0;
-            done_next    = 1'b1;
-            status_next  = STATUS_HELD;
-          end else if (decisions_next == DECISION_BITS'(UPDATES)) begin
-            running_next = 1'b0;
-            done_next    = 1'b1;
-            status_next  = STATUS_UPDATE_LIMIT;
-          end
-        end
-      end
-
-    end
+  // round(|Sigma| / T(c)) limited to STEP_LIMIT is the number of bounds
+  // (2k - 1) HALF[c] that |Sigma| reaches.
+  for (genvar k = 0; k < STEP_LIMIT; k++) begin : g_bound
+    assign bound[k]   = SUM_BITS'(2 * k + 1) * half;
+    assign reached[k] = sigma_magnitude >= bound[k];
   end
+
+  assign step_size = STEP_BITS'($countones(reached));
+
+  assign proportional_step = correlation_sum > 0 ? -$signed(step_size) : $signed(step_size);
+
+  // --------------------------------------------------------------------------
+  // Decision
+  // --------------------------------------------------------------------------
+
+  logic                          pair_end;
+  logic                          both_overloaded;
+  logic                          decide;
+  logic signed [STEP_BITS-1:0]   step;
+  logic signed [TARGET_BITS-1:0] target;
+  logic [4:0]                    moved_code;
+  logic signed [STEP_BITS-1:0]   applied;
+  logic                          single;
+  logic [HELD_BITS-1:0]          held_after;
+  logic [SETTLE_BITS-1:0]        settles_after;
+  logic [DECISION_BITS-1:0]      decisions_after;
+  logic                          freeze;
+  logic [1:0]                    freeze_status;
+
+  // A pair of overloaded blocks decides at once, whatever the sum.
+  assign pair_end        = running && block_end && second;
+  assign both_overloaded = first_overload && overload_accum;
+  assign decide          = pair_end && (both_overloaded || pair + 1'b1 == PAIR_BITS'(PAIRS));
+
+  // step, clamped into the bank
+  assign step       = both_overloaded ? STEP_BITS'(OVERLOAD_STEP) : proportional_step;
+  assign target     = $signed({{(TARGET_BITS - 5){1'b0}}, code}) + TARGET_BITS'(step);
+  assign moved_code = target < TARGET_BITS'(CODE_LOW)  ? 5'(CODE_LOW)  :
+                      target > TARGET_BITS'(CODE_HIGH) ? 5'(CODE_HIGH) : target[4:0];
+  assign applied    = STEP_BITS'($signed({1'b0, moved_code}) - $signed({1'b0, code}));
+  assign single     = applied == 1 || applied == -1;
+
+  // Holds count only once the code has moved, so that a start on a flat
+  // stretch at the clamp cannot freeze there.
+  assign held_after = applied != '0 ? '0 : moved ? held_run + 1'b1 : held_run;
+
+  // A wide swing reverses too, so only a reversal between two single-code
+  // steps counts as a settle.
+  assign settles_after = applied == '0         ? settles :
+                         !single               ? '0 :
+                         last_step == -applied ? settles + 1'b1 : settles;
+
+  assign decisions_after = decisions + 1'b1;
+
+  // freeze, in order of precedence
+  assign freeze        = settles_after >= SETTLE_BITS'(SETTLES) || held_after >= HELD_BITS'(HELD)
+                      || decisions_after >= DECISION_BITS'(UPDATES);
+  assign freeze_status = settles_after >= SETTLE_BITS'(SETTLES) ? STATUS_SETTLED :
+                         held_after >= HELD_BITS'(HELD)         ? STATUS_HELD : STATUS_UPDATE_LIMIT;
+
+  // --------------------------------------------------------------------------
+  // Next state
+  // --------------------------------------------------------------------------
+
+  logic                 begin_search;
+  logic                 running_next;
+  logic [4:0]           code_next;
+  logic                 second_next;
+  logic [PAIR_BITS-1:0] pair_next;
+  logic [3:0]           phase_next;
+  logic [LFSR_BITS-1:0] lfsr_next;
+  logic [LFSR_BITS-1:0] lfsr_shifted;
+
+  // start, sampled while idle
+  assign begin_search = !running && start && !done;
+
+  assign lfsr_shifted = {lfsr[LFSR_BITS-2:0], lfsr[LFSR_BITS-1] ^ lfsr[LFSR_BITS-2]};
+
+  assign running_next = begin_search || running && !(decide && freeze);
+  assign code_next    = begin_search ? CLAMPED_START : decide && applied != '0 ? moved_code : code;
+  assign second_next  = begin_search ? 1'b0 : running && block_end ? !second : second;
+  assign pair_next    = begin_search ? '0 : !pair_end ? pair : decide ? '0 : pair + 1'b1;
+  assign phase_next   = begin_search ? '0 : running ? phase + 1'b1 : phase;
+  assign lfsr_next    = begin_search ? SEED : running ? lfsr_shifted : lfsr;
 
   // --------------------------------------------------------------------------
   // Outputs
   // --------------------------------------------------------------------------
 
   // The first block of even pairs applies c + 1.
-  logic plus_next;
+  logic       plus_next;
+  logic [4:0] trim_next;
 
-  assign plus_next   = pair_next[0] == second_next;
-  assign trim_next   = !running_next ? code_next : plus_next ? code_next + 1'b1 : code_next - 1'b1;
-
-  assign excite_next = running_next && phase_next[3];
-  assign excite_en   = running;
+  assign plus_next = pair_next[0] == second_next;
+  assign trim_next = !running_next ? code_next : plus_next ? code_next + 1'b1 : code_next - 1'b1;
+  assign excite_en = running;
 
   // --------------------------------------------------------------------------
   // State
@@ -369,7 +320,9 @@ module regata_cal
       code           <= START_CODE;
       trim           <= START_CODE;
       excite         <= 1'b0;
+      dither         <= 1'b0;
       phase          <= '0;
+      lfsr           <= SEED;
       pair           <= '0;
       second         <= 1'b0;
       count          <= '0;
@@ -384,34 +337,82 @@ module regata_cal
       correlation    <= '0;
       decisions      <= '0;
       held_run       <= '0;
-      reversals      <= '0;
+      settles        <= '0;
       moved          <= 1'b0;
-      moved_up       <= 1'b0;
+      last_step      <= '0;
     end else begin
-      running        <= running_next;
-      done           <= done_next;
-      status         <= status_next;
-      code           <= code_next;
-      trim           <= trim_next;
-      excite         <= excite_next;
-      phase          <= phase_next;
-      pair           <= pair_next;
-      second         <= second_next;
-      count          <= count_next;
-      state1         <= state1_next;
-      state2         <= state2_next;
-      power          <= power_next;
-      run            <= run_next;
-      last_bit       <= last_bit_next;
-      overload       <= overload_next;
-      first_energy   <= first_energy_next;
-      first_overload <= first_overload_next;
-      correlation    <= correlation_next;
-      decisions      <= decisions_next;
-      held_run       <= held_run_next;
-      reversals      <= reversals_next;
-      moved          <= moved_next;
-      moved_up       <= moved_up_next;
+      running <= running_next;
+      code    <= code_next;
+      phase   <= phase_next;
+      lfsr    <= lfsr_next;
+      pair    <= pair_next;
+      second  <= second_next;
+      trim    <= trim_next;
+      excite  <= running_next && phase_next[3];
+      dither  <= running_next && lfsr_next[0];
+
+      if (begin_search) begin
+        status         <= STATUS_RUNNING;
+        count          <= '0;
+        state1         <= '0;
+        state2         <= '0;
+        power          <= '0;
+        run            <= '0;
+        last_bit       <= 1'b0;
+        overload       <= 1'b0;
+        first_energy   <= '0;
+        first_overload <= 1'b0;
+        correlation    <= '0;
+        decisions      <= '0;
+        held_run       <= '0;
+        settles        <= '0;
+        moved          <= 1'b0;
+        last_step      <= '0;
+      end else if (running) begin
+
+        // one clock of measurement
+        state1   <= resonator_out;
+        state2   <= state1;
+        last_bit <= bit_in;
+        count    <= count + 1'b1;
+        if (in_block) begin
+          power    <= power_accum;
+          run      <= run_accum;
+          overload <= overload_accum;
+        end
+
+        // block end
+        if (block_end) begin
+          count    <= '0;
+          state1   <= '0;
+          state2   <= '0;
+          power    <= '0;
+          run      <= '0;
+          overload <= 1'b0;
+          if (!second) begin
+            first_energy   <= energy;
+            first_overload <= overload_accum;
+          end else begin
+            correlation <= decide ? '0 : correlation_sum;
+          end
+        end
+
+        // decision and freeze
+        if (decide) begin
+          decisions <= decisions_after;
+          held_run  <= held_after;
+          settles   <= settles_after;
+          if (applied != '0) begin
+            moved     <= 1'b1;
+            last_step <= applied;
+          end
+          if (freeze) begin
+            done   <= 1'b1;
+            status <= freeze_status;
+          end
+        end
+
+      end
     end
   end
 
@@ -431,19 +432,26 @@ module regata_cal_square #(
   output logic [2*WIDTH-1:0] square
 );
 
-  localparam int LOW = WIDTH / 2;
+  localparam int LOW  = WIDTH / 2;
+  localparam int HIGH = WIDTH - LOW;
 
   if (WIDTH < 4) begin : g_narrow
     assign square = magnitude * magnitude;
   end else begin : g_split
-    logic [WIDTH-LOW-1:0] high_half;
-    logic [LOW-1:0]       low_half;
+    logic [HIGH-1:0]       high_half;
+    logic [LOW-1:0]        low_half;
+    logic [2*HIGH-1:0]     high_square;
+    logic [HIGH+LOW-1:0]   mixed;
+    logic [2*LOW-1:0]      low_square;
 
-    assign high_half = magnitude[WIDTH-1:LOW];
-    assign low_half  = magnitude[LOW-1:0];
-    assign square    = ((2 * WIDTH)'(high_half * high_half) << (2 * LOW))
-                     + ((2 * WIDTH)'(high_half * low_half) << (LOW + 1))
-                     + (2 * WIDTH)'(low_half * low_half);
+    assign high_half   = magnitude[WIDTH-1:LOW];
+    assign low_half    = magnitude[LOW-1:0];
+    assign high_square = high_half * high_half;
+    assign mixed       = high_half * low_half;
+    assign low_square  = low_half * low_half;
+    assign square      = ((2 * WIDTH)'(high_square) << (2 * LOW))
+                       + ((2 * WIDTH)'(mixed) << (LOW + 1))
+                       + (2 * WIDTH)'(low_square);
   end
 
 endmodule

@@ -6,25 +6,67 @@
 
 package regata_cal_pkg;
 
-  localparam int     SKIP        = 256;
-  localparam int     LENGTH      = 2048;
-  localparam int     PAIRS       = 4;
-  localparam longint THRESHOLD   = 1048576;
-  localparam int     UPDATES     = 64;
-  localparam int     HELD        = 8;
-  localparam int     POLE_A      = 7332;
-  localparam int     POLE_B      = 3844;
-  localparam int     POWER_SHIFT = 5;
-  localparam int     ERROR_SHIFT = 5;
-  localparam int     PNOM        = 1474635;
-  localparam int     CODE_LOW    = 1;
-  localparam int     CODE_HIGH   = 30;
-  localparam int     RUN_LIMIT   = 16;
-  localparam int     COEFF_FRAC  = 12;
-  localparam int     INPUT_SHIFT = 6;
-  localparam int     STATE_BITS  = 18;
-  localparam int     POWER_BITS  = 24;
-  localparam int     ERROR_BITS  = 16;
-  localparam int     SUM_BITS    = 40;
+  localparam int     SKIP          = 256;
+  localparam int     LENGTH        = 2048;
+  localparam int     PAIRS         = 4;
+  localparam longint THRESHOLD     = 15289793;
+  localparam int     UPDATES       = 64;
+  localparam int     HELD          = 8;
+  localparam int     POLE_A        = 7332;
+  localparam int     POLE_B        = 3844;
+  localparam int     POWER_SHIFT   = 5;
+  localparam int     ERROR_SHIFT   = 6;
+  localparam int     PNOM          = 1474635;
+  localparam int     CODE_LOW      = 1;
+  localparam int     CODE_HIGH     = 30;
+  localparam int     RUN_LIMIT     = 16;
+  localparam int     COEFF_FRAC    = 12;
+  localparam int     INPUT_SHIFT   = 6;
+  localparam int     STATE_BITS    = 18;
+  localparam int     POWER_BITS    = 24;
+  localparam int     ERROR_BITS    = 16;
+  localparam int     SUM_BITS      = 40;
+  localparam int     STEP_LIMIT    = 4;
+  localparam int     OVERLOAD_STEP = 4;
+  localparam int     SETTLES       = 3;
+  localparam int     LFSR_BITS     = 15;
+  localparam int     LFSR_SEED     = 1;
+
+  function automatic longint half_step(input logic [4:0] code);
+    case (code)
+      5'd0 : half_step = 14589099;
+      5'd1 : half_step = 13814597;
+      5'd2 : half_step = 13100172;
+      5'd3 : half_step = 12439766;
+      5'd4 : half_step = 11828069;
+      5'd5 : half_step = 11260406;
+      5'd6 : half_step = 10732648;
+      5'd7 : half_step = 10241143;
+      5'd8 : half_step = 9782643;
+      5'd9 : half_step = 9354258;
+      5'd10: half_step = 8953409;
+      5'd11: half_step = 8577783;
+      5'd12: half_step = 8225310;
+      5'd13: half_step = 7894123;
+      5'd14: half_step = 7582544;
+      5'd15: half_step = 7289054;
+      5'd16: half_step = 7012280;
+      5'd17: half_step = 6750976;
+      5'd18: half_step = 6504010;
+      5'd19: half_step = 6270353;
+      5'd20: half_step = 6049064;
+      5'd21: half_step = 5839285;
+      5'd22: half_step = 5640234;
+      5'd23: half_step = 5451189;
+      5'd24: half_step = 5271492;
+      5'd25: half_step = 5100536;
+      5'd26: half_step = 4937763;
+      5'd27: half_step = 4782660;
+      5'd28: half_step = 4634752;
+      5'd29: half_step = 4493600;
+      5'd30: half_step = 4358800;
+      default: half_step = 4229976;
+    endcase
+  endfunction
 
 endpackage

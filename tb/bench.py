@@ -24,7 +24,7 @@ RTL = ROOT / "rtl" / "regata_cal.sv"
 PACKAGE = ROOT / "rtl" / "regata_cal_pkg.sv"
 BENCH = ROOT / "tb" / "regata_cal_tb.sv"
 RESET_BENCH = ROOT / "tb" / "regata_cal_reset_tb.sv"
-JOBS = 3
+JOBS = 2
 
 
 class BenchError(Exception):
@@ -65,7 +65,7 @@ def require(figures, names, bench):
 # ----------------------------------------------------------------------------
 
 def run_case(folder, line):
-    name, start_code, clocks, exit_name = line.split()
+    name, start_code, clocks, exit_name, code = line.split()
     figures, output = simulate(folder, name, "regata_cal_tb",
                                [folder / f"{name}.pkg.sv", RTL, BENCH],
                                {"START_CODE": start_code}, [f"+vectors={folder / (name + '.vec')}"])
@@ -73,7 +73,7 @@ def run_case(folder, line):
     if figures["clocks"] != int(clocks):
         raise BenchError(f"{name}: read {figures['clocks']} of {clocks} clocks")
     misses = [text for text in output.splitlines() if text.startswith("clock ")]
-    return name, int(start_code), int(clocks), exit_name, figures["failures"], misses
+    return name, int(start_code), int(clocks), exit_name, int(code), figures["failures"], misses
 
 
 def run_reset(folder):
@@ -113,16 +113,17 @@ def main():
         raise BenchError(f"case files not written: {error}") from None
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        reset_result = pool.submit(run_reset, folder)
         case_results = list(pool.map(lambda line: run_case(folder, line), manifest))
-        reset = run_reset(folder)
+        reset = reset_result.result()
 
-    print(f"{'case':<20} {'start':>5} {'clocks':>7}  {'exit':<13} {'failures':>8}")
-    for name, start_code, clocks, exit_name, failures, misses in case_results:
-        print(f"{name:<20} {start_code:>5} {clocks:>7}  {exit_name.replace('_', ' '):<13} {failures:>8}")
+    print(f"{'case':<20} {'start':>5} {'clocks':>7}  {'exit':<13} {'code':>4} {'failures':>8}")
+    for name, start_code, clocks, exit_name, code, failures, misses in case_results:
+        print(f"{name:<20} {start_code:>5} {clocks:>7}  {exit_name.replace('_', ' '):<13} {code:>4} {failures:>8}")
         for miss in misses:
             print(f"    {miss}")
-    print(f"{'reset test':<20} {'':>5} {reset['checked_clocks']:>7}  {'':<13} {reset['unknown_outputs']:>8} unknown")
-    print(f"failures = {sum(result[4] for result in case_results)}")
+    print(f"{'reset test':<20} {'':>5} {reset['checked_clocks']:>7}  {'':<13} {'':>4} {reset['unknown_outputs']:>8} unknown")
+    print(f"failures = {sum(result[5] for result in case_results)}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
 
 

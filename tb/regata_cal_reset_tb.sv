@@ -13,16 +13,17 @@ module regata_cal_reset_tb;
   localparam time PERIOD       = 976;
   localparam int  SEARCH_LIMIT = UPDATES * PAIRS * 2 * (SKIP + LENGTH) + 64;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       start = 1'bx;
-  logic       bit_in = 1'bx;
-  logic [4:0] trim;
-  logic       excite;
-  logic       excite_en;
-  logic       done;
-  logic [1:0] status;
-  logic [9:0] outputs;
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        start = 1'bx;
+  logic        bit_in = 1'bx;
+  logic [4:0]  trim;
+  logic        excite;
+  logic        dither;
+  logic        excite_en;
+  logic        done;
+  logic [1:0]  status;
+  logic [10:0] outputs;
 
   regata_cal #(.START_CODE(START_CODE)) dut (
     .clk       (clk),
@@ -31,12 +32,13 @@ module regata_cal_reset_tb;
     .bit_in    (bit_in),
     .trim      (trim),
     .excite    (excite),
+    .dither    (dither),
     .excite_en (excite_en),
     .done      (done),
     .status    (status)
   );
 
-  assign outputs = {trim, excite, excite_en, done, status};
+  assign outputs = {trim, excite, dither, excite_en, done, status};
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -16,6 +16,7 @@ module regata_cal_tb;
   logic       bit_in = 1'b0;
   logic [4:0] trim;
   logic       excite;
+  logic       dither;
   logic       excite_en;
   logic       done;
   logic [1:0] status;
@@ -27,6 +28,7 @@ module regata_cal_tb;
     .bit_in    (bit_in),
     .trim      (trim),
     .excite    (excite),
+    .dither    (dither),
     .excite_en (excite_en),
     .done      (done),
     .status    (status)
@@ -46,7 +48,7 @@ module regata_cal_tb;
   int         reported;
   logic       want_rst_n, want_start, want_bit;
   logic [4:0] want_trim;
-  logic       want_excite, want_excite_en, want_done;
+  logic       want_excite, want_dither, want_excite_en, want_done;
   logic [1:0] want_status;
 
   initial begin
@@ -65,28 +67,28 @@ module regata_cal_tb;
     clocks   = 0;
     failures = 0;
     reported = 0;
-    fields   = $fscanf(file, "%h %h %h %h %h %h %h %h\n", want_rst_n, want_start, want_bit,
-                       want_trim, want_excite, want_excite_en, want_done, want_status);
-    while (fields == 8) begin
+    fields   = $fscanf(file, "%h %h %h %h %h %h %h %h %h\n", want_rst_n, want_start, want_bit,
+                       want_trim, want_excite, want_dither, want_excite_en, want_done, want_status);
+    while (fields == 9) begin
       @(negedge clk);
       rst_n  = want_rst_n;
       start  = want_start;
       bit_in = want_bit;
       #1;
 
-      if ({trim, excite, excite_en, done, status} !==
-          {want_trim, want_excite, want_excite_en, want_done, want_status}) begin
+      if ({trim, excite, dither, excite_en, done, status} !==
+          {want_trim, want_excite, want_dither, want_excite_en, want_done, want_status}) begin
         failures = failures + 1;
         if (reported < 5) begin
           reported = reported + 1;
-          $display("clock %0d: trim %0d excite %b excite_en %b done %b status %0d, model %0d %b %b %b %0d",
-                   clocks, trim, excite, excite_en, done, status,
-                   want_trim, want_excite, want_excite_en, want_done, want_status);
+          $display("clock %0d: trim %0d excite %b dither %b excite_en %b done %b status %0d, model %0d %b %b %b %b %0d",
+                   clocks, trim, excite, dither, excite_en, done, status,
+                   want_trim, want_excite, want_dither, want_excite_en, want_done, want_status);
         end
       end
       clocks = clocks + 1;
-      fields = $fscanf(file, "%h %h %h %h %h %h %h %h\n", want_rst_n, want_start, want_bit,
-                       want_trim, want_excite, want_excite_en, want_done, want_status);
+      fields = $fscanf(file, "%h %h %h %h %h %h %h %h %h\n", want_rst_n, want_start, want_bit,
+                       want_trim, want_excite, want_dither, want_excite_en, want_done, want_status);
     end
 
     if (!$feof(file)) begin
