@@ -51,7 +51,7 @@ step-ideal: netlists
 	@mkdir -p build/ideal
 	cp build/netlist/*.spice build/ideal/
 	sed -E -i -e '/^XMPON[0-4] /d' \
-	    -e 's/^XMNON([0-4]) (x[0-4]) (trim[0-4]) vg .*/S_ON\1 \2 vg \3 vss ideal_switch/' \
+	    -e 's/^XMNON([0-4]) vg (trim[0-4]) (x[0-4]) .*/S_ON\1 \3 vg \2 vss ideal_switch/' \
 	    build/ideal/integrator1.spice
 	echo '.model ideal_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12' >> build/ideal/integrator1.spice
 	signoff sim studies/extra.toml step --corner $(or $(STEP_CORNER),slow_cold) --out build/step_real
@@ -106,6 +106,23 @@ crossings: netlists
 # 40 mismatch samples of the first integrator's trim bank at tt
 trim-mismatch: netlists
 	signoff sim crossings/trim_mismatch.toml trim_mismatch -j 3 --out $(TRIM_OUT)
+
+# ----------------------------------------------------------------------------
+# Trim bank switches and the calibration legs, outside CI
+# ----------------------------------------------------------------------------
+
+OFF_PLATES_CORNER ?= slow_cold
+OFF_PLATES_OUT    ?= build/off_plates
+
+.PHONY: off-plates
+
+# every off plate of both integrators' banks at code 0 under a 2 kHz output
+# swing, then the on switches' Ron Cu at code 31
+off-plates: netlists
+	@status=0; \
+	signoff sim studies/off_plates.toml off_plates --corner $(OFF_PLATES_CORNER) --out $(OFF_PLATES_OUT) || status=1; \
+	grep -E '^[a-z0-9_]+ = ' $(OFF_PLATES_OUT)/spec/off_plates/$(OFF_PLATES_CORNER)/run.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Whole-modulator transistor runs of the design review, outside CI
