@@ -124,6 +124,20 @@ off-plates: netlists
 	grep -E '^[a-z0-9_]+ = ' $(OFF_PLATES_OUT)/spec/off_plates/$(OFF_PLATES_CORNER)/run.log; \
 	exit $$status
 
+LEGS_OUT ?= build/legs
+
+.PHONY: legs
+
+# x1 glitch as the dither and excitation legs connect, disconnect and toggle,
+# at each corner's code of nominal RC
+legs: netlists
+	@status=0; \
+	for run in tt:14 slow_cold:6 fast_hot:25; do \
+	    signoff sim studies/legs.toml legs --corner $${run%:*} --at trim_code=$${run#*:} \
+	        --out $(LEGS_OUT)/$${run%:*} || status=1; \
+	done; \
+	exit $$status
+
 # ----------------------------------------------------------------------------
 # Whole-modulator transistor runs of the design review, outside CI
 # ----------------------------------------------------------------------------
