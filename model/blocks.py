@@ -19,7 +19,7 @@ trim_driver, so the bench lists all six in its cell key.
 
 | Key | Unit | Deck | Figure |
 |---|---|---|---|
-| r1_in, r1_dac | ohm | benches/model/passives.sp | R1in and R1dac of integrator 1 in its cell, DC, mean of both sides; input legs 10 mV either side of vcm, DAC legs at vrefp and vrefn, summing nodes held at vcm |
+| r1_in, r1_dac, r1_x | ohm | benches/model/passives.sp | R1in, R1dac and R1x of integrator 1 in its cell, DC, mean of both sides; input legs 10 mV either side of vcm, DAC and dither legs at vrefp and vrefn, summing nodes held at vcm |
 | r2a, r2_dac, r2_excite | ohm | passives.sp | R2a, R2dac and R2x of integrator 2 in its cell, the same way |
 | ron1, ron2 | ohm | passives.sp | on-resistance of bit 4's transmission gate (16 units) in each integrator's bank at code 16, summing node at vcm, mean of both sides; not the DAC switches |
 | c1, c2 | F | passives.sp | 32-tuples: C(code) of each bank from its output to its summing node in its cell, AC at 10 kHz, mean of both sides |
@@ -30,9 +30,10 @@ trim_driver, so the bench lists all six in its cell key.
 | static_out_v, static_in_v | V | ota1.sp | 69-tuples: x1 = outp - outn from rail to rail, and the input error vgp - vgn that holds it (it falls as x1 rises: vgp drives outn); x1 less the error is swept from -1.7 to +1.7 V |
 | ota2_a0 | V/V | benches/model/ota2.sp | OTA2 gain at 1 Hz in integrator 2 (code 0), loaded by its bank and the comparator as in the loop |
 | ota2_ugf_hz | Hz | ota2.sp | OTA2 gain-bandwidth product, A(f) f at 100 kHz on its 20 dB/decade slope |
+| static2_out_v, static2_in_v | V | ota2.sp | 69-tuples: x2 = outp - outn from rail to rail in integrator 2's DC fixture, and suma - sumb; x2 less the error is swept from -1.7 to +1.7 V |
 | delay_overdrive_v | V | benches/loop_delay.sp | 6-tuple of differential comparator overdrives, 10 uV to 300 mV |
 | delay_s | s | loop_delay.sp | loop delay from CLK to the DAC1 edge at each overdrive, the worse direction |
-| k2, k2dac, kx | 1 | benches/model/step2.sp | dicts code -> coefficient at codes 0, 16 and 31 of x2[n+1] = x2[n] - k2 x1 - k2dac FS b - kx FS e, x2's steady change per clock, so OTA2's bandwidth is in them |
+| k2, k2dac, kx | 1 | benches/model/step2.sp | dicts code -> coefficient at codes 0, 16 and 31 of x2[n+1] = x2[n] - k2 x1 - k2dac FS b - kx FS e, x2's steady change per clock, so OTA2's bandwidth is in them; integrator 1 at the same code drives x1 |
 | step1_c0_v, step1_c16_v, step1_c31_v | V | benches/step.sp | integrator 1's x1 step per clock at codes 0, 16 and 31, to compare the model with; no parameter comes from it |
 | cpu_s | s | all | dict deck -> CPU time of its ngspice run, user and system |
 
@@ -54,7 +55,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_DECKS = ROOT / "benches" / "model"
 
-STATIC_POINTS = 69                 # dc v1dm -1.7 1.7 0.05 in ota1.sp
+STATIC_POINTS = 69                 # dc sweep -1.7 to 1.7 V in 0.05 V, ota1.sp and ota2.sp
 STEP_CODES = (0, 16, 31)
 OVERDRIVES = (("10u", 10e-6), ("100u", 100e-6), ("1m", 1e-3),
               ("10m", 10e-3), ("100m", 100e-3), ("300m", 300e-3))
@@ -84,14 +85,17 @@ class Deck:
 
 DECKS = (
     Deck("passives", MODEL_DECKS / "passives.sp",
-         ("r1_in", "r1_dac", "r2a", "r2_dac", "r2_excite", "ron1", "ron2")
+         ("r1_in", "r1_dac", "r1_x", "r2a", "r2_dac", "r2_excite", "ron1", "ron2")
          + tuple(f"c1_{code}" for code in range(32))
          + tuple(f"c2_{code}" for code in range(32))),
     Deck("ota1", MODEL_DECKS / "ota1.sp",
          ("ota1_a0", "ota1_ugf_hz", "offset_v", "noise_uvrms")
          + tuple(f"static_out_v_{k}" for k in range(STATIC_POINTS))
          + tuple(f"static_in_v_{k}" for k in range(STATIC_POINTS))),
-    Deck("ota2", MODEL_DECKS / "ota2.sp", ("ota2_a0", "ota2_ugf_hz")),
+    Deck("ota2", MODEL_DECKS / "ota2.sp",
+         ("ota2_a0", "ota2_ugf_hz")
+         + tuple(f"static2_out_v_{k}" for k in range(STATIC_POINTS))
+         + tuple(f"static2_in_v_{k}" for k in range(STATIC_POINTS))),
     Deck("step2", MODEL_DECKS / "step2.sp",
          tuple(f"{name}_c{code}" for name in ("k2", "k2dac", "kx") for code in STEP_CODES)),
     Deck("loop_delay", ROOT / "benches" / "loop_delay.sp",
@@ -263,19 +267,21 @@ def measure(environ=os.environ):
         values, cpu[deck.name] = run_deck(deck, env)
         figures.update(values)
 
-    _positive(figures, ("r1_in", "r1_dac", "r2a", "r2_dac", "r2_excite", "ron1", "ron2",
+    _positive(figures, ("r1_in", "r1_dac", "r1_x", "r2a", "r2_dac", "r2_excite", "ron1", "ron2",
                         "ota1_a0", "ota1_ugf_hz", "ota2_a0", "ota2_ugf_hz", "noise_uvrms")
               + tuple(f"c{bank}_{code}" for bank in (1, 2) for code in range(32))
               + tuple(f"delay_{label}_ns" for label, _ in OVERDRIVES)
               + tuple(f"{name}_c{code}" for name in ("k2", "k2dac", "kx") for code in STEP_CODES))
 
-    result = {key: figures[key] for key in ("r1_in", "r1_dac", "r2a", "r2_dac", "r2_excite", "ron1", "ron2",
+    result = {key: figures[key] for key in ("r1_in", "r1_dac", "r1_x", "r2a", "r2_dac", "r2_excite", "ron1", "ron2",
                                             "ota1_a0", "ota1_ugf_hz", "ota2_a0", "ota2_ugf_hz",
                                             "offset_v", "noise_uvrms")}
     result["c1"] = tuple(figures[f"c1_{code}"] for code in range(32))
     result["c2"] = tuple(figures[f"c2_{code}"] for code in range(32))
     result["static_out_v"] = tuple(figures[f"static_out_v_{k}"] for k in range(STATIC_POINTS))
     result["static_in_v"] = tuple(figures[f"static_in_v_{k}"] for k in range(STATIC_POINTS))
+    result["static2_out_v"] = tuple(figures[f"static2_out_v_{k}"] for k in range(STATIC_POINTS))
+    result["static2_in_v"] = tuple(figures[f"static2_in_v_{k}"] for k in range(STATIC_POINTS))
     result["delay_overdrive_v"] = tuple(volts for _, volts in OVERDRIVES)
     result["delay_s"] = tuple(figures[f"delay_{label}_ns"] * 1e-9 for label, _ in OVERDRIVES)
     for name in ("k2", "k2dac", "kx"):

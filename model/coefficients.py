@@ -34,6 +34,10 @@ TRIM_SPAN = (0.70, 1.30)           # C(code) / C0 at codes 0 and 31
 TRIM_CODES = 31
 FIXED_UNITS = 36                   # fixed part of the bank, in unit capacitors
 
+# RC over its nominal at the corners, from the kit's rppd and cap_cmim
+# corners with temperature
+RC_CORNERS = {"tt": 1.000, "slow_cold": 1.210, "fast_hot": 0.805}
+
 
 @dataclass(frozen=True)
 class Loop:
@@ -121,6 +125,16 @@ def trim_bank(c_nominal):
     return {"c0": c0, "unit": unit, "fixed": FIXED_UNITS * unit,
             "ideal": c0 * (low + codes * (high - low) / TRIM_CODES),
             "built": (FIXED_UNITS + codes) * unit}
+
+
+def rc_span(c_nominal):
+    """RC over nominal at codes 0 and 31 of the built bank, and the code of
+    nominal RC, at every corner."""
+    built = trim_bank(c_nominal)["built"] / c_nominal
+    codes = np.arange(TRIM_CODES + 1)
+    return {corner: {"low": rho * built[0], "high": rho * built[-1],
+                     "nominal_code": float(np.interp(1.0, rho * built, codes))}
+            for corner, rho in RC_CORNERS.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -235,6 +249,14 @@ def report(delay=0.0, out=sys.stdout):
     for name, bank in (("C1", bank1), ("C2", bank2)):
         line(f"{name} bank         C0 {bank['c0'] * 1e12:.2f} pF   unit {bank['unit'] * 1e12:.4f} pF   "
              f"fixed {bank['fixed'] * 1e12:.2f} pF   codes 0/31 {bank['built'][0] * 1e12:.2f}/{bank['built'][-1] * 1e12:.2f} pF")
+    line()
+    span = rc_span(values.c1)
+    line("corner          RC at code 0   RC at code 31   nominal RC at code")
+    for corner, row in span.items():
+        line(f"{corner:<15} {100 * (row['low'] - 1):+11.1f} %  {100 * (row['high'] - 1):+12.1f} %"
+             f"   {row['nominal_code']:17.2f}")
+    line(f"search span     {100 * (span['fast_hot']['low'] - 1):+.1f} % (code 0, fast_hot) to "
+         f"{100 * (span['slow_cold']['high'] - 1):+.1f} % (code 31, slow_cold) of nominal RC")
     line()
     line("level           x1 peak V/side   x2 peak V/side")
     for level in LEVELS:

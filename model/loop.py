@@ -44,11 +44,11 @@ OTA_GAIN = 1e4                     # 80 dB
 OTA_UGF_HZ = 20e6
 NOISE_UVRMS = 8.0
 
-# Corner        rho     delay at 1 mV   change 100 mV to 1 mV   OTA1 swing
+# Corner        rho                                      delay at 1 mV   change 100 mV to 1 mV   OTA1 swing
 CORNERS = {
-    "tt":        (1.000, 1.00e-9,        0.112e-9,               0.90),
-    "slow_cold": (1.210, 2.00e-9,        0.301e-9,               0.80),
-    "fast_hot":  (0.805, 0.70e-9,        0.069e-9,               1.00),
+    "tt":        (coefficients.RC_CORNERS["tt"],        1.00e-9,        0.112e-9,               0.90),
+    "slow_cold": (coefficients.RC_CORNERS["slow_cold"], 2.00e-9,        0.301e-9,               0.80),
+    "fast_hot":  (coefficients.RC_CORNERS["fast_hot"],  0.70e-9,        0.069e-9,               1.00),
 }
 
 # Outside this fraction of OTA1's table span a clock is split into substeps,
@@ -56,6 +56,10 @@ CORNERS = {
 SOFT_LIMIT = 0.8
 SUBSTEPS = 16
 DELAY_GRID_S = 10e-12
+
+# An end of OTA2's sweep counts as its rail once x2 moves less than this per
+# volt of the setting.
+RAIL_SLOPE = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +90,7 @@ class Parameters:
     delay_s: tuple
     noise_uvrms: float
     offset_v: float = 0.0
-    x2_limit_v: float = 1.0        # OTA2 output clip
+    x2_limit_v: float = 1.0        # OTA2 output clip, stand-in until block runs
     k2: dict = field(default=None)         # measured integrator 2, code -> k
     k2dac: dict = field(default=None)
     kx: dict = field(default=None)
@@ -176,6 +180,7 @@ class Parameters:
         The blocks give OTA1's input as vgp - vgn, which falls as x1 rises,
         so its table and offset change sign here, and the offset is referred
         to the modulator input through the noise gain 1 + R1in / R1dac.
+        x2 clips at the nearer of the two rails of OTA2's static sweep.
         """
         def figure(name):
             if name not in figures:
@@ -189,6 +194,7 @@ class Parameters:
         values["static_in_v"] = -_array(figure("static_in_v"), "static_in_v")
         gain = 1 + _number(values["r1_in"], "r1_in") / _number(values["r1_dac"], "r1_dac")
         values["offset_v"] = -_number(figure("offset_v"), "offset_v") * gain
+        values["x2_limit_v"] = _rail(figure("static2_out_v"), figure("static2_in_v"))
         return cls(**values)
 
     # derived figures
@@ -242,6 +248,28 @@ class Parameters:
         """Loop delay at an overdrive, interpolated in log overdrive."""
         return float(np.interp(math.log(max(abs(overdrive), 1e-30)),
                                np.log(self.delay_overdrive_v), self.delay_s))
+
+
+def _rail(out, error):
+    """Clip of a differential output from a static sweep that reaches both
+    rails: the smaller of the two ends."""
+    out, error = _array(out, "static2_out_v"), _array(error, "static2_in_v")
+    if out.size != error.size or out.size < 3:
+        raise ValueError("OTA2's static sweep needs at least 3 points, equally many in and out")
+    setting = out - error
+    if not np.all(np.diff(setting) > 0):
+        raise ValueError("OTA2's static sweep must rise in its setting, x2 less its input")
+    if not np.all(np.diff(out) > -1e-3):
+        raise ValueError("x2 falls along OTA2's static sweep")
+    for end, (i, j) in (("low", (0, 1)), ("high", (-2, -1))):
+        slope = (out[j] - out[i]) / (setting[j] - setting[i])
+        if slope > RAIL_SLOPE:
+            raise ValueError(f"OTA2's static sweep stops short of its {end} rail "
+                             f"(x2 still moves {slope:.2f} V/V there), so x2's clip is unknown")
+    limit = min(out[-1], -out[0])
+    if not limit > 0:
+        raise ValueError(f"OTA2's static sweep ends at {out[0]:.3f} and {out[-1]:.3f} V, not either side of 0")
+    return float(limit)
 
 
 def _delay_table(delay, change):

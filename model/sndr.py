@@ -13,9 +13,10 @@ the in-band floor. The rules are:
   is searched in the band above the DC bins, or placed at tone_hz.
 - Bins 1 to 7 hold the leakage of DC and are left out.
 - Noise and distortion are every other bin in the band, harmonics included.
-  The left-out bins are filled with the mean power of the noise bins
-  within 21 bins of the tone, and of the lowest 14 noise bins for DC. The
-  same estimate is taken out of the tone's bins.
+  The left-out bins, the DC bins and the tone's, are filled with the mean
+  power of all the noise bins in the band. The band mean lies above the
+  shaped floor near DC and the tone, so the fill errs on the side of more
+  noise. The same estimate is taken out of the tone's bins.
 
 Accepted records have a power-of-two length from 2^13 to 2^20 points.
 """
@@ -69,14 +70,10 @@ def analyse(bits, fs=coefficients.FS_CLOCK, band_hz=BAND_HZ, tone_hz=None):
     noise = ~(dc | signal_bins)
     noise_bins = band[noise]
 
-    beside_tone = noise_bins[np.abs(noise_bins - tone) <= 3 * HALF_WIDTH]
-    beside_dc = noise_bins[:2 * HALF_WIDTH]
-    floor_tone = power[beside_tone].mean()
-    floor_dc = power[beside_dc].mean()
-
+    floor = power[noise_bins].mean()
     tone_width = int(signal_bins.sum())
-    signal_power = power[band[signal_bins]].sum() - tone_width * floor_tone
-    noise_power = power[noise_bins].sum() + tone_width * floor_tone + int(dc.sum()) * floor_dc
+    signal_power = power[band[signal_bins]].sum() - tone_width * floor
+    noise_power = power[noise_bins].sum() + (tone_width + int(dc.sum())) * floor
     if not signal_power > 0:
         raise ValueError("no tone stands above the noise floor")
     if not noise_power > 0:

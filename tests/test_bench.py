@@ -4,6 +4,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from model import bench
@@ -63,6 +64,9 @@ def _figures(parameters):
     figures["offset_v"] = 0.0
     for name in ("k2", "k2dac", "kx"):
         figures[name] = {0: 0.5, 16: 0.4, 31: 0.3}
+    setting = np.linspace(-1.7, 1.7, 69)
+    figures["static2_out_v"] = np.clip(setting, -1.2, 1.2)
+    figures["static2_in_v"] = figures["static2_out_v"] - setting
     return figures
 
 

@@ -155,7 +155,15 @@ def _stand_in(tmp_path, script):
             "SPICE_USERINIT_DIR": str(tmp_path / "init")}
 
 
-OTA2 = next(deck for deck in blocks.DECKS if deck.name == "ota2")
+# OTA2's deck with its two scalar figures only, so that a stand-in prints few lines
+OTA2 = blocks.Deck("ota2", blocks.MODEL_DECKS / "ota2.sp", ("ota2_a0", "ota2_ugf_hz"))
+
+
+def test_ota2_deck_asks_for_both_rails():
+    deck = next(deck for deck in blocks.DECKS if deck.name == "ota2")
+    for name in ("static2_out_v", "static2_in_v"):
+        assert [f"{name}_{k}" for k in range(blocks.STATIC_POINTS)] == [
+            figure for figure in deck.figures if figure.startswith(name)]
 
 
 def test_run_reads_figures_and_keeps_deck_and_log(tmp_path):

@@ -105,3 +105,12 @@ def test_command_line_reports_a_bad_delay(capsys):
         co.main(["--delay", "1.5"])
     assert stop.value.code == 2
     assert "delay" in capsys.readouterr().err
+
+
+def test_rc_span_of_the_search():
+    span = co.rc_span(co.component_values(co.loop_filter()).c1)
+    assert span["fast_hot"]["low"] == pytest.approx(0.805 * 36 * 0.6 / 31 * 1.034, rel=1e-9)
+    assert 100 * (span["fast_hot"]["low"] - 1) == pytest.approx(-42.0, abs=0.1)
+    assert 100 * (span["slow_cold"]["high"] - 1) == pytest.approx(62.2, abs=0.1)
+    assert span["tt"]["nominal_code"] == pytest.approx(13.97, abs=0.01)
+    assert span["slow_cold"]["nominal_code"] < span["tt"]["nominal_code"] < span["fast_hot"]["nominal_code"]

@@ -14,6 +14,13 @@ from model import loop, pnom_study, search
 VALUES = co.component_values(co.loop_filter())
 
 
+def ota2_sweep(low=-1.19, high=1.20, points=69):
+    """OTA2's static sweep as ota2.sp prints it: x2 and suma - sumb."""
+    setting = np.linspace(-1.7, 1.7, points)
+    out = np.where(setting < 0, low * np.tanh(setting / low * 4), high * np.tanh(setting / high * 4))
+    return out, out - setting
+
+
 def exact_rho(parameters, code=14):
     """rho that puts a code's C1 exactly at C1nom."""
     return VALUES.c1 / parameters.c1[code]
@@ -34,6 +41,7 @@ def figures():
     table["k2dac"] = {code: g[3] for code, g in gains.items()}
     table["kx"] = {str(code): g[4] for code, g in gains.items()}
     table["step1_c0_v"] = 0.29
+    table["static2_out_v"], table["static2_in_v"] = ota2_sweep()
     return table
 
 
@@ -230,7 +238,8 @@ def test_measured_gains_follow_the_bank():
     assert 0.40 < middle < 0.50
 
 
-@pytest.mark.parametrize("name", ["r1_in", "c2", "delay_s", "k2dac", "noise_uvrms"])
+@pytest.mark.parametrize("name", ["r1_in", "r1_x", "c2", "delay_s", "k2dac", "noise_uvrms", "static2_out_v",
+                                  "static2_in_v"])
 def test_from_blocks_refuses_a_missing_figure(name):
     table = figures()
     del table[name]
@@ -251,6 +260,37 @@ def test_bad_figures_raise(name, value):
     table[name] = value
     with pytest.raises(ValueError):
         loop.Parameters.from_blocks(table)
+
+
+@pytest.mark.parametrize("low, high", [(-1.19, 1.20), (-1.25, 1.10)])
+def test_x2_clips_at_the_nearer_rail_of_the_sweep(low, high):
+    table = figures()
+    table["static2_out_v"], table["static2_in_v"] = ota2_sweep(low, high)
+    assert loop.Parameters.from_blocks(table).x2_limit_v == pytest.approx(min(-low, high), rel=1e-3)
+
+
+def test_x2_clip_needs_both_rails():
+    table = figures()
+    out, error = ota2_sweep()
+    short = np.linspace(-0.8, 0.8, 69)
+    with pytest.raises(ValueError, match="rail"):
+        loop.Parameters.from_blocks(dict(table, static2_out_v=short, static2_in_v=short * 1e-3))
+    with pytest.raises(ValueError):
+        loop.Parameters.from_blocks(dict(table, static2_out_v=out[::-1], static2_in_v=error[::-1]))
+    with pytest.raises(ValueError):
+        loop.Parameters.from_blocks(dict(table, static2_out_v=out[:40], static2_in_v=error))
+    with pytest.raises(ValueError):
+        loop.Parameters.from_blocks(dict(table, static2_out_v=out + 1.5, static2_in_v=error + 1.5))
+
+
+def test_x2_clip_holds_x2():
+    table = figures()
+    table["static2_out_v"], table["static2_in_v"] = ota2_sweep(-0.3, 0.3)
+    parameters = loop.Parameters.from_blocks(table)
+    plant = loop.Plant(parameters, rho=0.3, input=0.6, seed=3)
+    for n in range(2000):
+        plant.clock(0, (n >> 3) & 1, 0, 1)
+    assert plant.peak2 == pytest.approx(parameters.x2_limit_v, rel=1e-9)
 
 
 def test_integrator_two_gains_come_together():

@@ -71,8 +71,12 @@ def test_tone_off_a_bin_centre():
 
 
 def test_harmonic_counts_as_distortion():
+    # The band holds 256 bins of this record: 7 DC bins and 15 tone bins are
+    # left out and filled with the mean of the other 234, which all the
+    # harmonic's power sits in.
     record = tone(SHORT, 0.4, 500.0) + tone(SHORT, 0.004, 1500.0) + white(SHORT, 1e-7, seed=2)
-    assert sndr.sndr_db(record) == pytest.approx(40.0, abs=0.05)
+    expected = 40.0 - 10 * math.log10(1 + 22 / 234)
+    assert sndr.sndr_db(record) == pytest.approx(expected, abs=0.05)
 
 
 def test_given_tone_matches_found_tone():
@@ -100,9 +104,10 @@ def test_double_noise_takes_six_db():
 
 def test_bitstream_of_a_square_wave():
     # A +-1 square wave at 500 Hz holds only odd harmonics, 1/3 of the
-    # fundamental at 1.5 kHz, 1/5 at 2.5 kHz and 1/7 at 3.5 kHz in the band.
+    # fundamental at 1.5 kHz, 1/5 at 2.5 kHz and 1/7 at 3.5 kHz in the band,
+    # and the 22 left-out bins add 22/234 of their mean.
     bits = np.where(tone(SHORT, 1.0, 500.0, phase=0.01) >= 0, 1.0, -1.0)
-    expected = -10 * math.log10(1 / 9 + 1 / 25 + 1 / 49)
+    expected = -10 * math.log10((1 / 9 + 1 / 25 + 1 / 49) * (1 + 22 / 234))
     assert sndr.sndr_db(bits) == pytest.approx(expected, abs=0.3)
 
 

@@ -1,4 +1,4 @@
-regata loop model: OTA2 gain and unity-gain frequency in integrator 2
+regata loop model: OTA2 gain, unity-gain frequency and static transfer in integrator 2
 * ============================================================================
 * ota2.sp  Integrator 2 in its DC fixture, the gain of OTA2
 * ============================================================================
@@ -17,6 +17,12 @@ regata loop model: OTA2 gain and unity-gain frequency in integrator 2
 *   ota2_ugf_hz           gain-bandwidth product |A(f)| f at 100 kHz, where
 *                         A falls at 20 dB/decade (checked against 316 kHz);
 *                         the log shows the unity-gain crossing too.
+*   static2_out_v/in_v    two sources in the fixture's loop set outp - outn
+*                         less suma - sumb from -1.7 to +1.7 V in 0.05 V
+*                         steps (69 points), half on each side so that the
+*                         summing nodes keep the outputs' common mode. The
+*                         ends drive both outputs into their rails, where the
+*                         model clips x2.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -52,9 +58,12 @@ xdut   x1p x1n dac2p dac2n excp excn outp outn trim trim trim trim trim
 vclk   clk  0  0
 xcmp   outp outn clk q2 q2b vdd 0  comparator
 
-* DC fixture
-lfixp  outp  xdut.suma  1T
-lfixn  outn  xdut.sumb  1T
+* DC fixture, with the sweep's two halves in its loop (0 V but in the sweep)
+v2dm   dm2   0  0
+lfixp  outp  fixp  1T
+lfixn  outn  fixn  1T
+efixp  fixp  xdut.suma  dm2  0   0.5
+efixn  fixn  xdut.sumb  dm2  0  -0.5
 
 .nodeset v(outp)={vcm} v(outn)={vcm}
 
@@ -87,6 +96,23 @@ else
     echo "ota2_ugf_hz = $&fig_gbw"
   else
     echo "ac: |A| does not fall at 20 dB/decade from 100 to 316 kHz, no figure"
+  end
+
+  * --------------------------------------------------------------------------
+  * Static transfer, 69 points
+  * --------------------------------------------------------------------------
+  dc v2dm -1.7 1.7 0.05
+  let xo = v(outp) - v(outn)
+  let xi = v(xdut.suma) - v(xdut.sumb)
+  let npoints = length(xo)
+  echo "static sweep: $&npoints points"
+  let k = 0
+  while k lt npoints
+    let fig_out = xo[k]
+    let fig_in = xi[k]
+    echo "static2_out_v_$&k = $&fig_out"
+    echo "static2_in_v_$&k = $&fig_in"
+    let k = k + 1
   end
 end
 
