@@ -21,10 +21,15 @@ all: netlists
 # Netlists
 # ----------------------------------------------------------------------------
 
-netlists: $(BLOCKS:%=build/netlist/%.spice)
+netlists: $(BLOCKS:%=build/netlist/%.spice) build/clock/tracking.inc
 
 build/netlist/%.spice: scripts/netlist.sh $$(wildcard spice/%.spice) $$(wildcard xschem/%/*.sch)
 	scripts/netlist.sh $*
+
+# tracking.sp's clock, every vertex of its 1740 clocks written out
+build/clock/tracking.inc: scripts/clock.py
+	mkdir -p build/clock
+	$(PYTHON) scripts/clock.py 1740 $@
 
 # ----------------------------------------------------------------------------
 # Benches

@@ -4,7 +4,7 @@ regata search measure on transistors at one fixed trim code
 * ============================================================================
 * Run by model/measure_run.py, which puts the run's header, the netlist, the
 * top and the drive of EXCITE and DITHER (drive.inc, written for the search
-* constants) in place of the tokens below.
+* constants, with the kit's buffer cell) in place of the tokens below.
 
 $SIGNOFF_HEADER
 $SIGNOFF_NETLIST

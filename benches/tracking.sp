@@ -36,13 +36,13 @@ rinn sinn inn 100
 * ----------------------------------------------------------------------------
 * Clock through 50 ohm with 1 ns edges, static controls
 * ----------------------------------------------------------------------------
-* Each 1 ns edge is drawn with a vertex every 0.1 ns. Every vertex is a
-* breakpoint, so no time step spans the comparator's decision: PSP103 has no
-* voltage limiting, and a Newton iterate across the decision can run away to
-* NaN, from which ngspice does not recover.
-vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4 * vdd} 0.5n {0.5 * vdd} 0.6n {0.6 * vdd} 0.7n {0.7 * vdd} 0.8n {0.8 * vdd} 0.9n {0.9 * vdd} 1n {1 * vdd}
-+ {tclk / 2} {vdd} {tclk / 2 + 0.1n} {0.9 * vdd} {tclk / 2 + 0.2n} {0.8 * vdd} {tclk / 2 + 0.3n} {0.7 * vdd} {tclk / 2 + 0.4n} {0.6 * vdd} {tclk / 2 + 0.5n} {0.5 * vdd} {tclk / 2 + 0.6n} {0.4 * vdd} {tclk / 2 + 0.7n} {0.3 * vdd} {tclk / 2 + 0.8n} {0.2 * vdd} {tclk / 2 + 0.9n} {0.1 * vdd} {tclk / 2 + 1n} {0 * vdd}
-+ {tclk} 0) r=0 td={tramp}
+* Each 1 ns edge is drawn with a vertex every 0.1 ns, and every vertex of
+* the run is written out (scripts/clock.py, built by make), because a
+* repeating PWL drops the vertices of some periods from the breakpoints. No
+* time step then spans the comparator's decision: PSP103 has no voltage
+* limiting, and a Newton iterate across the decision can run away to NaN,
+* from which ngspice does not recover.
+.include ../build/clock/tracking.inc
 rclk sclk clk 50
 
 * trim code 14 puts C1 at its nominal value

@@ -34,6 +34,7 @@ MODEL_SEEDS = range(1, 17)
 EDGE_DELAY = 1e-9                  # logic outputs start to move after the clock edge
 EDGE = 1e-9
 TCLK = 976.5625e-9
+LOGIC_CELL = "sg13g2_buf_1"
 TRAMP = 10e-6
 
 
@@ -141,10 +142,30 @@ def read_bits(path, clocks):
     return (values > 0).astype(int)
 
 
+def logic_cell(env):
+    """The kit's buffer that drives every logic pin, which signoff gives a
+    deck bench but not a command bench."""
+    root = env.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is unset, so the kit's standard cells cannot be read")
+    path = Path(root) / env.get("PDK", "ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path} is not a file")
+    lines, keep = [], False
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(f".subckt {LOGIC_CELL} "):
+            keep = True
+        if keep:
+            lines.append(line)
+            if line.lower().startswith(".ends"):
+                return "\n".join(lines) + "\n"
+    raise MeasureError(f"{path} holds no complete subcircuit {LOGIC_CELL}")
+
+
 def start_run(env, code, drive):
     folder = Path(env["SIGNOFF_DIR"]) / f"code_{code}"
     folder.mkdir(exist_ok=True)
-    (folder / "drive.inc").write_text(drive)
+    (folder / "drive.inc").write_text(drive + logic_cell(env))
     (folder / "bits.txt").unlink(missing_ok=True)
     text = DECK.read_text().replace("$REGATA_TOP", f".include {TOP}").replace("$DRIVE", ".include drive.inc")
     text = text.replace(".param trim_code = 10", f".param trim_code = {code}")
