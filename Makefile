@@ -154,9 +154,7 @@ TRANSISTOR_RUNS := studies/transistor_runs.toml
 SWING_OUT       ?= build/swing
 OVERLOAD_OUT    ?= build/overload
 
-MEASURE_OUT     ?= build/measure
-
-.PHONY: swing-run overload-run measure-run
+.PHONY: swing-run overload-run
 
 # the deck's own lines from each run's log, also when ngspice stopped and
 # signoff voided the run: where it got to and the figures over that part
@@ -180,11 +178,6 @@ overload-run: netlists
 	signoff sim $(TRANSISTOR_RUNS) overload --corner fast_hot --at trim_code=0,2 -j 2 --out $(OVERLOAD_OUT) || status=1; \
 	$(call deck_lines,$(OVERLOAD_OUT)/spec/overload); \
 	exit $$status
-
-# H1: the search's block power on transistors at the nominal code -4 and +4
-# at tt, two blocks each, beside the model's at the same codes
-measure-run: netlists
-	signoff sim $(TRANSISTOR_RUNS) measure --corner tt --out $(MEASURE_OUT)
 
 # ----------------------------------------------------------------------------
 # Layout
