@@ -198,17 +198,17 @@ cal-flow:
 
 .PHONY: search-study pnom
 
-# one BLAS thread a process, so that the three workers hold three cores
+# one BLAS thread a process, so that the two workers hold two cores
 MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
 
-# trim search constants against the loop model, 25 to 35 minutes on 3
+# trim search constants against the loop model, about 30 minutes on 2
 # cores, report committed in studies/; FIGURES_TT, FIGURES_SLOW_COLD and
 # FIGURES_FAST_HOT name a corner's block figures (figures.json of a model
 # bench run), else it runs on stand-ins
 STUDY_OUT ?= studies/search_study.txt
 
 search-study:
-	$(MODEL_ENV) $(PYTHON) -m model.search_study --jobs 3 --out $(STUDY_OUT) \
+	$(MODEL_ENV) $(PYTHON) -m model.search_study --jobs 2 --out $(STUDY_OUT) \
 	    $(if $(FIGURES_TT),--figures tt=$(FIGURES_TT)) \
 	    $(if $(FIGURES_SLOW_COLD),--figures slow_cold=$(FIGURES_SLOW_COLD)) \
 	    $(if $(FIGURES_FAST_HOT),--figures fast_hot=$(FIGURES_FAST_HOT))

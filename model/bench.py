@@ -6,6 +6,7 @@
 import json
 import math
 import os
+import subprocess
 import sys
 
 # one BLAS thread, because the model's matrices are 4 by 4 and signoff runs
@@ -98,6 +99,16 @@ def tone_bits(parameters, code, dbfs=TONE_DBFS):
     return np.asarray(loop.bits(parameters, code, volts, SEED))[SETTLE:]
 
 
+def source_commit():
+    """The commit of the tree that ran, marked dirty if it had changes."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                              cwd=os.path.dirname(os.path.abspath(__file__)))
+    except OSError:
+        return "unknown"
+    return done.stdout.strip() or "unknown"
+
+
 def _plain(value):
     if isinstance(value, np.ndarray):
         return value.tolist()
@@ -146,7 +157,7 @@ def main():
     # kept in the run folder for the datasheet plots
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "figures.json"), "w") as handle:
-        json.dump(figures, handle, indent=1, default=_plain)
+        json.dump(dict(figures, commit=source_commit()), handle, indent=1, default=_plain)
     np.savez_compressed(
         os.path.join(folder, "model_run.npz"),
         **{f"trim_from_{start}": np.array([row[0] for row in result["trace"]]) for start, result in runs.items()},

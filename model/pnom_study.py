@@ -148,8 +148,11 @@ def main(argv=None):
 
     if args.figures:
         with open(args.figures) as handle:
-            parameters = loop.Parameters.from_blocks(json.load(handle))
+            figures = json.load(handle)
+        parameters = loop.Parameters.from_blocks(figures)
         source = f"block figures {args.figures}"
+        if "commit" in figures:
+            source += f" of the model bench at commit {figures['commit']}"
     else:
         parameters = loop.Parameters.nominal("tt")
         source = "stand-in tt figures of Parameters.nominal"

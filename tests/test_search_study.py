@@ -4,6 +4,7 @@
 
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from model import loop, pnom_study, search, search_study
@@ -39,3 +40,22 @@ def test_limit_exit_matches():
         single = search.run(loop.Plant(parameters, seed=seed), constants, start, 10 ** 6, tail=0)
         assert result["status"] == search.STATUS_NAMES[single["status"]] == "update limit"
         assert result["done_clock"] == single["done_clock"]
+
+
+def test_held_decisions_follow_the_search_step():
+    constants = replace(SHORT, pnom=1 << 20, threshold=1 << 22, pairs=2)
+    signs = np.array([1, -1, -1, 1] * 3)
+    # lane 0: every plus block 12% above Pnom and every minus block 8% below;
+    # lane 1 the same but its third pair overloaded in both blocks
+    high, low = int(1.12 * constants.pnom), int(0.92 * constants.pnom)
+    row = np.where(signs == 1, high, low)
+    overloaded = row.copy()
+    overloaded[4:6] = search.POWER_MAX
+    run = {"powers": np.array([row, overloaded]), "signs": signs, "centres": np.array([14, 14])}
+    steps = search_study.decisions(run, constants, constants.pnom)
+    error = lambda power: (power - constants.pnom) >> constants.error_shift
+    pair = error(high) ** 2 - error(low) ** 2
+    expected = search.Search(constants, 0).step(2 * pair, 14)
+    assert expected < 0
+    assert list(steps[0]) == [expected] * 3
+    assert list(steps[1]) == [expected, search.OVERLOAD_STEP, expected]
