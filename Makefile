@@ -143,6 +143,23 @@ overload-run: netlists
 	$(call deck_lines,$(OVERLOAD_OUT)/spec/overload); \
 	exit $$status
 
+# H1: two blocks of the search's measure on transistors at tt, input shorted,
+# excitation and LFSR dither on, at two codes side by side, beside the
+# model's block power at the same codes from the tt block figures in FIGURES
+MEASURE_OUT   ?= build/measure
+MEASURE_CODES ?= 10,18
+
+.PHONY: measure-run
+
+measure-run: netlists
+	@test -n "$(FIGURES)" || { echo "measure-run: give FIGURES=<figures.json of a model bench run at tt>"; exit 1; }
+	$(PYTHON) -m model.measure stimulus build/measure/stimulus.inc
+	@status=0; \
+	signoff sim $(TRANSISTOR_RUNS) measure --corner tt --at trim_code=$(MEASURE_CODES) -j 2 --out $(MEASURE_OUT) || status=1; \
+	$(call deck_lines,$(MEASURE_OUT)/spec/measure); \
+	$(MODEL_ENV) $(PYTHON) -m model.measure compare --figures $(FIGURES) $(MEASURE_OUT)/spec/measure/*/ || status=1; \
+	exit $$status
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
