@@ -179,6 +179,23 @@ overload-run: netlists
 	$(call deck_lines,$(OVERLOAD_OUT)/spec/overload); \
 	exit $$status
 
+# H1: two blocks of the search's measure on transistors at tt, input shorted,
+# excitation and LFSR dither on, at two codes side by side, beside the
+# model's block power at the same codes from the tt block figures in FIGURES
+MEASURE_OUT   ?= build/measure
+MEASURE_CODES ?= 10,18
+
+.PHONY: measure-run
+
+measure-run: netlists
+	@test -n "$(FIGURES)" || { echo "measure-run: give FIGURES=<figures.json of a model bench run at tt>"; exit 1; }
+	$(PYTHON) -m model.measure stimulus build/measure/stimulus.inc
+	@status=0; \
+	signoff sim $(TRANSISTOR_RUNS) measure --corner tt --at trim_code=$(MEASURE_CODES) -j 2 --out $(MEASURE_OUT) || status=1; \
+	$(call deck_lines,$(MEASURE_OUT)/spec/measure); \
+	$(MODEL_ENV) $(PYTHON) -m model.measure compare --figures $(FIGURES) $(MEASURE_OUT)/spec/measure/*/ || status=1; \
+	exit $$status
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -234,17 +251,17 @@ cal-flow:
 
 .PHONY: search-study pnom
 
-# one BLAS thread a process, so that the three workers hold three cores
+# one BLAS thread a process, so that the two workers hold two cores
 MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
 
-# trim search constants against the loop model, 25 to 35 minutes on 3
+# trim search constants against the loop model, about 30 minutes on 2
 # cores, report committed in studies/; FIGURES_TT, FIGURES_SLOW_COLD and
 # FIGURES_FAST_HOT name a corner's block figures (figures.json of a model
 # bench run), else it runs on stand-ins
 STUDY_OUT ?= studies/search_study.txt
 
 search-study:
-	$(MODEL_ENV) $(PYTHON) -m model.search_study --jobs 3 --out $(STUDY_OUT) \
+	$(MODEL_ENV) $(PYTHON) -m model.search_study --jobs 2 --out $(STUDY_OUT) \
 	    $(if $(FIGURES_TT),--figures tt=$(FIGURES_TT)) \
 	    $(if $(FIGURES_SLOW_COLD),--figures slow_cold=$(FIGURES_SLOW_COLD)) \
 	    $(if $(FIGURES_FAST_HOT),--figures fast_hot=$(FIGURES_FAST_HOT))
