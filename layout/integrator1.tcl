@@ -19,9 +19,11 @@ set csense_n      1
 set cx_side       65.0
 set cx_n          3
 
-# input and DAC resistors, Miller network, trim unit
+# input, DAC and dither resistors, Miller network, trim unit
 set rin_len       386.7
 set rin_us        4
+set rx_segs       80
+set rx_seg        48.915
 set rz_len        24.0
 set cc_unit       25.0
 set cc_n          4
@@ -33,6 +35,35 @@ set rail_pitch    2.0
 set spine_rails   50
 set spine_x0      1.0
 set block_x0      [expr {$spine_x0 + $spine_rails * $rail_pitch + 4.0}]
+
+# ----------------------------------------------------------------------------
+# Net order
+# ----------------------------------------------------------------------------
+# Rails and every band of tracks are mirrored about the middle: the P nets of
+# each pair first, outermost first, then the nets without a partner, from vdd
+# to vss, then the N partners in reverse order. Every net of one side then
+# has the mirror image of the other side's neighbours. A resistor's link
+# nets sit next to their own side's summing node.
+
+set outer {inp dacp dthp otap c1p o1p cz_p outp x0p x1p x2p x3p x4p sump}
+set middle {vdd ibias_ota ibias_cmfb tail etail nref cmo cmi cms
+    trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vcm vcmt vss}
+set mirrored [concat $outer $middle [lmap net [lreverse $outer] {string replace $net end end n}]]
+
+proc rank {net} {
+    set k [lsearch -exact $::mirrored $net]
+    if {$k >= 0} { return $k }
+    set inner [expr {[llength $::outer] - 0.5}]
+    if {[regexp {^l_.*p_[0-9]+$} $net]} { return $inner }
+    if {[regexp {^l_.*n_[0-9]+$} $net]} { return [expr {[llength $::mirrored] - 1 - $inner}] }
+    error "net $net has no rank"
+}
+
+proc byrank {a b} {
+    set ra [rank $a]
+    set rb [rank $b]
+    return [expr {$ra < $rb ? -1 : $ra > $rb}]
+}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -68,7 +99,7 @@ proc tap {net y x} {
 proc band {nets base} {
     set out {}
     set k 0
-    foreach net $nets {
+    foreach net [lsort -command byrank $nets] {
         dict set out $net [q [expr {$base + 0.4 + $::track_pitch * $k}]]
         incr k
     }
@@ -275,6 +306,15 @@ proc tiles {name y unit cols rows grid} {
             rect metal4 [expr {$bx - 0.2}] [expr {$ry - 1.3}] [expr {$bx + 0.2}] $high
             via via3 $bx $yt 0.26
             tap $bottom $yt $bx
+
+            # A sheet on vss between the band and the plate keeps the tracks,
+            # which pass under every plate of the row, off the bottom plates.
+            if {[dict exists $below vss]} {
+                set sx [expr {$x + $plate / 2.0}]
+                rect metal4 [expr {$bx + 0.9}] $low [expr {$x + $plate - 0.4}] $high
+                via via3 $sx [dict get $below vss] 0.26
+                tap vss [dict get $below vss] $sx
+            }
         }
     }
     return [expr {$y + 2.0 + $rows * $pitch}]
@@ -346,26 +386,31 @@ for {set i 1} {$i <= $slots} {incr i} {
 set y 0.0
 set y [tiles trim $y $trim_unit [expr {$side + 2}] [expr {$side + 2}] $trim]
 
-# switches: one transmission gate finger pair per unit, one small off switch per bit
+# switches: a transmission gate of two NMOS and four PMOS fingers per unit,
+# with the summing node on the inner stripes, and one long off gate per bit
 set nswitch {}
 set pswitch {}
 foreach bank {p n} {
     set vg [expr {$bank eq "p" ? "sump" : "sumn"}]
     for {set bit 0} {$bit < 5} {incr bit} {
-        set fingers [expr {1 << $bit}]
-        lappend nswitch [list mnon$bit$bank sg13_lv_nmos 8 0.13 $fingers x$bit$bank trim$bit $vg vss]
-        lappend nswitch [list mnoff$bit$bank sg13_lv_nmos 0.5 0.13 1 x$bit$bank trimb$bit vcmt vss]
-        lappend pswitch [list mpon$bit$bank sg13_lv_pmos 16 0.13 $fingers x$bit$bank trimb$bit $vg vdd]
+        set units [expr {1 << $bit}]
+        lappend nswitch [list mnon$bit$bank sg13_lv_nmos 11 0.13 [expr {2 * $units}] x$bit$bank trim$bit $vg vss]
+        lappend nswitch [list mnoff$bit$bank sg13_lv_nmos 0.5 1 1 x$bit$bank trimb$bit vcmt vss]
+        lappend pswitch [list mpon$bit$bank sg13_lv_pmos 11 0.13 [expr {4 * $units}] x$bit$bank trimb$bit $vg vdd]
+        lappend pswitch [list mpoff$bit$bank sg13_lv_pmos 0.5 1 1 x$bit$bank trim$bit vcmt vdd]
     }
 }
 set y [mosrow $y $nswitch]
 set y [mosrow $y $pswitch]
 
 # ----------------------------------------------------------------------------
-# Input and DAC resistors
+# Input, DAC and dither resistors
 # ----------------------------------------------------------------------------
-# Each resistor is four U-shaped pairs, interleaved ABCD DCBA ABCD DCBA with
-# a dummy pair at each end; the links between its pairs run on local tracks.
+# Each input and DAC resistor is four U-shaped pairs, interleaved ABCD DCBA
+# ABCD DCBA with a dummy pair at each end; the links between its pairs run on
+# local tracks. The dither resistors stand outside the dummies, one at each
+# end. Their segment length holds R1x/R1dac at 20.00 with the contact heads
+# of both drawn chains counted.
 
 set names {r1inp r1dacp r1inn r1dacn}
 set ends  {{inp sump} {dacp sump} {inn sumn} {dacn sumn}}
@@ -374,7 +419,7 @@ set order {}
 for {set u 0} {$u < $rin_us} {incr u} {
     lappend order {*}[expr {$u % 2 ? "3 2 1 0" : "0 1 2 3"}]
 }
-set chains [list [list rdum0 rppd 1 $seg 2 vss vss]]
+set chains [list [list r1xp rppd 0.5 $rx_seg $rx_segs dthp sump] [list rdum0 rppd 1 $seg 2 vss vss]]
 set used {0 0 0 0}
 foreach k $order {
     set u [lindex $used $k]
@@ -384,7 +429,7 @@ foreach k $order {
     lappend chains [list ${name}_u$u rppd 1 $seg 2 $a $b]
     lset used $k [expr {$u + 1}]
 }
-lappend chains [list rdum1 rppd 1 $seg 2 vss vss]
+lappend chains [list rdum1 rppd 1 $seg 2 vss vss] [list r1xn rppd 0.5 $rx_seg $rx_segs dthn sumn]
 set y [resrow $y $chains]
 
 # ----------------------------------------------------------------------------
@@ -470,18 +515,39 @@ set y [tiles cx $y [q [expr {$cx_side / $cx_n}]] $cx_n $cx_n $grid]
 # Tracks, spine and ports
 # ----------------------------------------------------------------------------
 
-set ports {inp inn dacp dacn outp outn sump sumn otap otan cmo cmi
+set ports {inp inn dacp dacn dthp dthn outp outn sump sumn otap otan cmo cmi
     trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4
     vcm vcmt ibias_ota ibias_cmfb vdd vss}
+
+set nets {}
+foreach key [dict keys $tracks] {
+    set net [lindex $key 0]
+    if {![string match l_* $net] && $net ni $nets} { lappend nets $net }
+}
+set pside {}
+set centre {}
+foreach net $outer {
+    set partner [string replace $net end end n]
+    if {$net in $nets && $partner in $nets} { lappend pside $net }
+}
+foreach net $middle {
+    if {$net in $nets} { lappend centre $net }
+}
+set spine [concat $pside $centre [lmap net [lreverse $pside] {string replace $net end end n}]]
+foreach net $nets {
+    if {$net ni $spine} { error "net $net has no place in the spine" }
+}
+set index 0
+foreach net $spine {
+    dict set rails $net [list [expr {$spine_x0 + $rail_pitch * $index}] 1e9 -1e9]
+    incr index
+}
 
 foreach key [lsort [dict keys $tracks]] {
     lassign $key net yt
     set xs [lsort -real [dict get $tracks $key]]
     set left [lindex $xs 0]
     if {![string match l_* $net]} {
-        if {![dict exists $rails $net]} {
-            dict set rails $net [list [expr {$spine_x0 + $rail_pitch * [dict size $rails]}] $yt $yt]
-        }
         lassign [dict get $rails $net] xr low high
         dict set rails $net [list $xr [expr {min($low, $yt)}] [expr {max($high, $yt)}]]
         via via3 $xr $yt 0.26
