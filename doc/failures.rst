@@ -40,7 +40,8 @@ corner that made them.
    resistance only delays the charge by a few nanoseconds within each
    clock, and ``make step-ideal`` shows it. With every transmission gate of
    integrator 1's bank replaced by a 1 Ohm switch, x1's step at slow_cold
-   moves by less than 0.01% at codes 16 and 31.
+   moves by less than 0.01% at codes 16 and 31. They were widened later with
+   the off switches (1.9).
 
 1.5 Comparator decided toward its previous state
    The NAND SR latch sat directly on the StrongARM outputs and loaded them
@@ -78,6 +79,37 @@ corner that made them.
    systematic part, and the larger area cuts the random part. Over the 40
    samples at tt the output common mode is 8.8 mV high with a sigma of
    5.3 mV.
+
+1.9 Trim-bank off plates followed the output at slow_cold
+   One 0.5/0.13 um NMOS parked every off bit's switched plate at vcmt,
+   whatever the bit's size, with about 0.48 V of gate drive at 1.08 V. With
+   one integrator 1 bank at code 0, its output swinging 0.6 V ± 0.32 V at
+   2 kHz and the summing node held at 0.6 V, bit 4's off plate swung from
+   0.544 to 0.997 V at slow_cold (``make off-plates``, 2 ms), 397 mV from
+   vcm. C(code) then gains the off plates' parasitics at one corner only,
+   and a bit that turns on dumps its plate's charge on the summing node.
+   The 6-clock step deck hid it, because its plates start at vcmt. Every off
+   switch is now a transmission gate of two 0.5/1 um devices, in both
+   integrators, and the worst off plate stays within 2.7 mV of vcm at
+   slow_cold. A single device sized with its bit loaded OTA1 with the off
+   units and took integrator 1's phase margin at fast_hot from 85.9 to
+   74.0 degrees, so it was not kept. Integrator 1's on switches grew from
+   8/16 um to 22/44 um a unit at the same time, which takes Ron Cu at
+   slow_cold from 2.96 to 0.81 ns, below T/1000.
+
+1.10 Dither leg moves x1 when it floats
+   When EXCITE_EN falls, the dither leg floats with its switch node at
+   VREFP or VREFN, and R1x's own capacitance and the switch node discharge
+   through R1x into the summing node. ``make legs`` gives a differential x1
+   step of +5.49, +5.97 and +4.90 mV at tt, slow_cold and fast_hot, against
+   one code's change of the DAC1 step per clock of 4.21, 4.95 and 3.45 mV.
+   Connecting the legs moves x1 by 0.71 to 0.76 mV. The step falls when
+   done rises, after the last block, so no block of the search reads it,
+   and the loop absorbs it within a few clocks. A scratch copy that parked
+   the disabled leg at vcm gave 0.72 mV at tt, but it keeps R1x on the
+   summing node in normal operation, which adds its noise and raises OTA1's
+   noise gain from 2.0 to 2.05, so the leg still floats. The figure stays listed
+   in ``signoff/pending``.
 
 2. Benches and simulation
 =========================
@@ -309,6 +341,17 @@ corner that made them.
    model's OTA1 deck as well. Sample 24 now reaches its operating point by
    gmin stepping with an offset of 0.12 mV, and all 40 samples give a figure
    at tt, slow_cold and fast_hot.
+
+2.11 Tracking run at tt stopped after the off switches changed
+   With the transmission-gate off switches of 1.9 the tracking bench at tt
+   stopped with "timestep too small" at 1.57055 ms, 3 ns after a rising
+   clock edge, where it had completed before. The clock was a repeating PWL,
+   whose vertices ngspice drops from the breakpoints in some periods, so a
+   time step can span the comparator's decision (2.5). The clock is now
+   written out vertex by vertex for the whole run by ``scripts/clock.py``,
+   which ``make netlists`` runs, and the same netlists complete at tt with
+   0.294 %FS and 184.97 uW (``signoff sim signoff/regata.toml tracking
+   --corner tt`` on the tree of commit 5bd6e00).
 
 3. Model and calibration
 ========================
