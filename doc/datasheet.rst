@@ -33,10 +33,10 @@ differential.
    INP,INN -- R1in --+-- C1 bank --+            +-- C2 bank --+
                      |   OTA1      |-- x1 -- R2a -+   OTA2     |-- x2 -- StrongARM -- SR -- BIT, BITB
    DAC1 ---- R1dac --+   + CMFB1   |   DAC2 - R2dac + CMFB2    |           ^ CLK             |
-                                       EXCITE - R2x (search only)                            |
+   DITHER -- R1x ----+ (search)        EXCITE - R2x (search)                                 |
    DAC switches to VREFP / VREFN <-----------------------------------------------------------+
 
-   regata_cal:  clk, rst_n, start, bit_in  ->  trim[4:0], excite, excite_en, done, status[1:0]
+   regata_cal:  clk, rst_n, start, bit_in  ->  trim[4:0], excite, dither, excite_en, done, status[1:0]
 
 The analog top's ports are listed below.
 
@@ -57,9 +57,17 @@ The analog top's ports are listed below.
    * - TRIM[4:0]
      - in
      - Capacitor trim code of both integrators, from ``regata_cal``
-   * - EXCITE, EXCITE_EN
+   * - EXCITE
      - in
-     - fs/16 excitation into integrator 2 and its enable, from ``regata_cal``
+     - fs/16 excitation into integrator 2 through R2x, from ``regata_cal``
+   * - DITHER
+     - in
+     - Pseudo-random bit into integrator 1 through R1x (20 R1dac, 0.05 of
+       DAC1's weight), from ``regata_cal``
+   * - EXCITE_EN
+     - in
+     - Connects both calibration legs to the references. Low in normal
+       operation, when both legs float
    * - VREFP, VREFN
      - in
      - DAC references, 1.0 V and 0.2 V
@@ -100,6 +108,10 @@ The calibration logic's ports are listed below.
    * - excite, excite_en
      - out
      - Excitation square wave and its enable, low once done
+   * - dither
+     - out
+     - One bit a clock from a 15-bit LFSR while the search runs, low once
+       done
    * - done
      - out
      - High once the code is frozen
@@ -247,63 +259,48 @@ The search runs once after power-up. The steps below must be followed.
 2. Short INP and INN together at VCM (0.6 V). The search reads only the
    bitstream, so any input is taken as RC error.
 3. Release rst_n and pulse start for one clock. The logic drives EXCITE_EN
-   high and EXCITE as a square wave at fs/16.
-4. Wait for done. EXCITE_EN is then low, TRIM holds the frozen code and
-   status tells which exit was taken.
+   high, EXCITE as a square wave at fs/16 and DITHER from its LFSR.
+4. Wait for done. EXCITE_EN is then low, both calibration legs float, TRIM
+   holds the frozen code and status tells which exit was taken.
 5. Remove the input short.
 
 5.2 Algorithm
 -------------
 
-The search is the block form of a dithered linear search. The applied code
-alternates between c + 1 and c - 1 in blocks, in the order +, - in even
-pairs and -, + in odd pairs. Each block skips S clocks, passes the ±1
-bitstream through a second-order resonator at fs/16 with pole radius
+The search is the block form of a dithered linear search. While it runs,
+EXCITE is a square wave at fs/16 into integrator 2, and DITHER, one bit a
+clock from a 15-bit LFSR (x^15 + x^14 + 1, reset to 1 at every start), drives
+integrator 1 through R1x at 0.05 of DAC1's weight. The excitation sets the
+band power, and the dither keeps the 1-bit loop from locking to it, so the
+block power rises steadily with RC.
+
+The applied code alternates between c + 1 and c - 1 in blocks, in the order
++, - in even pairs and -, + in odd pairs. Each block skips S clocks, passes
+the ±1 bitstream through a second-order resonator at fs/16 with pole radius
 1 - 2^-5, and sums the squared output over L clocks to give P. A block in
 which BIT holds one value for more than 16 clocks counts as overloaded and
-takes the largest P. With e = P - Pnom, the differences e²(c + 1) - e²(c - 1)
-are summed over M pairs. A sum above the threshold moves c down one code,
-and a sum below minus the threshold moves it up. The first act of the search
-clamps the start code into 1 to 30, so that c - 1 and c + 1 always exist.
-When both blocks of a pair overload, c steps up one at once. The constants
-of the logic are listed below.
+takes the largest P. With e = (P - Pnom)/2^E, the differences
+e²(c + 1) - e²(c - 1) are summed over M pairs into Σ, and the code moves by
+round(-Σ/T(c)), limited to ±4 codes and to the range 1 to 30. T scales with
+the square of one code's share of RC,
+T(c) = T0 (0.967/(0.70 + 0.6 c/31))², so that the step gain is the same at
+both ends of the range. When both blocks of a pair overload, c steps up by
+4 at once. The first act of the search clamps the start code into 1 to 30,
+so that c - 1 and c + 1 always exist. The constants of the logic are listed
+below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Constant
-     - Value
-     - Meaning
-   * - S
-     - 256 clocks
-     - Skipped after each code change
-   * - L
-     - 2048 clocks
-     - Summed into P
-   * - M
-     - 4 pairs
-     - Summed into one decision
-   * - Threshold
-     - 2^20
-     - On the summed e² differences, e in units of 32
-   * - U
-     - 64
-     - Decisions before the update-limit exit
-   * - K
-     - 8
-     - Holds or clamps in a row before the held exit
-   * - Pnom
-     - 1474635
-     - Nominal block power, from the tt block figures
+@@CONSTANTS@@
 
 5.3 Timing and status
 ---------------------
 
-One decision takes 2 M (S + L) = 18432 clocks (18 ms). The search freezes
-after three reversals of direction, after U decisions or after K holds or
-clamps in a row, so done rises within 64 decisions (1.15 s) of start. The
-status codes are listed below.
+One decision takes 2 M (S + L) clocks. The code freezes after three
+reversals of direction in which the steps on both sides are single codes,
+after K decisions in a row that hold or clamp, or after U decisions,
+whichever comes first. A wide swing between two distant codes also
+reverses, so it never counts toward the freeze, and no hold counts until
+the code has moved once, so that a search that starts at the clamp on a
+flat stretch cannot freeze there. The status codes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -314,11 +311,11 @@ status codes are listed below.
    * - 0
      - Idle or running
    * - 1
-     - Settled, three reversals
+     - Settled, three single-code reversals
    * - 2
      - Update limit, U decisions
    * - 3
-     - Held, K holds or clamps in a row
+     - Held, K holds or clamps in a row after the first move
 
 6. Power, noise and area
 ========================

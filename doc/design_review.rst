@@ -11,8 +11,9 @@ Regata design review
 
 The plan was broken by working concrete cases through it before design started.
 The table below keeps each finding with its failing case, its severity, the fix
-and the test or run that covers it. A row that is not met yet stands in
-``signoff/pending`` with its best figure.
+and the test or run that covers it. Rows H1 onward come from the review of
+the calibration dither and the tracking restart. A row that is not met yet
+stands in ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,65 @@ raised five more cases. Each row names what now covers it.
      - Pnom is a constant of the logic, made by ``make pnom`` from tt block
        figures. At tt the model bench prints ``pnom_fresh`` beside it.
      - The model bench at tt.
+   * - H1
+     - With the input shorted and a period-16 square-wave excitation, the 1-bit
+       loop mode-locks, so mean P(code) is a staircase with flats and folds
+       near both ends of the range, and block scatter of 3 to 13% of P is
+       held over many blocks. Searches froze 12 to 33% off.
+     - high
+     - DITHER, one bit a clock from a 15-bit LFSR, drives integrator 1 through
+       R1x (20 R1dac) while the search runs, and floats with the excitation
+       leg otherwise.
+     - ``make search-study``: P(code) over the applied span with its largest
+       fall, and 40 seeds from each end at every corner. ``make measure-run``:
+       the measure on transistors at two codes.
+   * - H3
+     - One small device parked every off plate of the trim banks, and at
+       slow_cold bit 4's off plate followed the output from 0.544 to 0.997 V.
+     - high
+     - Every off switch is a transmission gate of two 0.5/1 um devices, in
+       both integrators.
+     - ``make off-plates``: every off plate of both banks over 2 ms at each
+       corner, worst 2.65 mV from vcm at slow_cold.
+   * - H4
+     - The clock was a repeating PWL, and ngspice's period arithmetic dropped
+       the vertices of some edges from the breakpoints, so a step could span
+       the comparator's decision. After the off switches changed, the tracking
+       run at tt stopped at 1.571 ms.
+     - medium
+     - The tracking bench's clock is written out vertex by vertex for the
+       whole run (``scripts/clock.py``).
+     - ``tracking`` completes at every corner. The count of clocks at which the
+       SR latch changes during reset is not printed yet.
+   * - H5
+     - A freeze that compared the codes around each reversal also froze a
+       swing between two distant codes (30, 26, 22, ..., 4, 7, 3, 7 froze at
+       7, +4.5% RC).
+     - high
+     - A reversal counts toward the freeze only when the steps on both sides
+       of it are single codes, and a wider step clears the count.
+     - ``cal_bench`` case ``wide_swing`` and the model's own test of a swing
+       between codes 9 and 13.
+   * - H6
+     - One code is 2.42% of RC at code 5 and 1.61% at code 26, so one
+       threshold gives the proportional update a step gain 2.26 times larger
+       at slow_cold than at fast_hot.
+     - high
+     - T(c) = T0 (0.967/(0.70 + 0.6 c/31))², held by the logic as a table of
+       half thresholds.
+     - ``make search-study``, 40 seeds from each end at every corner.
+   * - H7
+     - Code 31 at slow_cold is +62.6% of nominal RC, outside the span first
+       given, and a flat stretch at the clamp gave K holds in a row at the
+       start of a search from code 31.
+     - high
+     - The coefficient script prints the applied span. No hold counts toward
+       K until the code has moved once.
+     - ``make coefficients``; ``cal_bench`` case ``flat_at_clamp``.
+   * - H8
+     - From code 0 at fast_hot, six updates of +4 take 98304 clocks, 1.5 times
+       the 65536-clock stretch row, before any freeze.
+     - medium
+     - None yet: no coarse phase is built, and the stretch row is printed as
+       unmet with its figure.
+     - ``cal_settle_stretch``, printed by the model bench.
