@@ -182,7 +182,7 @@ overload-run: netlists
 # H1: two blocks of the search's measure on transistors at tt, input shorted,
 # excitation and LFSR dither on, at two codes side by side, beside the
 # model's block power at the same codes from the tt block figures in FIGURES
-MEASURE_OUT   ?= build/measure
+MEASURE_OUT   ?= build/measure_run
 MEASURE_CODES ?= 10,18
 
 .PHONY: measure-run
