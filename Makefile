@@ -26,10 +26,14 @@ netlists: $(BLOCKS:%=build/netlist/%.spice) build/clock/tracking.inc
 build/netlist/%.spice: scripts/netlist.sh $$(wildcard spice/%.spice) $$(wildcard xschem/%/*.sch)
 	scripts/netlist.sh $*
 
-# tracking.sp's clock, every vertex of its 1740 clocks written out
+# the whole-modulator decks' clocks, every vertex written out
 build/clock/tracking.inc: scripts/clock.py
 	mkdir -p build/clock
 	$(PYTHON) scripts/clock.py 1740 $@
+
+build/clock/swing.inc: scripts/clock.py
+	mkdir -p build/clock
+	$(PYTHON) scripts/clock.py 2130 $@
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -165,7 +169,7 @@ deck_lines = for log in $(1)/*/run.log; do \
 	done
 
 # F3: x1 and x2 swing with a -6 dBFS tone for 2048 clocks at slow_cold
-swing-run: netlists
+swing-run: netlists build/clock/swing.inc
 	@status=0; \
 	signoff sim $(TRANSISTOR_RUNS) swing --corner slow_cold --out $(SWING_OUT) || status=1; \
 	$(call deck_lines,$(SWING_OUT)/spec/swing); \

@@ -57,11 +57,10 @@ rinn sinn inn 100
 * ----------------------------------------------------------------------------
 * Clock through 50 ohm with 1 ns edges, static controls, as tracking.sp
 * ----------------------------------------------------------------------------
-* Each 1 ns edge is drawn with a vertex every 0.1 ns. Every vertex is a
-* breakpoint, so no time step spans the comparator's decision.
-vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4 * vdd} 0.5n {0.5 * vdd} 0.6n {0.6 * vdd} 0.7n {0.7 * vdd} 0.8n {0.8 * vdd} 0.9n {0.9 * vdd} 1n {1 * vdd}
-+ {tclk / 2} {vdd} {tclk / 2 + 0.1n} {0.9 * vdd} {tclk / 2 + 0.2n} {0.8 * vdd} {tclk / 2 + 0.3n} {0.7 * vdd} {tclk / 2 + 0.4n} {0.6 * vdd} {tclk / 2 + 0.5n} {0.5 * vdd} {tclk / 2 + 0.6n} {0.4 * vdd} {tclk / 2 + 0.7n} {0.3 * vdd} {tclk / 2 + 0.8n} {0.2 * vdd} {tclk / 2 + 0.9n} {0.1 * vdd} {tclk / 2 + 1n} {0 * vdd}
-+ {tclk} 0) r=0 td={tramp}
+* Each 1 ns edge is drawn with a vertex every 0.1 ns, and every vertex of
+* the run is written out (scripts/clock.py, built by make swing-run), so that
+* no time step spans the comparator's decision.
+.include ../build/clock/swing.inc
 rclk sclk clk 50
 
 * TRIM, EXCITE, DITHER and EXCITE_EN come from the calibration logic's cells.
