@@ -449,3 +449,43 @@ corner that made them.
    codes 1 to 3. The search is unchanged; a rule that reads OTA1's
    saturation, or a larger excitation that keeps P rising, is the next
    step.
+
+3.4 Block power locked to the excitation, and a false crossing at fast_hot
+   With the input shorted and the period-16 excitation, the 1-bit loop
+   locks to the excitation, so mean P against code is a staircase with
+   flats and folds near both ends of the range, and block scatter of 3 to
+   13% of P holds over many blocks instead of averaging away. That is the
+   common cause of the misses in 3.1 and 3.3. The fifth attempt adds
+   DITHER, one bit a clock from a 15-bit LFSR, into integrator 1 through
+   R1x at 0.05 of DAC1's weight while the search runs. It replaces the
+   fixed ±1 step with clamp(round(-Σ/T(c)), -4, 4), T scaled with the
+   square of one code's share of RC, steps up by 4 after a pair of
+   overloaded blocks, freezes only on single-code reversals, and counts no
+   hold before the first move. E is 6. ``make search-study`` (report in
+   ``studies/search_study.txt``, block figures of commit ea03dc9, before
+   the off switches of 1.9, Pnom 1524704) gives the following.
+
+   * P rises steadily from code 1 to 31 at tt and over the whole range at
+     slow_cold, to a standard error of 0.1 to 0.3% of Pnom. At tt P falls
+     by 3.56% of Pnom from code 0 to 1.
+   * At fast_hot P is 0.67 to 0.70 Pnom at codes 0 to 2, rises to 1.03 and
+     1.08 Pnom at codes 3 and 4, and falls back to 0.73 Pnom at code 7,
+     while x1 sits at OTA1's rails (1.29 V differential). P crosses Pnom a
+     second time there, near code 2.5.
+   * 234 of 240 searches froze within ±4% (worst -2.5% at tt, -1.9% at
+     slow_cold, +0.9% at fast_hot from code 31). The 6 misses are searches
+     from code 0 at fast_hot that settle at codes 1 and 2 (-39.8% and
+     -38.2%) on the false crossing.
+   * The Pnom crossing moves by at most 0.24 code for input offsets of ±9
+     and ±18 mV.
+
+   The model bench at commit 150fee8 (circuit with the off switches,
+   Pnom 1521816) meets ``rc_residual`` and ``sndr`` at slow_cold (+0.98%,
+   82.4 dB). At fast_hot the search from code 0 (seed 1) settles at code 2
+   on the false crossing (-38.2%, 71.5 dB), and at tt it holds at code 12
+   (-4.44%), two codes below the crossing, after K = 8 decisions in a row
+   whose sums stayed inside the rounding band. In 12 searches at tt each,
+   K = 16 or T0/2 held every search within ±2.5%, seed 1 included, but
+   neither was run through the whole study, so the constants are those
+   of the study. The false crossing at fast_hot needs a change of the
+   measure or of the legs' weights, which this attempt does not make.

@@ -9,11 +9,11 @@ Regata is a fully differential second-order continuous-time delta-sigma modulato
                  └────────┤ OTA1     ├──────┴─x1┘            └─────┤ OTA2     ├─────┴ x2─┤ StrongARM ├───┤ SR ├──┬── BIT, BITB
          R1dac 100k ┌─────┤ + CMFB1  │              R2dac 301k ┌───┤ + CMFB2  │          └─────▲─────┘   └────┘  │
  DAC1 ──/\/\────────┘     └──────────┘      DAC2 ──/\/\────────┘   └──────────┘                CLK                 │
-   ▲                                        EXCITE ──/\/\ R2x 603k (search only)                                   │
+   ▲  DITHER ──/\/\ R1x 2M (search only)   EXCITE ──/\/\ R2x 603k (search only)                                   │
    └──────────────────── reference switches to VREFP / VREFN ◄────────────────────────────────────────────────────┘
 ```
 
-The drawing is single-ended and every path is differential. The SR latch drives the DAC switches through buffers with no retiming, so the bench clock's duty cycle never enters the loop delay.
+The drawing is single-ended and every path is differential. The SR latch drives the DAC switches through buffers with no retiming, so the bench clock's duty cycle never enters the loop delay. R1x joins integrator 1's summing nodes and R2x integrator 2's only while the search runs, and both legs float otherwise.
 
 ## 1. Results
 
@@ -204,14 +204,15 @@ The top cell is `regata` in `spice/regata.spice`. Its ports are listed below.
 | INP, INN | in | Differential input, common mode 0.6 V ± 0.1 V, full scale ±0.8 V peak differential |
 | CLK | in | 1.024 MHz clock, sampled on the rising edge |
 | TRIM[4:0] | in | Capacitor trim code for both integrators, C = C0 (0.70 + code 0.6/31); one inverter per bit on chip serves all four banks |
-| EXCITE | in | fs/16 square wave from the calibration logic |
-| EXCITE_EN | in | Connects the excitation leg; low in normal operation |
+| EXCITE | in | fs/16 square wave from the calibration logic, into integrator 2 through R2x |
+| DITHER | in | One bit a clock from the calibration logic's LFSR, into integrator 1 through R1x (20 R1dac, 0.05 of DAC1's weight) |
+| EXCITE_EN | in | Connects the excitation and dither legs to the references. Low in normal operation, when both legs float |
 | VREFP, VREFN | in | DAC references, 1.0 V and 0.2 V |
 | IBIAS | in | 10 uA bias current into the chip |
 | BIT, BITB | out | Bitstream and its complement; BIT high means the input was above the loop's estimate |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-The calibration logic `regata_cal` (`rtl/regata_cal.sv`) drives TRIM, EXCITE and EXCITE_EN from the bitstream. Its ports are listed below.
+The calibration logic `regata_cal` (`rtl/regata_cal.sv`) drives TRIM, EXCITE, DITHER and EXCITE_EN from the bitstream. Its ports are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -221,8 +222,9 @@ The calibration logic `regata_cal` (`rtl/regata_cal.sv`) drives TRIM, EXCITE and
 | bit_in | in | BIT |
 | trim[4:0] | out | Applied code, the parameter START_CODE (default 16) after reset |
 | excite, excite_en | out | fs/16 square wave and its enable, both low once done |
+| dither | out | One bit a clock from a 15-bit LFSR (x^15 + x^14 + 1, reset to 1 at every start), low once done |
 | done | out | High once the code is frozen |
-| status[1:0] | out | 0 running or idle, 1 settled (three reversals), 2 update limit, 3 held |
+| status[1:0] | out | 0 running or idle, 1 settled (three single-code reversals), 2 update limit, 3 held |
 
 INP and INN must be shorted together at VCM (0.6 V) from the start of calibration until done rises, because the search reads only the bitstream and takes any input as RC error. The top has no switch of its own for this.
 
@@ -259,6 +261,10 @@ Other targets are listed below. Only `cal-rtl` and `cal-flow` run in CI, as benc
 | `make pnom FIGURES=F` | `model/pnom.py` from the tt block figures in F (a model bench run's `figures.json`) |
 | `make search-study` | The search over seeds and RC errors against the loop model |
 | `make plots` | The model bench at every corner, then the datasheet plots in `doc/` |
+| `make off-plates` | Both trim banks of both integrators at code 0 with the output swinging, every off plate's range |
+| `make legs` | x1's step when the excitation and dither legs connect and float |
+| `make swing-run`, `make overload-run` | The whole modulator with a -6 dBFS tone at slow_cold, and at low codes with the excitation on at fast_hot |
+| `make measure-run FIGURES=F` | The search's block power on transistors at tt at codes 10 and 18, beside the model's from the block figures in F |
 
 ## 4. Files
 
