@@ -40,8 +40,9 @@ def load(runs, corner):
 # Plots
 # ----------------------------------------------------------------------------
 
-def spectrum(run, out):
+def spectrum(run, out, label):
     bits = run["bits_from_0"]
+    value = sndr.sndr_db(bits)
     power = sndr.spectrum(bits)
     power = power / power.max()
     frequency = np.arange(power.size) * coefficients.FS_CLOCK / bits.size
@@ -50,7 +51,8 @@ def spectrum(run, out):
     axes.axvline(sndr.BAND_HZ, color="grey", ls="--", lw=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power (dB, tone at 0)")
-    axes.set_title("Output spectrum, -6 dBFS at 500 Hz, tt, model")
+    axes.set_title(f"Output spectrum, -6 dBFS at 500 Hz, tt, model, SNDR {value:.1f} dB")
+    axes.text(0.01, 0.02, label, transform=axes.transAxes, fontsize=7, color="grey")
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
@@ -74,19 +76,30 @@ def sndr_against_level(run, figures, out):
     return dict(zip(LEVELS_DBFS, values))
 
 
-def trim_search(runs_by_corner, out):
+def code_at_error(figures, error_pct):
+    """Fractional code at which integrator 1's RC error is error_pct."""
+    errors = [bench.rc_errors_pct(figures, code)[0] for code in range(loop.CODES)]
+    return float(np.interp(error_pct, errors, np.arange(loop.CODES)))
+
+
+def trim_search(runs_by_corner, out, label):
     figure, axes = plt.subplots(figsize=SIZE)
     last_change = 0
-    for corner, (run, _) in runs_by_corner.items():
+    for index, (corner, (run, figures)) in enumerate(runs_by_corner.items()):
+        colour = f"C{index}"
+        low, high = code_at_error(figures, -4.0), code_at_error(figures, 4.0)
+        axes.axhspan(low, high, color=colour, alpha=0.12, lw=0)
+        axes.axhline(code_at_error(figures, 0.0), color=colour, lw=0.6, ls=":")
         for start, style in (("0", "-"), ("31", "--")):
             trim = run[f"trim_from_{start}"]
             last_change = max(last_change, int(np.flatnonzero(np.diff(trim))[-1]) + 1)
-            axes.plot(np.arange(trim.size), trim, style, lw=0.8, label=f"{corner}, from {start}")
+            axes.plot(np.arange(trim.size), trim, style, color=colour, lw=0.8, label=f"{corner}, from {start}")
     axes.set_xlim(0, 1.2 * last_change)
     axes.set_xlabel("Clock")
     axes.set_ylabel("Applied TRIM code")
-    axes.set_title("Trim search from both ends, model")
-    axes.legend(fontsize=7, ncol=2, loc="center right", bbox_to_anchor=(1.0, 0.3))
+    axes.set_title("Trim search, model (nominal RC dotted, ±4% shaded)")
+    axes.text(0.01, 0.02, label, transform=axes.transAxes, fontsize=7, color="grey")
+    axes.legend(fontsize=6, ncol=3, loc="upper right")
     axes.grid(True, lw=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
@@ -97,15 +110,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/plots.py", description="Regata datasheet plots")
     parser.add_argument("runs", help="folder with one model bench run per corner")
     parser.add_argument("doc", help="folder for the PNG files")
+    parser.add_argument("--run", default="model bench runs of make plots", help="the run named on the plots")
     args = parser.parse_args(argv)
     try:
         runs = {corner: load(args.runs, corner) for corner in CORNERS}
     except FileNotFoundError as error:
         parser.error(str(error))
     run, figures = runs["tt"]
-    spectrum(run, os.path.join(args.doc, "spectrum.png"))
+    spectrum(run, os.path.join(args.doc, "spectrum.png"), args.run)
     levels = sndr_against_level(run, figures, os.path.join(args.doc, "sndr_level.png"))
-    trim_search(runs, os.path.join(args.doc, "trim_search.png"))
+    trim_search(runs, os.path.join(args.doc, "trim_search.png"), args.run)
     for level, value in levels.items():
         print(f"sndr at {level:+d} dBFS: {value:.2f} dB")
 
