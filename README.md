@@ -65,7 +65,7 @@ At slow_cold and fast_hot the tracking run stops with "timestep too small" just 
 
 ### 1.2 Decks outside CI
 
-The decks below feed no locked row yet. `make extra` runs them at reltol 1e-4 (`studies/extra.toml`), because the loop-delay deck resolves overdrives of 10 uV. The loop delay runs from the CLK pin to the DAC1 edge. The step is x1's change in one clock, differential, at trim codes 0, 16 and 31. Recovery is the time for OTA1's output common mode to come within 10 mV of its final value after both outputs were held at a rail for 5 us.
+The decks below feed no locked row yet. `make extra` runs them at reltol 1e-4 (`studies/extra.toml`), because the loop-delay deck resolves overdrives of 10 uV. The loop delay runs from the CLK pin to the DAC1 edge. The step is x1's change in one clock, differential, at trim codes 0, 16 and 31. Recovery is the time for OTA1's output common mode to come within 10 mV of its final value after both outputs were held at a rail for 5 us. These figures were made before the trim-bank switches changed (commit d2ed82d) and were not rerun since. The model bench reruns the loop delay and both steps at every corner, and its figures are in section 1.6.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -74,21 +74,41 @@ The decks below feed no locked row yet. `make extra` runs them at reltol 1e-4 (`
 | x1 step at codes 0, 16, 31 | 0.290, 0.203, 0.158 V | 0.242, 0.169, 0.132 V | 0.349, 0.246, 0.193 V |
 | CM recovery from VDD / from VSS | 4.6 / 2.8 us | 4.3 / 4.2 us | 4.5 / 5.5 us |
 
-Integrator 1's trim switches reach Ron Cu of 2.7 ns at slow_cold. `make step-ideal` reruns the step deck at slow_cold with every transmission gate of its bank replaced by a 1 Ohm switch: the step moves from 0.16926 to 0.16925 V at code 16 and from 0.13209 to 0.13208 V at code 31, less than 0.01%, so the switches were not widened.
+Every off switch of both trim banks is a transmission gate of two 0.5/1 um devices, and integrator 1's on switches are 22/44 um a unit, which gives Ron Cu of 0.81 ns at slow_cold (0.958 ns in integrator 2), below T/1000. `make off-plates` (`studies/off_plates.toml`) swings both banks of both integrators at code 0 with 0.6 ± 0.32 V at 2 kHz through 1 kOhm for 2 ms, with the summing nodes held at 0.6 V, and prints every off plate's range. The worst off plate stays within the distances from VCM below, against ±20 mV. The earlier single 0.5/0.13 um device is in the first row, from the same deck on a copy of commit 136f531.
 
-`make swing-run` and `make overload-run` run the whole modulator on transistors (`studies/transistor_runs.toml`, reltol 1e-3). The swing run applies -6 dBFS at 1 kHz at slow_cold with code 6 (RC 0.5% from nominal there) for 2048 clocks. The overload run holds the input shorted at fast_hot with the excitation on, at codes 0 and 2, which the search applies from code 1. Both runs stop where the tracking bench does (`doc/failures.rst`, 2.5), so two of the three are incomplete and their figures cover only the clocks that ran.
+| Worst off plate from VCM | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| One 0.5/0.13 um NMOS | 1.27 mV | 397 mV (bit 4, 0.544 to 0.997 V) | 0.78 mV |
+| Transmission gate, 0.5/1 um | 0.97 mV | 2.65 mV | 1.65 mV |
+
+`make legs` (`studies/legs.toml`) runs two copies of integrator 1 with its DAC on one bit pattern, one with EXCITE_EN, EXCITE and DITHER moving and one with them low, and prints the difference of their x1 across each event, at each corner's code of nominal RC. The LSB is one code's change of the DAC1 step per clock. The dither leg's weight comes out at 0.0497 to 0.0498 of DAC1, with the sign of BIT. Connecting the legs stays below one LSB. When they float, R1x's own capacitance and the switch node discharge into the summing node, and x1 moves by 1.2 to 1.5 LSB. That happens when done rises, after the last block, so no block of the search reads it, but it is listed in `signoff/pending` (`doc/failures.rst`, 1.10).
+
+| Figure, differential x1 | tt, code 14 | slow_cold, code 6 | fast_hot, code 25 |
+|---|---|---|---|
+| Legs connect | -0.74 mV | -0.76 mV | -0.71 mV |
+| Legs float | +5.49 mV | +5.97 mV | +4.90 mV |
+| One LSB | 4.21 mV | 4.95 mV | 3.45 mV |
+
+The figures of `make off-plates`, `make legs` and the schematic benches with the new switches (int1_noise at 70 C 8.80, 9.22 and 8.39 uVrms, int1_pm 107.1, 119.0 and 93.0 deg, int2_pm 93.6, 105.9 and 86.5 deg at tt, slow_cold and fast_hot) come from `signoff sim` runs on commits 16dbf6a and d7ad90f, whose circuits equal this tree's.
+
+`make swing-run`, `make overload-run` and `make measure-run` run the whole modulator on transistors (`studies/transistor_runs.toml`, reltol 1e-3). The swing run applies -6 dBFS at 1 kHz at slow_cold with code 6 (RC 0.5% from nominal there) for 2048 clocks, with the clock written out edge by edge as in the tracking bench. The overload run holds the input shorted at fast_hot with the excitation on, at codes 0 and 2, which the search applies from code 1. It was run before the dither leg and the off switches, with a repeating clock that stopped it at code 2, and it holds DITHER low while EXCITE_EN is high, so its figures describe the earlier circuit only.
 
 | Run | Clocks run | x1 per side | Longest bit run | Note |
 |---|---|---|---|---|
-| swing, slow_cold, code 6 | 1380 of 2048 | 0.314 to 0.891 V | | x1 peak 0.286 V per side, inside the 0.3 to 0.9 V budget |
-| overload, fast_hot, code 0 | 2048 of 2048 | 0.002 to 1.316 V | 8 clocks | bitstream locked to the excitation from clock 270 |
-| overload, fast_hot, code 2 | 924 of 2048 | 0.005 to 1.315 V | 8 clocks | the same lock from clock 255 |
+| swing, slow_cold, code 6 (commit 4356bcb) | 2048 of 2048 | 0.323 to 0.874 V | | x1 peak 0.268 V per side, inside the 0.3 to 0.9 V budget |
+| overload, fast_hot, code 0 (earlier circuit) | 2048 of 2048 | 0.002 to 1.316 V | 8 clocks | bitstream locked to the excitation from clock 270 |
+| overload, fast_hot, code 2 (earlier circuit) | 924 of 2048 | 0.005 to 1.315 V | 8 clocks | the same lock from clock 255 |
 
-At codes 0 and 2 both integrators swing from rail to rail and the bitstream becomes a square wave at fs/16 in step with EXCITE. No bit run exceeds 8 clocks, so the search's overload rule (a run longer than 16 clocks) never fires there.
+The measure run holds the input shorted at tt, runs EXCITE and DITHER exactly as the search drives them from its start, and holds the code at 10 and at 18 (nominal RC is at code 14.2) for two blocks each (S 256, L 2048). It computes P from the transistor bitstream with the search's own arithmetic and prints it beside the model's P at the same codes, from the block figures of a model bench run on the same circuit (`build/model_tt`, commit 812ed21). The run below (`make measure-run` on commit d9e384e) took 2517 s of ngspice analysis time a code on the design machine's ngspice. P rises with the code on transistors as in the model, so the slopes agree. The transistor levels lie 9% and 2% above the model's, which would put the transistors' Pnom crossing near code 11.6, and the figure is listed in `signoff/pending`. Two blocks a code are few, and the transistor blocks at code 10 differ by 6.6% of Pnom from each other.
+
+| P/Pnom at tt, Pnom 1521816 | code 10 (-8.4% RC) | code 18 (+7.5% RC) |
+|---|---|---|
+| Transistors, block 1 / block 2 / mean | 1.0037 / 0.9374 / 0.9705 | 1.1163 / 1.1227 / 1.1195 |
+| Model, mean of 16 seeds (standard error) | 0.8867 (0.0047) | 1.0966 (0.0042) |
 
 ### 1.3 Crossings
 
-Each block's short benches ran once at the crossings that the supply and temperature ranges allow (`make crossings`, on commit d2ed82d at reltol 1e-4, schematic netlists). Every crossing runs at 1.08 V, which gave lower gain, more noise and a longer loop delay than 1.32 V in a screen of both ends. Every figure meets its row.
+Each block's short benches ran once at the crossings that the supply and temperature ranges allow (`make crossings`, on commit d2ed82d at reltol 1e-4, schematic netlists), before the trim-bank switches changed, and were not rerun since. Every crossing runs at 1.08 V, which gave lower gain, more noise and a longer loop delay than 1.32 V in a screen of both ends. Every figure meets its row.
 
 | Figure | Limit | slow_cold | ff, bcs, 70 C | ss, bcs, -10 C | ss, bcs, 70 C | ff, wcs, -10 C | ff, wcs, 70 C |
 |---|---|---|---|---|---|---|---|
@@ -106,11 +126,11 @@ The crossing of ff transistors, bcs passives, 1.08 V and 70 C gave the lowest OT
 
 ### 1.4 Trim-bank mismatch
 
-`make trim-mismatch` runs 40 fixed-seed mismatch samples of one integrator 1 bank at tt and measures C(16) - C(15) by AC. The worst step over the 40 samples is 0.9855 Cu (sigma 0.0089 Cu, 1.0006 Cu without mismatch), so C(code) is monotonic across the largest carry. Each binary bit is one cap_cmim instance with m = N, which takes one mismatch draw for all N units, so this spread is about 4 times wider than that of separate units.
+`make trim-mismatch` runs 40 fixed-seed mismatch samples of one integrator 1 bank at tt and measures C(16) - C(15) by AC. On commit d2ed82d, before the switches changed, the worst step over the 40 samples was 0.9855 Cu (sigma 0.0089 Cu, 1.0006 Cu without mismatch), so C(code) is monotonic across the largest carry. It was not rerun since. Each binary bit is one cap_cmim instance with m = N, which takes one mismatch draw for all N units, so this spread is about 4 times wider than that of separate units.
 
 ### 1.5 Layout
 
-Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors and both trim banks) is drawn by `layout/integrator1.tcl`, a Magic script on the kit's device generators, and `make layout` writes `build/layout/integrator1.gds`. `signoff run signoff/integrator1.toml` passes DRC and LVS on it, with an area of 0.508 mm2 and 7.9 pF of extracted wiring capacitance. The input pair is common-centroid (ABBA) with dummies, R1in and R1dac of both sides are interleaved with end dummies, and both banks share one 12 by 12 unit array inside a dummy ring, with each bit spread over the array. The Miller and CMFB capacitors are plain arrays so far.
+Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors, the two 2 MOhm R1x and both trim banks) is drawn by `layout/integrator1.tcl`, a Magic script on the kit's device generators, and `make layout` writes `build/layout/integrator1.gds`. `signoff run signoff/integrator1.toml` passes DRC and LVS on it (CI run named in section 1.8), with an area of 0.5134 mm2 and 14.27 pF of extracted wiring capacitance. The input pair is common-centroid (ABBA) with dummies, R1in and R1dac of both sides are interleaved with end dummies, and both banks share one 12 by 12 unit array inside a dummy ring, with each bit spread over the array. Both sides of the differential path see the same neighbours, because the rails and bands are placed in mirrored order, and vss sheets under the bank's bottom plates shield the tracks that run there. The summing node couples 15.7 fF to the opposite output on the P side and 19.9 fF on the N side, against 37 and 102 fF before. The sheets add about 1.4 pF from each output to ground. The Miller and CMFB capacitors are plain arrays so far. The area, wiring and couplings come from the extraction of `signoff run signoff/integrator1.toml` on commit dca99a5.
 
 ![Integrator 1 layout](doc/integrator1_layout.png)
 
