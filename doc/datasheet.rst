@@ -289,12 +289,43 @@ both ends of the range. When both blocks of a pair overload, c steps up by
 so that c - 1 and c + 1 always exist. The constants of the logic are listed
 below.
 
-@@CONSTANTS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Constant
+     - Value
+     - Meaning
+   * - S
+     - 256 clocks
+     - Skipped after each code change
+   * - L
+     - 2048 clocks
+     - Summed into P
+   * - M
+     - 4 pairs
+     - Summed into one decision
+   * - E
+     - 6
+     - e = (P - Pnom)/2^E
+   * - T0
+     - 16283840
+     - 2 (4M) (0.03 Pnom/2^E)², T at C = 0.967 C0
+   * - U
+     - 64
+     - Decisions before the update-limit exit
+   * - K
+     - 8
+     - Holds or clamps in a row before the held exit
+   * - Pnom
+     - 1521816
+     - Nominal block power with the excitation and dither on, from the
+       tt block figures
 
 5.3 Timing and status
 ---------------------
 
-One decision takes 2 M (S + L) clocks. The code freezes after three
+One decision takes 2 M (S + L) = 18432 clocks (18 ms). The code freezes after three
 reversals of direction in which the steps on both sides are single codes,
 after K decisions in a row that hold or clamp, or after U decisions,
 whichever comes first. A wide swing between two distant codes also
