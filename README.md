@@ -138,68 +138,68 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors, the two 2 MOhm R1x a
 
 ### 1.6 Loop model
 
-The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors, switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer from rail to rail (`ota1.sp`), OTA2's gain and bandwidth (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, `model/search.py` runs the search exactly as the logic does, from code 0 and from code 31, and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration. The block runs take about 80 s of ngspice CPU time a corner, and the whole bench about 2 to 4 minutes, since each search stops 64 clocks after done.
+The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors (R1x included), switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer from rail to rail (`ota1.sp`), OTA2's gain, bandwidth and static transfer from rail to rail (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 with x1 driven by integrator 1 itself (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, the excitation into integrator 2 and the LFSR dither into integrator 1 while the search runs, and clips x1 and x2 at OTA1's and OTA2's rails. `model/search.py` runs the search exactly as the logic does, from code 0 (seed 1) and from code 31 (seed 32), and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration, with the bins left out around the tone filled with the band mean.
 
-The block figures that the model read are listed below, from the model bench's runs in the CI run of commit 93dbf79. The CI run of c1ea418 read the same scalar figures.
+The block figures that the model read are listed below, from the model bench's runs in the CI run of commit e081438.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| R1in = R1dac, kOhm | 99.42 | 108.73 | 90.20 |
+| R1in = R1dac, kOhm; R1x, MOhm | 99.42, 1.988 | 108.73, 2.175 | 90.20, 1.804 |
 | C1 at codes 0, 16, 31, pF | 26.07, 37.66, 48.52 | 28.66, 41.40, 53.35 | 23.48, 33.92, 43.70 |
 | OTA1 DC gain with R2a into a virtual ground, dB | 78.3 | 80.9 | 70.6 |
-| OTA1 and OTA2 gain-bandwidth, MHz | 3.04, 3.13 | 2.97, 2.99 | 3.03, 3.33 |
+| OTA1 and OTA2 gain-bandwidth, MHz | 3.04, 3.13 | 2.97, 2.89 | 3.03, 3.33 |
 | Integrator 1 input noise, 1 Hz to 4 kHz, uVrms | 8.03 | 7.71 | 8.39 |
-| k2 at codes 0, 16, 31 | 0.532, 0.373, 0.292 | 0.445, 0.312, 0.243 | 0.647, 0.455, 0.355 |
+| k2 at codes 0, 16, 31 | 0.532, 0.373, 0.291 | 0.445, 0.311, 0.243 | 0.647, 0.455, 0.355 |
 | Loop delay at 10 uV and 300 mV overdrive, ns | 1.08, 0.83 | 2.05, 1.35 | 0.71, 0.57 |
+| x1 and x2 clip, differential, V | 1.18, 1.19 | 1.06, 1.07 | 1.29, 1.31 |
 
-OTA1's static transfer is swept with x1 from -1.7 to +1.7 V differential (69 points). It stays linear to about 1.10 V at tt, 0.94 V at slow_cold and 1.24 V at fast_hot, and saturates at ±1.18, ±1.06 and ±1.29 V, where the model clips x1.
-
-The search results from both ends and the SNDR after calibration are listed below, from the CI run of commit c1ea418. The model bench at commit 6d68367, before the DC fixture of `benches/model/ota1.sp` lost its nodeset, read OTA1 at a slightly different operating point, and its searches froze at other codes (-24.4%, +10.6% and -39.8% worst), which shows how far the frozen code moves with small changes. The residual is the RC error of integrator 1 (and of integrator 2, which shares the code) at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz.
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Frozen code from 0, status, clocks | 15, settled, 368642 | 5, settled, 184322 | 5, settled, 276482 |
-| Frozen code from 31, status, clocks | 20, settled, 294914 | 11, settled, 423938 | 24, settled, 239618 |
-| RC error from 0 / from 31, integrator 1 | +1.5 / +11.5 % | -1.9 / +12.5 % | -33.3 / -2.4 % |
-| SNDR after calibration, lower code | 82.5 dB | 82.4 dB | 71.5 dB |
-| Model step against transistors, worst of codes 0, 16, 31 | -0.26 % | +0.16 % | +0.78 % |
-| Pnom constant / fresh from this run's figures | 1474635 / 1450925 | | |
-
-The search leaves the code far from nominal from one end at every corner, so `rc_residual` is not met, and at fast_hot the code from 0 (-33.3%) takes the SNDR down to 71.5 dB. The worst residuals at tt and slow_cold are integrator 2's, +12.0% and +13.0%. The cause and the three recorded attempts are in `doc/failures.rst`, 3.1 and 3.3. The model's step agrees with the transistor step deck within 0.8% at every corner, and the fresh Pnom at tt lies 1.6% below the constant, about one standard error of the fresh value (1.4%).
-
-`make search-study` runs the search over 20 seeds from each end at each corner, the block power against code, the Pnom crossing under input offsets and fixed codes 0 and 2 at fast_hot, and writes `studies/search_study.txt` (about 25 minutes on 3 cores, from the model bench's figures of commit 2516bd5). Its summary is below. P/Pnom is the mean block power over 12 lanes centred at the code.
+The search results from both ends and the SNDR after calibration are listed below, from the same CI run. The residual is the RC error of each integrator at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz. Status 1 is settled and 3 is held.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| P/Pnom at code 1 / at the nominal code / at code 30 | 1.35 / 0.97 (14) / 1.36 | 0.79 / 1.01 (6) / 1.60 | 0.47 / 1.00 (25) / 1.10 |
-| Codes where the mean P falls | 1 to 4, 19 | 30 | 11, 13, 15 |
-| Pnom crossing / code of nominal RC | 14.54 / 14.23 | 5.81 / 5.78 | 25.08 / 25.47 |
-| From 0: worst and mean RC error, searches within ±4 % | -26.3, -14.3 %, 6 of 20 | +7.7, +1.5 %, 10 of 20 | -39.8, -32.2 %, 1 of 20 |
-| From 31: worst and mean RC error, searches within ±4 % | +31.4, +12.3 %, 2 of 20 | +58.0, +45.2 %, 2 of 20 | +4.1, +0.9 %, 13 of 20 |
+| Frozen code from 0, status, clocks | 12, 3, 294914 | 6, 3, 276482 | 2, 1, 92162 |
+| Frozen code from 31, status, clocks | 15, 3, 460802 | 6, 3, 350210 | 26, 1, 331778 |
+| RC error from 0 / from 31, integrator 1 | -4.44 / +1.53 % | +0.53 / +0.53 % | -38.19 / +0.86 % |
+| RC error from 0 / from 31, integrator 2 | -4.00 / +2.00 % | +0.98 / +0.98 % | -37.88 / +1.34 % |
+| SNDR after calibration, lower code | 83.01 dB | 82.38 dB | 71.49 dB |
+| Model step against transistors, codes 0, 16, 31 | -0.31, +0.05, +0.15 % | -0.11, -0.13, +0.13 % | +0.20, +0.32, +0.22 % |
+| Pnom constant / fresh from this run's figures | 1521816 / 1524504 | | |
 
-Over all decisions 18.7% stepped the wrong way, against the 0.1% aim. At tt the Pnom crossing moves by -1.05 and -1.15 codes for input offsets of -9 and +9 mV, and by -1.78 and -1.69 codes for -18 and +18 mV, against one code. The Pnom crossing itself lies within 0.4 code of nominal RC at every corner, so the error measure points at the right code on average. The searches fail because of the scatter and because P folds below code 4 at tt, where OTA1 saturates and the bitstream locks to the excitation with runs of 8 clocks, so the overload rule never fires (`doc/failures.rst`, 3.3).
+`rc_residual` is met at slow_cold, and `sndr` at tt and slow_cold. At tt the search from code 0 held at code 12, two codes below the crossing, after eight decisions whose sums stayed inside the rounding band, and at fast_hot the search from code 0 settled at code 2 on a false crossing of Pnom. Both rows stay in `signoff/pending`, and five attempts are recorded in `doc/failures.rst` (3.1 and 3.4).
 
-`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit c1ea418 (code 15 at tt).
+`make search-study` runs the search over 40 seeds from each end at each corner, P against code over the whole applied span, the Pnom crossing under input offsets, the wrong-step rate and the clocks to done, and writes `studies/search_study.txt` (about 95 minutes on 2 cores). The report committed there was made from the block figures of commit ea03dc9, before the off switches changed, with Pnom 1524704 from the same figures. Its summary is below.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Largest fall of mean P against code, % of Pnom | 3.56 (code 0 to 1) | none | 22.3 (code 4 to 5) |
+| Pnom crossing / code of nominal RC | 14.24 / 14.23 | 5.75 / 5.78 | 25.57 / 25.47 |
+| From 0: worst and mean RC error, searches within ±4 % | -2.5, -0.3 %, 40 of 40 | -1.9, -0.8 %, 40 of 40 | -39.8, -6.3 %, 34 of 40 |
+| From 31: worst and mean RC error, searches within ±4 % | +1.5, -0.3 %, 40 of 40 | -1.9, 0.0 %, 40 of 40 | +0.9, +0.1 %, 40 of 40 |
+
+With the dither, P rises steadily over the whole span at slow_cold and from code 1 up at tt, and the held scatter falls to a standard error of 0.1 to 0.3 % of Pnom. At fast_hot P rises from about 0.70 Pnom at code 2 to 1.03 and 1.08 Pnom at codes 3 and 4, where x1 sits at OTA1's rails, and falls back to 0.73 Pnom at code 7, so a second crossing of Pnom lies near code 2.5. The six misses of the study are searches from code 0 at fast_hot that settle there. 8.53 % of all decisions stepped away from the crossing (1.80 % within -20 % to +30 % RC), against the 0.1 % aim. The Pnom crossing moves by at most 0.24 code for input offsets of ±9 and ±18 mV, inside the one-code aim. Clocks to done have a median of 350210 and a worst of 940034, so `cal_settle_stretch` is not met. The coefficient script (`make coefficients`) prints the RC span that the search applies, from code 0 at fast_hot to code 31 at slow_cold.
+
+`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit e081438.
 
 ![Spectrum at -6 dBFS](doc/spectrum.png)
 
 ![Trim search from both ends](doc/trim_search.png)
 
-The search constants and the nominal block power Pnom are constants of the logic (`rtl/regata_cal_pkg.sv`, written by `make rtl-constants` from `model/search.py` and `model/pnom.py`). `make pnom FIGURES=...` writes `model/pnom.py` from the tt block figures of a model bench run. The present Pnom, 1474635, was made that way from the tt block figures of commit 2516bd5 (64 seeds, standard error 9830). At tt the bench also prints `pnom_fresh`, a value computed from the figures of that run, so a stale constant shows as the difference.
+The search constants and the nominal block power Pnom are constants of the logic (`rtl/regata_cal_pkg.sv`, written by `make rtl-constants` from `model/search.py` and `model/pnom.py`). `make pnom FIGURES=...` writes `model/pnom.py` from the tt block figures of a model bench run. The present Pnom, 1521816, was made that way from the tt block figures of a model bench run on commit 812ed21, whose circuit equals this tree's (64 lanes, standard error 1081). At tt the bench also prints `pnom_fresh`, a value computed from the figures of that run, so a stale constant shows as the difference.
 
 ### 1.7 Calibration logic
 
-`rtl/regata_cal.sv` is the search in synthesisable SystemVerilog. `make -s cal-rtl` (bench `cal_rtl`) compiles it in Icarus against 14 cases that `tb/cases.py` writes from the model's own search, closed around `model/loop.py`: both ends, each freeze exit, a missing excitation, both dither blocks overloaded from each end, saturation, a reset in mid-search and repeated starts. Every clock of every output is compared, and a second testbench counts X or Z on any output after reset. `make -s cal-flow` (bench `cal_flow`) runs the stock OpenROAD flow for ihp-sg13g2 and then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate. The figures below come from the CI run named in section 1.8, except the CPU times, which come from single runs of both targets on the same RTL.
+`rtl/regata_cal.sv` is the search in synthesisable SystemVerilog, with the 15-bit LFSR and its DITHER output, the proportional step from a per-code table of half thresholds, the overload step of 4 and the freeze on single-code reversals. `make -s cal-rtl` (bench `cal_rtl`) compiles it in Icarus against 17 cases that `tb/cases.py` writes from the model's own search, closed around `model/loop.py` or a small stand-in plant, and each case states what the model run must show: both ends, each freeze exit, an overload pair at and below the clamp, a step clipped at code 1, a flat stretch at the clamp that must not freeze held, a wide swing that must not settle, an input offset, floating legs, three pairs a decision, saturation, a reset in mid-search and repeated starts. Every clock of every output is compared, and a second testbench counts X or Z on any output after reset. `make -s cal-flow` (bench `cal_flow`) runs the stock OpenROAD flow for ihp-sg13g2 and then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate. The figures below come from the CI run of commit e081438.
 
 | Figure | Value |
 |---|---|
-| Mismatching clocks, 14 cases | 0 |
-| Unknown outputs after reset, 34135 clocks | 0 |
+| Mismatching clocks, 17 cases, 521871 clocks | 0 |
+| Unknown outputs after reset, 29527 clocks | 0 |
 | Detailed-route violations | 0 |
-| Worst setup slack, slow / fast | 778.3 / 779.9 ns |
-| Worst hold slack, slow / fast | 0.371 / 0.127 ns |
-| Area (routed, buffers included), cells | 52704 um2, 4721 |
-| CPU time of cal-rtl, cal-flow | 73 s, about 7.4 min |
+| Worst setup slack, slow / fast | 776.6 / 779.2 ns |
+| Worst hold slack, slow / fast | 0.369 / 0.127 ns |
+| Area (routed, buffers included), cells | 64676 um2, 5903 |
+
+The area grew by about a quarter with the four 40-bit bounds and comparators of the proportional step.
 
 ### 1.8 CI
 
