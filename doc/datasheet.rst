@@ -351,7 +351,7 @@ flat stretch cannot freeze there. The status codes are listed below.
 6. Power, noise and area
 ========================
 
-The analog blocks and the DAC draw 185.0 µW at tt (whole-modulator tracking
+The analog blocks and the DAC draw @@POWER@@ µW at tt (whole-modulator tracking
 run, schematic). Integrator 1's input-referred noise from 1 Hz to 4 kHz is at
 most 9.23 µVrms, at slow_cold and 70 C, on the extracted netlist. This is an
 estimate from .noise, because ngspice has no periodic noise analysis. The
@@ -363,10 +363,10 @@ areas are listed below.
 
    * - Block
      - Area
-   * - Integrator 1, drawn (OTA1, CMFB1, R1in, R1dac, both banks)
-     - 0.508 mm²
-   * - regata_cal, routed (4721 cells)
-     - 52704 µm²
+   * - Integrator 1, drawn (OTA1, CMFB1, R1in, R1dac, R1x, both banks)
+     - 0.513 mm²
+   * - regata_cal, routed (5903 cells)
+     - 64676 µm²
 
 .. figure:: integrator1_layout.png
 
@@ -378,7 +378,7 @@ areas are listed below.
 ``regata_cal`` goes through the stock OpenROAD flow for ihp-sg13g2 with a
 1.024 MHz clock. OpenSTA then times it at the slow (1.08 V, 125 C) and the
 fast (1.32 V, -40 C) Liberty corner, each alone, with a 5% derate. The
-results of the CI run of commit c1ea418 are listed below.
+results of the CI run of commit e081438 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +388,10 @@ results of the CI run of commit c1ea418 are listed below.
      - Slow
      - Fast
    * - Worst setup slack
-     - 778.3 ns
-     - 779.9 ns
+     - 776.6 ns
+     - 779.2 ns
    * - Worst hold slack
-     - 0.371 ns
+     - 0.369 ns
      - 0.127 ns
    * - Detailed-route violations
      - 0
@@ -403,22 +403,21 @@ results of the CI run of commit c1ea418 are listed below.
 The items below are not met, and each stays listed in ``signoff/pending``
 with its reason.
 
-* The trim search freezes far from nominal RC from one end of the range at
-  every corner in the model, so the residual RC error is not met, and at
-  fast_hot the code left from code 0 takes the SNDR down to 71.5 dB. The
-  mean block power crosses Pnom within 0.4 code of nominal RC, but 18.7% of
-  the search decisions step the wrong way, and at tt the power folds below
-  code 4, where OTA1 saturates and the bitstream locks to the excitation.
-* The whole-modulator tracking run stops with "timestep too small" at
-  slow_cold and fast_hot. One Newton step at the comparator's decision
-  diverges to NaN, because the kit's PSP103 has no voltage limiting, and
-  ngspice retries every shorter step from that NaN. It completes at tt.
-* The tracking run takes about 25 CPU-minutes at tt, against an aim of 20.
-* The modulator benches still simulate integrator 1's schematic. On the
-  extracted cell every short bench meets its row at every corner, but the
-  tracking run at tt stops with "timestep too small" at 1.441 ms.
-* The transistor runs at slow_cold with a -6 dBFS tone and at fast_hot with
-  code 2 stop in the same way before their 2048 clocks.
+* The residual RC error is not met at tt and fast_hot, and the SNDR not at
+  fast_hot. At fast_hot the mean block power rises above Pnom at codes 3
+  and 4, where x1 sits at OTA1's rails, so a search from code 0 can settle
+  on that false crossing (code 2, -38.2% RC, 71.5 dB). In the search study
+  6 of 40 searches from code 0 at fast_hot do so, and every other search of
+  the 240 freezes within ±4%. At tt the search from code 0 held at code 12
+  (-4.4%) in the model bench.
+* The block power is not monotonic over the whole applied span, and 8.5% of
+  the search decisions step away from the crossing, against 0.1%.
+* On transistors at tt the block power lies 9% (code 10) and 2% (code 18)
+  above the model's, from two blocks a code.
+* When both calibration legs float at done, x1 moves by 1.2 to 1.5 times
+  one code's change of the DAC1 step per clock.
+* The modulator benches still simulate integrator 1's schematic, and the
+  tracking run takes more CPU time than its budget.
 * Calibration does not settle within 65536 clocks, the stretch figure.
 
 9. Plots
@@ -426,7 +425,7 @@ with its reason.
 
 The plots below are written by ``scripts/plots.py`` (``make plots``) from
 the model bench at every corner. These were drawn from the model bench's
-runs in the CI run of commit c1ea418.
+runs in the CI run of commit e081438.
 
 .. figure:: spectrum.png
 
@@ -439,4 +438,5 @@ runs in the CI run of commit c1ea418.
 
 .. figure:: trim_search.png
 
-   Applied trim code against clocks from both ends, at every corner, model.
+   Applied trim code against clocks from both ends, at every corner, model,
+   with each corner's code of nominal RC and its ±4% band.
