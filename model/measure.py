@@ -106,7 +106,7 @@ def stimulus(constants):
 # Block power from the bits
 # ----------------------------------------------------------------------------
 
-class _HeldBlocks(search.Search):
+class HeldBlocks(search.Search):
     """The search's arithmetic with the code held, keeping each block power."""
 
     def reset(self):
@@ -156,7 +156,7 @@ def block_powers(samples, constants):
         wrong = np.flatnonzero(read != np.array(wanted))
         if wrong.size:
             raise MeasureError(f"{name} differs from the search's at {wrong.size} clocks, first at clock {wrong[0]}")
-    engine = _HeldBlocks(constants, 16)
+    engine = HeldBlocks(constants, 16)
     engine.clock(0, 1)
     block = constants.skip + constants.length
     for bit in samples["bit"][SETTLE:SETTLE + 2 * block]:

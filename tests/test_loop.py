@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import coefficients as co
-from model import loop, pnom_study, search
+from model import loop, measure, pnom_study, search
 
 VALUES = co.component_values(co.loop_filter())
 
@@ -355,26 +355,11 @@ def test_plants_match_single_plants():
     assert batch.peak1 == pytest.approx([plant.peak1 for plant in singles])
 
 
-class HeldSearch(search.Search):
-    """The logic's search with its code held, keeping each block power."""
-
-    def __init__(self, constants, start_code):
-        super().__init__(constants, start_code)
-        self.powers = []
-
-    def _end_block(self):
-        self.powers.append(search.POWER_MAX if self.overload else self.power)
-        super()._end_block()
-
-    def _apply(self, step):
-        self.decisions += 1
-
-
 @pytest.mark.parametrize("corner, code, rho", [("tt", 16, 1.0), ("fast_hot", 1, 0.805)])
 def test_block_powers_match_the_search(corner, code, rho):
     constants = search.Constants(skip=32, length=160, pairs=2, radius_shift=5, power_shift=3, updates=100)
     parameters = loop.Parameters.nominal(corner)
-    held = HeldSearch(constants, code)
+    held = measure.HeldBlocks(constants, code)
     plant = loop.Plant(parameters, rho=rho, seed=7)
     blocks = 8
     for clock in range(2 + blocks * (constants.skip + constants.length)):
