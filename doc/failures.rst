@@ -487,5 +487,12 @@ corner that made them.
    whose sums stayed inside the rounding band. In 12 searches at tt each,
    K = 16 or T0/2 held every search within ±2.5%, seed 1 included, but
    neither was run through the whole study, so the constants are those
-   of the study. The false crossing at fast_hot needs a change of the
-   measure or of the legs' weights, which this attempt does not make.
+   of the study. The fold at fast_hot comes with x2 reaching OTA2's rails.
+   With 6 lanes a code, P/Pnom over codes 0 to 5 was 0.695, 0.688, 0.711,
+   1.094, 1.136 and 0.832 with x2 clipped at OTA2's simulated rail
+   (1.305 V), and rose steadily from 0.597 to 0.758 over codes 0 to 11 with
+   x2 clipped at 1.0 V, as the model did before. A resonator of 16 or 64
+   clocks kept the fold. No search constant removes it, so the next step
+   is a smaller x2 swing at low RC (a lower excitation weight, or OTA2's
+   output limited) or a rule that reads the overloaded loop from the
+   bitstream.

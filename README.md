@@ -21,47 +21,48 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification that exist so far are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. The tracking figures come from the CI run of commit 1887b3a (`.ci/run` on a clean clone with an empty HOME). The others come from `signoff sim signoff/regata.toml BENCH --corner C` on the same netlists, with the configuration's options (gear, reltol 1e-3), except where noted. The ota1_gain figures come from the present `ota_gain` deck (`signoff sim` on the tree of commit 93dbf79). The model and logic rows come from the CI run of commit c1ea418 (`.ci/run` on a clean clone with an empty HOME), named in section 1.8.
+The rows of the specification are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. Every figure comes from the CI run of commit e081438 (`.ci/run` on a clean clone with an empty HOME and the stock ngspice, section 1.8). `signoff/regata.toml` simulates every block's schematic, and `signoff/integrator1.toml` the drawn integrator 1.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.0075 %FS | | | schematic |
-| function: the same at every corner | ≤ 1.0 %FS | 0.0075 %FS | no figure, stops at 1.281 ms | no figure, stops at 1.142 ms | schematic |
+| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.294 %FS | | | schematic |
+| function: the same at every corner | ≤ 1.0 %FS | 0.294 %FS | 0.282 %FS | 0.302 %FS | schematic |
 | power: analog blocks and DAC | ≤ 300 uW | 185.0 uW | | | schematic |
-| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 | extracted (`signoff run signoff/integrator1.toml`) |
+| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | @@NX_TT@@ | @@NX_SC@@ | @@NX_FH@@ | extracted (`signoff/integrator1.toml`) |
+| int1_noise on the schematic, the same | ≤ 10 uVrms | 7.38 / 8.80 | 7.71 / 9.22 | 7.05 / 8.39 | schematic |
 | ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 81.1 / 74.1 | 80.9 / 73.4 | 80.7 / 70.6 | schematic |
-| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.215 mV | 0.209 mV | 0.224 mV | schematic |
-| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 112.5 / 66.4 | 120.5 / 71.2 | 85.9 / 62.0 | schematic |
-| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 96.9 / 87.8 | 111.5 / 91.0 | 78.7 / 84.8 | schematic |
-| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 82.5 dB | 82.4 dB | 71.5 dB | model |
-| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | +12.0 % | +13.0 % | -33.3 % | model |
-| model_step: model against the transistor step deck, worst code | ± 3 % | -0.26 % | +0.16 % | +0.78 % | model and schematic |
+| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | @@OFF_TT@@ mV | | | schematic, the sign-off's mismatch run at tt |
+| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 107.1 / 66.2 | 119.0 / 69.8 | 93.0 / 61.9 | schematic |
+| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 93.6 / 87.8 | 105.9 / 91.0 | 86.5 / 84.7 | schematic |
+| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 83.01 dB | 82.38 dB | 71.49 dB (not met) | model |
+| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -4.44 % (not met) | +0.98 % | -38.19 % (not met) | model |
+| model_step: model against the transistor step deck, worst code | ± 3 % | -0.31 % | +0.13 % | +0.32 % | model and schematic |
+| sndr_tt_stretch (stretch): SNDR at tt | ≥ 80 dB | 83.01 dB | | | model |
+| cal_settle_stretch (stretch): calibration settled, either end | ≤ 65536 clocks | 460802 (not met) | 350210 (not met) | 331778 (not met) | model |
 | cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 778.3 ns, 0.127 ns | | | OpenROAD, OpenSTA |
+| cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 776.6 ns, 0.127 ns | | | OpenROAD, OpenSTA |
 
-With integrator 1 extracted (`studies/extracted.toml`, which gives it its layout key, run as `signoff sim studies/extracted.toml BENCH --corner C` after `make layout`), the short benches gave the figures below, every one met. They were run on a commit with the same circuits and decks as this tree, apart from integrator 1's estimated wire loads, which the extracted cell does not read. All 40 `ota_offset` samples give a figure at every corner since the DC fixture dropped its nodeset (`doc/failures.rst`, 2.10). The tracking bench at tt stopped with "timestep too small" at 1.441 ms on the extracted cell, after 4018 s of CPU time, so `signoff/regata.toml` still simulates integrator 1's schematic and the move waits in `signoff/pending`. The extracted cell holds one transistor instance for each finger, 236 against the schematic's 48, which is most of the extra CPU time.
+With integrator 1 extracted (`studies/extracted.toml`, which gives it its layout key, run as `signoff sim studies/extracted.toml BENCH --corner C` after `make layout`) on the layout of commit dca99a5, the short benches below gave these figures, every one met. `ota1_offset`, the model and the tracking bench were not rerun on the redrawn cell, and `signoff/regata.toml` still simulates integrator 1's schematic, which `signoff/pending` lists.
 
-| Row, extracted integrator 1 | tt | slow_cold | fast_hot |
+| Row, extracted integrator 1 (commit dca99a5) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | int1_noise, uVrms (-10 / 70 C) | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 |
-| ota1_gain, dB (-10 / 70 C) | 81.1 / 74.1 | 80.9 / 73.4 | 80.7 / 70.6 |
-| ota1_offset sigma, 40 samples, mV | 0.206 | 0.203 | 0.211 |
-| int1_pm / int1_cm_pm, deg | 107.8 / 65.4 | 113.5 / 70.3 | 83.3 / 60.9 |
-| sndr, rc_residual, model_step (model bench) | 83.1 dB, -6.0 %, -0.61 % | 82.1 dB, +60.5 %, -0.46 % | 34.3 dB, -39.5 %, -0.49 % |
+| ota1_gain at 70 C, dB | 74.1 | 73.4 | 70.6 |
+| int1_pm / int1_cm_pm, deg | 102.0 / 65.0 | 110.6 / 68.7 | 89.3 / 60.6 |
 
-The model figures of the last row were made before Pnom was regenerated (section 1.6), so they compare with the CI run of 93dbf79, not with the table above.
+The tracking bench also prints the figures below, from the same CI run.
 
-The tracking bench also prints the figures below, from the same CI run at tt.
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Bit means at -0.4, 0 and +0.4 V | -0.49714, 0.00101, 0.49706 | -0.49718, 0.00100, 0.49998 | -0.49997, 0.00302, 0.49902 |
+| Window truncation term, worst level | 0.271 %FS | 0.238 %FS | 0.389 %FS |
+| Output common modes settled to 10 mV, from the end of the supply ramp | 9.8 us | 14.6 us | 69.3 us |
+| x1 range per side | 0.327 to 0.871 V | 0.360 to 0.841 V | 0.260 to 0.953 V |
+| x2 range per side | 0.417 to 0.784 V | 0.464 to 0.740 V | 0.297 to 0.913 V |
+| Power | 185.0 uW | 158.5 uW | 211.6 uW |
+| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 3122 s, 300622, 3.4 | 3179 s, 302492, 3.4 | 3283 s, 301801, 3.5 |
 
-| Figure | tt |
-|---|---|
-| Bit means at -0.4, 0 and +0.4 V | -0.49993, -0.00004, 0.49999 |
-| Window truncation term, worst level | 0.047 %FS |
-| Output common modes settled to 10 mV, from the end of the supply ramp | 9.8 us |
-| x1 range per side, x2 range per side | 0.283 to 0.923 V, 0.279 to 0.927 V |
-| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 1492 s, 292881, 3.5 (1855 s in the CI run of 1b1fe00 and 2469 s in that of c1ea418, beside five busy processes, for the same timepoints and iterations) |
-
-At slow_cold and fast_hot the tracking run stops with "timestep too small" just after a rising clock edge. The cause is known and cannot be removed in the project. One Newton step at the comparator's decision diverges to NaN, because the kit's PSP103 has no voltage limiting, and ngspice starts every shorter retry from that NaN, because an OSDI model reads its terminal voltages from the failed iterate (`doc/failures.rst`, 2.5). Shorter steps at the decision (trtol, chgtol, more clock vertices) move the stop but do not remove it.
+The clock of the tracking bench is written out vertex by vertex for the whole run (`scripts/clock.py`, built by `make netlists`). With the repeating clock of earlier commits, ngspice dropped the vertices of some periods from its breakpoints, a time step could span the comparator's decision, and one Newton step there could diverge to NaN, from which ngspice retries every shorter step (`doc/failures.rst`, 2.5 and 2.11). The run then stopped with "timestep too small" at slow_cold and fast_hot, and at tt once the trim-bank switches changed. Every corner now runs to its end. The error is now led by the window truncation term, the change of x1 across a window, which the written-out clock moved from 0.047 to 0.271 %FS at tt.
 
 ### 1.2 Decks outside CI
 
@@ -99,12 +100,13 @@ The figures of `make off-plates`, `make legs` and the schematic benches with the
 | overload, fast_hot, code 0 (earlier circuit) | 2048 of 2048 | 0.002 to 1.316 V | 8 clocks | bitstream locked to the excitation from clock 270 |
 | overload, fast_hot, code 2 (earlier circuit) | 924 of 2048 | 0.005 to 1.315 V | 8 clocks | the same lock from clock 255 |
 
-The measure run holds the input shorted at tt, runs EXCITE and DITHER exactly as the search drives them from its start, and holds the code at 10 and at 18 (nominal RC is at code 14.2) for two blocks each (S 256, L 2048). It computes P from the transistor bitstream with the search's own arithmetic and prints it beside the model's P at the same codes, from the block figures of a model bench run on the same circuit (`build/model_tt`, commit 812ed21). The run below (`make measure-run` on commit d9e384e) took 2517 s of ngspice analysis time a code on the design machine's ngspice. P rises with the code on transistors as in the model, so the slopes agree. The transistor levels lie 9% and 2% above the model's, which would put the transistors' Pnom crossing near code 11.6, and the figure is listed in `signoff/pending`. Two blocks a code are few, and the transistor blocks at code 10 differ by 6.6% of Pnom from each other.
+The measure run holds the input shorted at tt, runs EXCITE and DITHER exactly as the search drives them from its start, and holds the code at 10 and at 18 (nominal RC is at code 14.2) for two blocks each (S 256, L 2048). It computes P from the transistor bitstream with the search's own arithmetic and prints it beside the model's P at the same codes, from the block figures of a model bench run on the same circuit (`build/model_tt`, commit 812ed21). The run below (`make measure-run` on commit d9e384e) took 2517 s of ngspice analysis time a code on the design machine's ngspice. P rises with the code on transistors as in the model, so the slopes agree. The transistor levels lie 9% and 2% above the model's, which would put the transistors' Pnom crossing near code 11.6, and the figure is listed in `signoff/pending`. Two blocks a code are few, and the transistor blocks at code 10 differ by 6.6% of Pnom from each other. The same measure on the circuit before the trim-bank switches changed (commit 7d47e9c of a side branch, 2200 s of CPU time a code, model figures from that circuit) gave levels within 2% of the model's, shown in the last row, so the off switches or the run's few blocks move P at code 10 by 7%, which was not separated further.
 
 | P/Pnom at tt, Pnom 1521816 | code 10 (-8.4% RC) | code 18 (+7.5% RC) |
 |---|---|---|
 | Transistors, block 1 / block 2 / mean | 1.0037 / 0.9374 / 0.9705 | 1.1163 / 1.1227 / 1.1195 |
 | Model, mean of 16 seeds (standard error) | 0.8867 (0.0047) | 1.0966 (0.0042) |
+| Transistors before the off switches changed, block 1 / block 2 / mean | 0.9107 / 0.8950 / 0.9029 | 1.1085 / 1.1257 / 1.1171 |
 
 ### 1.3 Crossings
 
