@@ -166,9 +166,10 @@ devices, wcs passives, 1.08 V, -10 C) and fast_hot (ff devices, bcs
 passives, 1.32 V, 70 C).
 
 The rows of the specification are listed below, one column per corner. Two
-figures in a cell are at -10 C and 70 C. The model figures come from a
-clean-clone CI run of commit c1ea418, as are the logic figures. The transistor figures come from the runs that the
-README names for each row.
+figures in a cell are at -10 C and 70 C. Every figure comes from a
+clean-clone CI run of commit e081438, which simulates every block's
+schematic except where the source says extracted. The offset row is the
+sign-off's mismatch run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +183,9 @@ README names for each row.
      - Source
    * - Bitstream mean against DC input
      - ≤ 1.0 %FS
-     - 0.0075 %FS
-     - no figure
-     - no figure
+     - 0.294 %FS
+     - 0.282 %FS
+     - 0.302 %FS
      - schematic
    * - Power, analog blocks and DAC
      - ≤ 300 µW
@@ -206,45 +207,45 @@ README names for each row.
      - schematic
    * - OTA1 input offset sigma, 40 samples
      - ≤ 3 mV
-     - 0.215 mV
-     - 0.209 mV
-     - 0.224 mV
+     - 0.164 mV
+     -
+     -
      - schematic
    * - Integrator 1 phase margin, differential / CM
      - ≥ 60 / 45 deg
-     - 112.5 / 66.4
-     - 120.5 / 71.2
-     - 85.9 / 62.0
+     - 107.1 / 66.2
+     - 119.0 / 69.8
+     - 93.0 / 61.9
      - schematic
    * - Integrator 2 phase margin, differential / CM
      - ≥ 60 / 45 deg
-     - 96.9 / 87.8
-     - 111.5 / 91.0
-     - 78.7 / 84.8
+     - 93.6 / 87.8
+     - 105.9 / 91.0
+     - 86.5 / 84.7
      - schematic
    * - SNDR at -6 dBFS, 500 Hz, after calibration
      - ≥ 76 dB
-     - 82.5 dB
-     - 82.4 dB
-     - 71.5 dB
+     - 83.01 dB
+     - 82.38 dB
+     - 71.49 dB (not met)
      - model
    * - Residual RC error after calibration, either end
      - ± 4 %
-     - +12.0 %
-     - +13.0 %
-     - -33.3 %
+     - -4.44 % (not met)
+     - +0.98 %
+     - -38.19 % (not met)
      - model
    * - Integrator 1 step per clock, model against transistors
      - ± 3 %
-     - -0.26 %
-     - +0.16 %
-     - +0.78 %
+     - -0.31 %
+     - +0.13 %
+     - +0.32 %
      - model, schematic
    * - Calibration settled, either end (stretch)
      - ≤ 65536 clocks
-     - 368642
-     - 423938
-     - 276482
+     - 460802
+     - 350210
+     - 331778
      - model
 
 5. Calibration
@@ -351,7 +352,7 @@ flat stretch cannot freeze there. The status codes are listed below.
 6. Power, noise and area
 ========================
 
-The analog blocks and the DAC draw @@POWER@@ µW at tt (whole-modulator tracking
+The analog blocks and the DAC draw 185.0 µW at tt (whole-modulator tracking
 run, schematic). Integrator 1's input-referred noise from 1 Hz to 4 kHz is at
 most 9.23 µVrms, at slow_cold and 70 C, on the extracted netlist. This is an
 estimate from .noise, because ngspice has no periodic noise analysis. The

@@ -28,10 +28,10 @@ The rows of the specification are listed below, one column per corner. Two figur
 | function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.294 %FS | | | schematic |
 | function: the same at every corner | ≤ 1.0 %FS | 0.294 %FS | 0.282 %FS | 0.302 %FS | schematic |
 | power: analog blocks and DAC | ≤ 300 uW | 185.0 uW | | | schematic |
-| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | @@NX_TT@@ | @@NX_SC@@ | @@NX_FH@@ | extracted (`signoff/integrator1.toml`) |
+| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 | extracted (`signoff/integrator1.toml`) |
 | int1_noise on the schematic, the same | ≤ 10 uVrms | 7.38 / 8.80 | 7.71 / 9.22 | 7.05 / 8.39 | schematic |
 | ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 81.1 / 74.1 | 80.9 / 73.4 | 80.7 / 70.6 | schematic |
-| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | @@OFF_TT@@ mV | | | schematic, the sign-off's mismatch run at tt |
+| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.164 mV | | | schematic, the sign-off's mismatch run at tt |
 | int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 107.1 / 66.2 | 119.0 / 69.8 | 93.0 / 61.9 | schematic |
 | int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 93.6 / 87.8 | 105.9 / 91.0 | 86.5 / 84.7 | schematic |
 | sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 83.01 dB | 82.38 dB | 71.49 dB (not met) | model |
@@ -205,17 +205,18 @@ The area grew by about a quarter with the four 40-bit bounds and comparators of 
 
 ### 1.8 CI
 
-`.ci/run` on a clean clone of commit 1b1fe00 with an empty HOME took 37.5 minutes (2249 s) on 8 cores with nothing else running, and ended with `SIGNOFF OPEN` for regata (every failure is in `signoff/pending`), `SIGNOFF PASS` for integrator1 and 212 tests passed. The spec runs took 1856 s, led by the tracking run at tt (1855 s of CPU time), and the four planted faults of regata took 279 s. Its model, logic and tracking figures equal those of the CI run of c1ea418 that the tables above quote, which took 48 minutes beside five other busy processes (tracking 2469 s of CPU time). Every fault was caught, as listed below.
+`.ci/run` on a clean clone of commit e081438 with an empty HOME, CI=true and the stock ngspice (FARM_NGSPICE=0) took 83.6 minutes (5013 s) on 8 cores, with two other ngspice runs beside it for its first half hour. The spec runs took 3307 s, led by the three tracking runs (3122 to 3283 s of ngspice analysis time each, side by side), and the five faults of regata 1177 s. Regata's spec check ended `OPEN` (its two failures are in `signoff/pending`), but the configuration ended `SIGNOFF FAIL`, because the fault on integrator 2's bank moves `rc_residual`, which fails without it too, and the sign-off asks for such a fault to be listed as pending. The row was added after this run, and the whole of CI was not rerun on it. Integrator1 ended `SIGNOFF PASS`, and pytest gave 256 tests passed, and `make check` exited 1 because of the regata fault item. The faults gave the figures below.
 
 | Fault | Caught by |
 |---|---|
 | `no_dc_fixture.patch` | ota1_gain, no figure printed |
-| `miller_cap_short.patch` | int1_pm, 32.7 to 47.7 deg |
-| `dac1_switch_length.patch` | model_step, +3.9 to +5.8 % |
-| `dither_sign_inverted.patch` | cal_bench, 339206 mismatching clocks |
+| `miller_cap_short.patch` | int1_pm, 29.1 to 43.8 deg |
+| `dac1_switch_length.patch` | model_step, +3.9 to +5.7 % |
+| `dither_sign_inverted.patch` | cal_bench, 520838 mismatching clocks |
+| `int2_bank_bits_swapped.patch` | rc_residual, +16.0 % at tt (integrator 2); the sign-off cannot count it while rc_residual fails without it, so it is listed in `signoff/pending` |
 | `vcm_label_on_vcmt.patch` (integrator1) | LVS |
 
-The coefficient script (`make coefficients`) gives the component values and the peak states of the ideal loop. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
+The coefficient script (`make coefficients`) gives the component values, the peak states of the ideal loop and the RC span that the search applies. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
 ## 2. Interface
 
