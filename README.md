@@ -62,7 +62,7 @@ The tracking bench also prints the figures below, from the same CI run.
 | Power | 185.0 uW | 158.5 uW | 211.6 uW |
 | CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 3122 s, 300622, 3.4 | 3179 s, 302492, 3.4 | 3283 s, 301801, 3.5 |
 
-The clock of the tracking bench is written out vertex by vertex for the whole run (`scripts/clock.py`, built by `make netlists`). With the repeating clock of earlier commits, ngspice dropped the vertices of some periods from its breakpoints, a time step could span the comparator's decision, and one Newton step there could diverge to NaN, from which ngspice retries every shorter step (`doc/failures.rst`, 2.5 and 2.11). The run then stopped with "timestep too small" at slow_cold and fast_hot, and at tt once the trim-bank switches changed. Every corner now runs to its end. The error is now led by the window truncation term, the change of x1 across a window. At tt it was 0.047 %FS before the dither leg, and 0.341 %FS on the netlists of commit 3a63515 with the leg and the repeating clock (`signoff sim`), so it moved with the circuit's femtofarads rather than with the clock. It stays well inside the 1 %FS limit.
+The clock of the tracking bench is written out vertex by vertex for the whole run (`scripts/clock.py`, built by `make netlists`). With the repeating clock of earlier commits, ngspice dropped the vertices of some periods from its breakpoints, a time step could span the comparator's decision, and one Newton step there could diverge to NaN, from which ngspice retries every shorter step (`doc/failures.rst`, 2.5 and 2.11). The run then stopped with "timestep too small" at slow_cold and fast_hot, and at tt once the trim-bank switches changed. Every corner now runs to its end. The error is now led by the window truncation term, the change of x1 across a window. At tt it was 0.047 %FS before the dither leg, and 0.341 %FS on the netlists of commit 3a63515 with the leg and the repeating clock (`signoff sim`). It stays well inside the 1 %FS limit.
 
 ### 1.2 Decks outside CI
 
