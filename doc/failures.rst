@@ -353,6 +353,15 @@ corner that made them.
    0.294 %FS and 184.97 uW (``signoff sim signoff/regata.toml tracking
    --corner tt`` on the tree of commit 5bd6e00).
 
+2.12 Integrator 2 step read 12% low with x1 from integrator 1
+   When ``benches/model/step2.sp`` was changed to drive x1 from integrator 1
+   itself instead of ideal sources, its first pattern let x1 ramp through
+   the measurement windows, and OTA2's lag entered the figure: k2 at code 0
+   read 0.466 against 0.532 at tt. x1 now alternates so that it has the
+   same value at both ends of each window, and k2 agrees with the ideal
+   drive within 0.01% (0.532343, 0.373218 and 0.291471 against 0.532386,
+   0.373231 and 0.291500 at codes 0, 16 and 31).
+
 3. Model and calibration
 ========================
 
