@@ -360,7 +360,8 @@ corner that made them.
    read 0.466 against 0.532 at tt. x1 now alternates so that it has the
    same value at both ends of each window, and k2 agrees with the ideal
    drive within 0.01% (0.532343, 0.373218 and 0.291471 against 0.532386,
-   0.373231 and 0.291500 at codes 0, 16 and 31).
+   0.373231 and 0.291500 at codes 0, 16 and 31, model bench at tt on the
+   side-branch commit 1c7403e).
 
 3. Model and calibration
 ========================
