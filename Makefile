@@ -29,7 +29,7 @@ build/netlist/%.spice: scripts/netlist.sh $$(wildcard spice/%.spice) $$(wildcard
 # the whole-modulator decks' clocks, every vertex written out
 build/clock/tracking.inc: scripts/clock.py
 	mkdir -p build/clock
-	$(PYTHON) scripts/clock.py 1740 $@
+	$(PYTHON) scripts/clock.py 590 $@
 
 build/clock/swing.inc: scripts/clock.py
 	mkdir -p build/clock
@@ -198,6 +198,18 @@ measure-run: netlists
 	signoff sim $(TRANSISTOR_RUNS) measure --corner tt --at trim_code=$(MEASURE_CODES) -j 2 --out $(MEASURE_OUT) || status=1; \
 	$(call deck_lines,$(MEASURE_OUT)/spec/measure); \
 	$(MODEL_ENV) $(PYTHON) -m model.measure compare --figures $(FIGURES) $(MEASURE_OUT)/spec/measure/*/ || status=1; \
+	exit $$status
+
+# H2: the tracking bench's middle level stopped at 300 us and restarted,
+# beside the same level unbroken, at tt
+RESTART_OUT ?= build/restart
+
+.PHONY: restart-check
+
+restart-check: netlists layout
+	@status=0; \
+	signoff sim studies/restart.toml tracking --corner tt --out $(RESTART_OUT) || status=1; \
+	cat $(RESTART_OUT)/spec/tracking/tt/command.log; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
