@@ -208,7 +208,8 @@ PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout
-layout: build/layout/integrator1.gds build/layout/integrator1_schematic.spice
+layout: build/layout/integrator1.gds build/layout/integrator1_schematic.spice \
+        build/layout/integrator1_merged.spice
 
 # LVS refuses ideal elements, so the wire loads leave the schematic it reads
 build/layout/integrator1_schematic.spice: build/netlist/integrator1.spice
@@ -223,6 +224,13 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/markers.py
 	    || { tail -20 magic.log; exit 1; }
 	@grep "^integrator1:" build/layout/magic.log
 	$(PYTHON_EXE) layout/markers.py $@
+
+# The fingers are merged from signoff's own extraction, which has the flat
+# x1_n net names and the capacitance that signoff compares the result with.
+build/layout/integrator1_merged.spice: build/layout/integrator1.gds build/layout/integrator1_schematic.spice \
+                                       layout/merge.py
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON) layout/merge.py build/extracted/integrator1.spice $@
 
 # picture committed in doc/, written from the GDS by this target
 .PHONY: layout-picture
