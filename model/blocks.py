@@ -154,6 +154,67 @@ _FAILURES = (
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
 
+def _cards(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def _subcircuits(netlist_text):
+    """Each subcircuit of a netlist: its instances' cells and its words."""
+    cells = {}
+    current = None
+    for card in _cards(netlist_text):
+        words = card.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            current = cells.setdefault(words[1], {"instances": set(), "words": set(words[2:])})
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["words"].update(words)
+            if words[0].startswith("x"):
+                plain = [word for word in words[1:] if "=" not in word]
+                if plain:
+                    current["instances"].add(plain[-1])
+    return cells
+
+
+def flat_probes(text, netlist_text):
+    """Deck text whose probes into an extracted cell name its flat nets.
+
+    A deck probes a cell's inner net by its schematic path (xint1.xtrimp.x4).
+    An extracted cell is flat and names that net by the path joined with
+    underscores (xtrimp_x4), so the path is rewritten for every instance of
+    a cell that holds no subcircuit of the netlist.
+    """
+    cells = _subcircuits(netlist_text)
+    flat = {name for name, cell in cells.items() if not cell["instances"] & cells.keys()}
+    instances = {}
+    for card in _cards(text):
+        words = card.lower().split()
+        if words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1] in flat:
+                instances[words[0]] = plain[-1]
+
+    def rewrite(match):
+        instance, path = match.group(1), match.group(2)
+        cell = instances.get(instance.lower())
+        if cell is None or "." not in path:
+            return match.group(0)
+        net = path.replace(".", "_")
+        if net.lower() not in cells[cell]["words"]:
+            raise BlockError(f"probe {match.group(0)}: the extracted {cell} has no net {net}")
+        return f"{instance}.{net}"
+
+    return re.sub(r"(?<![\w.])(x\w+)\.([\w.]*\w)", rewrite, text, flags=re.IGNORECASE)
+
+
 def check_run(returncode, text, deck="deck"):
     """Raise BlockError if ngspice failed: exit status, an error, a failed measure."""
     if returncode != 0:
@@ -233,8 +294,8 @@ def run_deck(deck, env):
     path = folder / f"blocks_{deck.name}.sp"
     log = folder / f"blocks_{deck.name}.log"
     log.unlink(missing_ok=True)
-    path.write_text(compose(deck.source.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                            deck.options, deck.reason))
+    text = flat_probes(deck.source.read_text(), Path(env["SIGNOFF_NETLIST"]).read_text())
+    path.write_text(compose(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], deck.options, deck.reason))
     before = _cpu_children()
     try:
         # two pipes: ngspice's notes on stderr would otherwise land inside stdout lines

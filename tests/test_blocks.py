@@ -126,6 +126,36 @@ def test_path_with_space_raises():
         blocks.compose("title\n", "/my run/header.spice", "/n")
 
 
+HIERARCHY = """.subckt cell a b vss
+xbank a b vss bank
+.ends
+.subckt bank a b vss
+xsw a n vss sg13_lv_nmos w=1u l=1u
+.ends
+"""
+EXTRACTED = """.subckt cell a b vss
+X0 a b xbank_n vss sg13_lv_nmos w=1u l=1u m=2
+C0 xbank_n vss 1f
+.ends cell
+"""
+PROBES = "title\nxdut a b 0 cell\nir 0 xdut.xbank.n dc 0\n.control\nprint v(xdut.xbank.n) v(xdut.a)\n.endc\n"
+
+
+def test_probes_into_an_extracted_cell_name_its_flat_nets():
+    deck = blocks.flat_probes(PROBES, EXTRACTED)
+    assert "ir 0 xdut.xbank_n dc 0" in deck
+    assert "print v(xdut.xbank_n) v(xdut.a)" in deck
+
+
+def test_probes_into_a_schematic_stay():
+    assert blocks.flat_probes(PROBES, HIERARCHY) == PROBES
+
+
+def test_probe_of_a_net_the_extraction_lacks_raises():
+    with pytest.raises(blocks.BlockError, match="no net xbank_m"):
+        blocks.flat_probes(PROBES.replace("xbank.n dc", "xbank.m dc"), EXTRACTED)
+
+
 def test_every_deck_exists_with_a_title():
     for deck in blocks.DECKS:
         first = deck.source.read_text().splitlines()[0]
