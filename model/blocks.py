@@ -40,7 +40,7 @@ trim_driver, so the bench lists all six in its cell key.
 FS = vrefp - vrefn and T = 976.5625 ns. Every deck runs with the options of
 the header (gear, reltol 1e-3 in signoff/regata.toml) except loop_delay.sp,
 which resolves overdrives down to 10 uV and runs at reltol 1e-4 as in
-studies/extra.toml.
+studies/extra.toml, and the two step decks, which solve with KLU.
 """
 
 import math
@@ -83,6 +83,11 @@ class Deck:
     reason: str = ""
 
 
+# The extracted integrator 1 couples some 480 nets through 2351 capacitors,
+# and Sparse 1.3 spends most of a transient factoring that matrix. KLU cuts
+# it about tenfold; it breaks .noise, so only the transient decks take it.
+KLU_REASON = "KLU, because Sparse 1.3 factors the extracted integrator 1 about ten times slower"
+
 DECKS = (
     Deck("passives", MODEL_DECKS / "passives.sp",
          ("r1_in", "r1_dac", "r1_x", "r2a", "r2_dac", "r2_excite", "ron1", "ron2")
@@ -97,13 +102,15 @@ DECKS = (
          + tuple(f"static2_out_v_{k}" for k in range(STATIC_POINTS))
          + tuple(f"static2_in_v_{k}" for k in range(STATIC_POINTS))),
     Deck("step2", MODEL_DECKS / "step2.sp",
-         tuple(f"{name}_c{code}" for name in ("k2", "k2dac", "kx") for code in STEP_CODES)),
+         tuple(f"{name}_c{code}" for name in ("k2", "k2dac", "kx") for code in STEP_CODES),
+         options="klu", reason=KLU_REASON),
     Deck("loop_delay", ROOT / "benches" / "loop_delay.sp",
          tuple(f"delay_{label}_ns" for label, _ in OVERDRIVES),
          options="reltol=1e-4",
          reason="the deck resolves overdrives down to 10 uV, far below what reltol 1e-3 tracks at a 0.6 V common mode"),
     Deck("step1", ROOT / "benches" / "step.sp",
-         tuple(f"step_c{code}_v" for code in STEP_CODES)),
+         tuple(f"step_c{code}_v" for code in STEP_CODES),
+         options="klu", reason=KLU_REASON),
 )
 
 
