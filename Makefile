@@ -207,9 +207,12 @@ measure-run: netlists
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: layout
-layout: build/layout/integrator1.gds build/layout/integrator1_schematic.spice \
-        build/layout/integrator1_merged.spice
+.PHONY: layout layout-gds
+layout: layout-gds build/layout/integrator1_merged.spice
+
+# The drawn cell alone. A planted layout fault builds only this, because the
+# merged netlist below needs a layout that matches its schematic.
+layout-gds: build/layout/integrator1.gds build/layout/integrator1_schematic.spice
 
 # LVS refuses ideal elements, so the wire loads leave the schematic it reads
 build/layout/integrator1_schematic.spice: build/netlist/integrator1.spice
