@@ -35,15 +35,15 @@ def number(text, where):
 def cards(text, source):
     """Yield (line number, card) with continuation lines joined."""
     pending = None
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
             if pending is None:
-                raise MergeError(f"{source}:{number_}: continuation with no card before it")
+                raise MergeError(f"{source}:{line_number}: continuation with no card before it")
             pending = (pending[0], pending[1] + " " + line[1:].strip())
             continue
         if pending is not None:
             yield pending
-        pending = (number_, line.rstrip())
+        pending = (line_number, line.rstrip())
     if pending is not None:
         yield pending
 
@@ -101,6 +101,9 @@ class Mos:
 # ----------------------------------------------------------------------------
 
 def merged_card(group):
+    # The kit scales delvto and factuo with 1/sqrt(m w l), so the merged
+    # device keeps its fingers' offset statistics. Its w and l errors are one
+    # draw for all fingers, as for the schematic's single instance.
     first = group[0]
     total = sum(device.count for device in group)
     sums = dict.fromkeys(JUNCTIONS, 0.0)
