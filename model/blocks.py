@@ -40,7 +40,7 @@ trim_driver, so the bench lists all six in its cell key.
 FS = vrefp - vrefn and T = 976.5625 ns. Every deck runs with the options of
 the header (gear, reltol 1e-3 in signoff/regata.toml) except loop_delay.sp,
 which resolves overdrives down to 10 uV and runs at reltol 1e-4 as in
-studies/extra.toml.
+studies/extra.toml, and the two step decks, which solve with KLU.
 """
 
 import math
@@ -83,6 +83,11 @@ class Deck:
     reason: str = ""
 
 
+# The extracted integrator 1 couples some 480 nets through 2351 capacitors,
+# and Sparse 1.3 spends most of a transient factoring that matrix. KLU cuts
+# it about tenfold; it breaks .noise, so only the transient decks take it.
+KLU_REASON = "KLU, because Sparse 1.3 factors the extracted integrator 1 about ten times slower"
+
 DECKS = (
     Deck("passives", MODEL_DECKS / "passives.sp",
          ("r1_in", "r1_dac", "r1_x", "r2a", "r2_dac", "r2_excite", "ron1", "ron2")
@@ -97,13 +102,15 @@ DECKS = (
          + tuple(f"static2_out_v_{k}" for k in range(STATIC_POINTS))
          + tuple(f"static2_in_v_{k}" for k in range(STATIC_POINTS))),
     Deck("step2", MODEL_DECKS / "step2.sp",
-         tuple(f"{name}_c{code}" for name in ("k2", "k2dac", "kx") for code in STEP_CODES)),
+         tuple(f"{name}_c{code}" for name in ("k2", "k2dac", "kx") for code in STEP_CODES),
+         options="klu", reason=KLU_REASON),
     Deck("loop_delay", ROOT / "benches" / "loop_delay.sp",
          tuple(f"delay_{label}_ns" for label, _ in OVERDRIVES),
          options="reltol=1e-4",
          reason="the deck resolves overdrives down to 10 uV, far below what reltol 1e-3 tracks at a 0.6 V common mode"),
     Deck("step1", ROOT / "benches" / "step.sp",
-         tuple(f"step_c{code}_v" for code in STEP_CODES)),
+         tuple(f"step_c{code}_v" for code in STEP_CODES),
+         options="klu", reason=KLU_REASON),
 )
 
 
@@ -152,6 +159,67 @@ _FAILURES = (
 )
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+
+
+def _cards(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def _subcircuits(netlist_text):
+    """Each subcircuit of a netlist: its instances' cells and its words."""
+    cells = {}
+    current = None
+    for card in _cards(netlist_text):
+        words = card.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            current = cells.setdefault(words[1], {"instances": set(), "words": set(words[2:])})
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["words"].update(words)
+            if words[0].startswith("x"):
+                plain = [word for word in words[1:] if "=" not in word]
+                if plain:
+                    current["instances"].add(plain[-1])
+    return cells
+
+
+def flat_probes(text, netlist_text):
+    """Deck text whose probes into an extracted cell name its flat nets.
+
+    A deck probes a cell's inner net by its schematic path (xint1.xtrimp.x4).
+    An extracted cell is flat and names that net by the path joined with
+    underscores (xtrimp_x4), so the path is rewritten for every instance of
+    a cell that holds no subcircuit of the netlist.
+    """
+    cells = _subcircuits(netlist_text)
+    flat = {name for name, cell in cells.items() if not cell["instances"] & cells.keys()}
+    instances = {}
+    for card in _cards(text):
+        words = card.lower().split()
+        if words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1] in flat:
+                instances[words[0]] = plain[-1]
+
+    def rewrite(match):
+        instance, path = match.group(1), match.group(2)
+        cell = instances.get(instance.lower())
+        if cell is None or "." not in path:
+            return match.group(0)
+        net = path.replace(".", "_")
+        if net.lower() not in cells[cell]["words"]:
+            raise BlockError(f"probe {match.group(0)}: the extracted {cell} has no net {net}")
+        return f"{instance}.{net}"
+
+    return re.sub(r"(?<![\w.])(x\w+)\.([\w.]*\w)", rewrite, text, flags=re.IGNORECASE)
 
 
 def check_run(returncode, text, deck="deck"):
@@ -233,8 +301,8 @@ def run_deck(deck, env):
     path = folder / f"blocks_{deck.name}.sp"
     log = folder / f"blocks_{deck.name}.log"
     log.unlink(missing_ok=True)
-    path.write_text(compose(deck.source.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                            deck.options, deck.reason))
+    text = flat_probes(deck.source.read_text(), Path(env["SIGNOFF_NETLIST"]).read_text())
+    path.write_text(compose(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], deck.options, deck.reason))
     before = _cpu_children()
     try:
         # two pipes: ngspice's notes on stderr would otherwise land inside stdout lines
