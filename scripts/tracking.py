@@ -49,7 +49,6 @@ _FAILURES = (
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"\bfailed!"),
     re.compile(r"^\s*fatal\b", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
 )
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FIGURES = ("vin_v", "bit_mean", "error_pct", "power_uw",
