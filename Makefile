@@ -49,7 +49,7 @@ main: netlists
 
 # decks that no locked row uses yet, at every corner
 extra: netlists
-	@for bench in step loop_delay cm_recovery; do \
+	@for bench in step loop_delay cm_recovery headroom1; do \
 	    for corner in $(CORNERS); do \
 	        signoff sim studies/extra.toml $$bench --corner $$corner || exit 1; \
 	    done; \
@@ -96,8 +96,8 @@ clean:
 # Runs outside CI
 # ----------------------------------------------------------------------------
 
-CROSSINGS        := slow_cold fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-CROSSING_BENCHES := noise ota_gain ota_offset stability1 stability2 loop_delay step
+CROSSINGS        := slow_cold fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold fs_cold sf_hot
+CROSSING_BENCHES := noise ota_gain ota_offset stability1 stability2 loop_delay step headroom1
 CROSSINGS_OUT    ?= build/crossings
 TRIM_OUT         ?= build/trim_mismatch
 
