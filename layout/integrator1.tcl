@@ -449,7 +449,7 @@ set y [mosrow $y {
 set y [mosrow $y {
     {m2p sg13_lv_nmos 10 0.5 2 o1p       ibias_cmfb c1p   vss}
     {m2n sg13_lv_nmos 10 0.5 2 o1n       ibias_cmfb c1n   vss}
-    {mt  sg13_lv_nmos  2 4   4 tail      ibias_ota  vss   vss}
+    {mt  sg13_lv_nmos  2 4   6 tail      ibias_ota  vss   vss}
     {m7p sg13_lv_nmos  2 4   3 outp      ibias_ota  vss   vss}
     {m7n sg13_lv_nmos  2 4   3 outn      ibias_ota  vss   vss}
     {mb1 sg13_lv_nmos  2 4   2 ibias_ota ibias_ota  vss   vss}
@@ -459,13 +459,13 @@ set y [mosrow $y {
 }]
 
 set y [mosrow $y {
-    {m3p sg13_lv_pmos  4 8   8 o1p  cmi  vdd        vdd}
-    {m3n sg13_lv_pmos  4 8   8 o1n  cmi  vdd        vdd}
-    {m6p sg13_lv_pmos 10 0.5 6 outp o1n  vdd        vdd}
-    {m6n sg13_lv_pmos 10 0.5 6 outn o1p  vdd        vdd}
-    {mc1 sg13_lv_pmos  4 8   2 cmo  cmo  vdd        vdd}
-    {mc2 sg13_lv_pmos  4 8   2 nref nref vdd        vdd}
-    {mf  sg13_lv_pmos 20 0.5 1 vss  tail ibias_cmfb ibias_cmfb}
+    {m3p sg13_lv_pmos  4 8    8 o1p        cmi        vdd  vdd}
+    {m3n sg13_lv_pmos  4 8    8 o1n        cmi        vdd  vdd}
+    {m6p sg13_lv_pmos 10 0.5 12 outp       o1n        vdd  vdd}
+    {m6n sg13_lv_pmos 10 0.5 12 outn       o1p        vdd  vdd}
+    {mc1 sg13_lv_pmos  4 8    2 cmo        cmo        vdd  vdd}
+    {mc2 sg13_lv_pmos  4 8    2 nref       nref       vdd  vdd}
+    {mr  sg13_lv_nmos  3 2    1 ibias_cmfb ibias_cmfb tail vss}
 }]
 
 # ----------------------------------------------------------------------------
