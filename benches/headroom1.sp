@@ -18,10 +18,12 @@ xdut   inp inn dac1n dac1p dthn dthp outp outn sump sumn sump sumn cm1 cm1 trim 
 * The fixture's source v1dm sets the output difference less the summing-node
 * difference, so stepping it to +-0.64 V puts the output there at DC.
 * Margins are VDS less the model's own saturation voltage (PSP vdss), the
-* worse side and sign of each device pair. A margin below zero is triode.
+* worse side and sign of each device pair, for the input pair, the cascodes
+* and the PMOS loads. A margin below zero is triode.
 .control
 let pair_min  = 10
 let casc_min  = 10
+let load_min  = 10
 let pair_vds  = 10
 let casc_vds  = 10
 let swing_min = 10
@@ -36,14 +38,17 @@ foreach swing 0.64 -0.64
   let sat1n = vds1n - @n.xdut.xota.xm1n.nsg13_lv_nmos[vdss]
   let sat2p = vds2p - @n.xdut.xota.xm2p.nsg13_lv_nmos[vdss]
   let sat2n = vds2n - @n.xdut.xota.xm2n.nsg13_lv_nmos[vdss]
+  let sat3p = v(vdd) - v(xdut.xota.o1p) - abs(@n.xdut.xota.xm3p.nsg13_lv_pmos[vdss])
+  let sat3n = v(vdd) - v(xdut.xota.o1n) - abs(@n.xdut.xota.xm3n.nsg13_lv_pmos[vdss])
   let out   = v(outp) - v(outn)
   let tail  = v(xdut.xota.tail)
   let gate  = v(cmfb1)
   echo "swing $swing: out $&out tail $&tail cascode gate $&gate"
   echo "  vds m1p $&vds1p m1n $&vds1n m2p $&vds2p m2n $&vds2n"
-  echo "  vds-vdss m1p $&sat1p m1n $&sat1n m2p $&sat2p m2n $&sat2n"
+  echo "  vds-vdss m1p $&sat1p m1n $&sat1n m2p $&sat2p m2n $&sat2n m3p $&sat3p m3n $&sat3n"
   let pair_min  = min(pair_min, min(sat1p, sat1n))
   let casc_min  = min(casc_min, min(sat2p, sat2n))
+  let load_min  = min(load_min, min(sat3p, sat3n))
   let pair_vds  = min(pair_vds, min(vds1p, vds1n))
   let casc_vds  = min(casc_vds, min(vds2p, vds2n))
   let swing_min = min(swing_min, abs(out))
@@ -51,6 +56,7 @@ end
 
 let pair_margin_mv = pair_min * 1e3
 let casc_margin_mv = casc_min * 1e3
+let load_margin_mv = load_min * 1e3
 let pair_vds_mv    = pair_vds * 1e3
 let casc_vds_mv    = casc_vds * 1e3
 echo "out_swing_v = $&swing_min"
@@ -58,6 +64,7 @@ echo "pair_vds_mv = $&pair_vds_mv"
 echo "casc_vds_mv = $&casc_vds_mv"
 echo "pair_margin_mv = $&pair_margin_mv"
 echo "casc_margin_mv = $&casc_margin_mv"
+echo "load_margin_mv = $&load_margin_mv"
 .endc
 
 .end
