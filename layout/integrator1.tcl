@@ -459,13 +459,13 @@ set y [mosrow $y {
 }]
 
 set y [mosrow $y {
-    {m3p sg13_lv_pmos  4 8    8 o1p        cmi        vdd  vdd}
-    {m3n sg13_lv_pmos  4 8    8 o1n        cmi        vdd  vdd}
-    {m6p sg13_lv_pmos 10 0.5 12 outp       o1n        vdd  vdd}
-    {m6n sg13_lv_pmos 10 0.5 12 outn       o1p        vdd  vdd}
-    {mc1 sg13_lv_pmos  4 8    2 cmo        cmo        vdd  vdd}
-    {mc2 sg13_lv_pmos  4 8    2 nref       nref       vdd  vdd}
-    {mr  sg13_lv_nmos  3 2    1 ibias_cmfb ibias_cmfb tail vss}
+    {m3p sg13_lv_pmos   4 8   8 o1p        cmi        vdd  vdd}
+    {m3n sg13_lv_pmos   4 8   8 o1n        cmi        vdd  vdd}
+    {m6p sg13_lv_pmos  10 0.5 8 outp       o1n        vdd  vdd}
+    {m6n sg13_lv_pmos  10 0.5 8 outn       o1p        vdd  vdd}
+    {mc1 sg13_lv_pmos   4 8   2 cmo        cmo        vdd  vdd}
+    {mc2 sg13_lv_pmos   4 8   2 nref       nref       vdd  vdd}
+    {mr  sg13_lv_nmos 3.4 2   1 ibias_cmfb ibias_cmfb tail vss}
 }]
 
 # ----------------------------------------------------------------------------

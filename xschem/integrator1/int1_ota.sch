@@ -50,7 +50,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail 30 uA, 2u fingers as in MB1; MR returns 10 uA of it, so the pair draws 20 uA} 1640 40 0 0 0.2 0.2 {}
+T {tail 30 uA in 2u fingers as in MB1, 10 uA of it through MR and 20 uA through the pair} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M3P w=32u l=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=5.44p ps=11.4u pd=2.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=o1p}
@@ -64,14 +64,14 @@ C {lab_pin.sym} 20 350 0 0 {name=l25 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} -20 320 0 0 {name=l26 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 320 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6P w=120u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=24.76u pd=4.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6P w=80u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=17p ad=13.6p ps=23.4u pd=2.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 350 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 320 0 0 {name=l30 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 420 290 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 320 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {second stage 15 uA per side, wide for a low VSG, which sets o1 and so the headroom of M1 and M2 at 1.08 V} 440 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M6N w=120u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=24.76u pd=4.08u
+T {second stage 15 uA per side, wide for a low VSG at 1.08 V, which lifts o1 over M1 and M2; wider still leaves the loads M3 short of VSD at fast_hot} 440 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M6N w=80u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=17p ad=13.6p ps=23.4u pd=2.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 350 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 780 320 0 0 {name=l34 sig_type=std_logic lab=o1p}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 1980 320 0 0 {name=l46 sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 2020 350 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 320 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {bias diode 10 uA} 2040 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MR w=3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MR w=3.4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.156p ad=1.156p ps=7.48u pd=7.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 670 0 0 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=ibias_cmfb}
 C {lab_pin.sym} 20 610 0 0 {name=l51 sig_type=std_logic lab=ibias_cmfb}
 C {lab_pin.sym} 20 640 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {diode on the tail sets the cascode gate, so the pair has VDS = VGS(MR) - VGS(M2), two NMOS that track over skew; W/L 1.5 splits the o1-to-tail span between the pair and the cascodes at ss and fs cold} 40 680 0 0 0.2 0.2 {}
+T {diode on the tail sets the cascode gate, so the pair VDS is VGS(MR) - VGS(M2) and follows the NMOS alone; W/L 1.7 leaves equal margins to the pair at ss cold and the cascodes at fs cold} 40 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 640 0 0 {name=CCP model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 610 0 0 {name=l53 sig_type=std_logic lab=cz_p}
 C {lab_pin.sym} 400 670 0 0 {name=l54 sig_type=std_logic lab=outp}
