@@ -107,7 +107,7 @@ TRIM_OUT         ?= build/trim_mismatch
 crossings: netlists
 	@status=0; \
 	for corner in $(CROSSINGS); do \
-	    signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 \
+	    signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
 	        --out $(CROSSINGS_OUT)/$$corner || status=1; \
 	done; \
 	exit $$status

@@ -24,7 +24,10 @@ rclk      clk_src  clk  50
 * ----------------------------------------------------------------------------
 * Each overdrive takes four clocks: a 300 mV preset low, +od, a preset high,
 * then -od, so the DAC toggles at every measured edge. Inputs move a quarter
-* period after the edge, while the latch holds its decision.
+* period after the edge, while the latch holds its decision. Three repeated
+* bits follow, at +10 uV, -1 uV and +0.1 uV, each after three clocks of
+* 300 mV of the same sign, so that the SR latch is asked for the bit it
+* already holds and any glitch of the losing side reaches q.
 vinp      inp_src  0  pwl(
 + 0n 0.45  264.1406n 0.45  274.1406n 0.600005  1240.703n 0.600005
 + 1250.703n 0.75  2217.266n 0.75  2227.266n 0.599995  3193.828n 0.599995
@@ -37,7 +40,13 @@ vinp      inp_src  0  pwl(
 + 14922.58n 0.45  15889.14n 0.45  15899.14n 0.65  16865.7n 0.65
 + 16875.7n 0.75  17842.27n 0.75  17852.27n 0.55  18818.83n 0.55
 + 18828.83n 0.45  19795.39n 0.45  19805.39n 0.75  20771.95n 0.75
-+ 20781.95n 0.75  21748.52n 0.75  21758.52n 0.45)
++ 20781.95n 0.75  21748.52n 0.75  21758.52n 0.45
++ 22725.08n 0.45  22735.08n 0.75  23701.64n 0.75  23711.64n 0.75
++ 24678.2n 0.75  24688.2n 0.75  25654.77n 0.75  25664.77n 0.600005
++ 26631.33n 0.600005  26641.33n 0.45  27607.89n 0.45  27617.89n 0.45
++ 28584.45n 0.45  28594.45n 0.45  29561.02n 0.45  29571.02n 0.5999995
++ 30537.58n 0.5999995  30547.58n 0.75  31514.14n 0.75  31524.14n 0.75
++ 32490.7n 0.75  32500.7n 0.75  33467.27n 0.75  33477.27n 0.60000005)
 vinn      inn_src  0  pwl(
 + 0n 0.75  264.1406n 0.75  274.1406n 0.599995  1240.703n 0.599995
 + 1250.703n 0.45  2217.266n 0.45  2227.266n 0.600005  3193.828n 0.600005
@@ -50,7 +59,13 @@ vinn      inn_src  0  pwl(
 + 14922.58n 0.75  15889.14n 0.75  15899.14n 0.55  16865.7n 0.55
 + 16875.7n 0.45  17842.27n 0.45  17852.27n 0.65  18818.83n 0.65
 + 18828.83n 0.75  19795.39n 0.75  19805.39n 0.45  20771.95n 0.45
-+ 20781.95n 0.45  21748.52n 0.45  21758.52n 0.75)
++ 20781.95n 0.45  21748.52n 0.45  21758.52n 0.75
++ 22725.08n 0.75  22735.08n 0.45  23701.64n 0.45  23711.64n 0.45
++ 24678.2n 0.45  24688.2n 0.45  25654.77n 0.45  25664.77n 0.599995
++ 26631.33n 0.599995  26641.33n 0.75  27607.89n 0.75  27617.89n 0.75
++ 28584.45n 0.75  28594.45n 0.75  29561.02n 0.75  29571.02n 0.6000005
++ 30537.58n 0.6000005  30547.58n 0.45  31514.14n 0.45  31524.14n 0.45
++ 32490.7n 0.45  32500.7n 0.45  33467.27n 0.45  33477.27n 0.59999995)
 rinp      inp_src  inp  1k
 rinn      inn_src  inn  1k
 
@@ -74,10 +89,11 @@ xwire1n   dac1n  0  cparasitic C=100f
 xwire2p   dac2p  0  cparasitic C=50f
 xwire2n   dac2n  0  cparasitic C=50f
 
-.tran 1n 23457.5n
+.tran 1n 35176.25n
 
 .control
-save v(clk) v(dac1p) v(dac1n) i(vdd_cmp) i(vdd_dac)
+save v(clk) v(dac1p) v(dac1n) i(vdd_cmp) i(vdd_dac) v(q) v(qb)
++ v(xcmp.ln) v(xcmp.lp) v(xcmp.setb) v(xcmp.resetb)
 run
 
 * delays, every one preset so that a failed measure reads -1
@@ -157,6 +173,52 @@ if dmax > 0 and dmax < 100
 end
 echo "cmp_power_uw = $&pcmp"
 echo "dac_driver_power_uw = $&pdac"
+
+* repeated bits
+* The loser is the higher of ln and lp over the evaluation half of the clock.
+* The time with both NAND inputs low comes from the integral of a 0/1 vector,
+* which reads zero where a crossing measure would fail. Hold is the smallest
+* q - qb over the clock, signed by the state held before the edge. A negative
+* hold is a wrong flip of the SR latch.
+let loser    = (v(xcmp.ln) + v(xcmp.lp) + abs(v(xcmp.ln) - v(xcmp.lp))) / 2
+let nandhigh = (v(xcmp.setb) + v(xcmp.resetb) + abs(v(xcmp.setb) - v(xcmp.resetb))) / 2
+let bothlow  = integ(nandhigh lt vhalf)
+let qdiff    = v(q) - v(qb)
+* +10 uV after three clocks of +300 mV
+meas tran q0_10u find qdiff at=26382.19n
+let held = qdiff * q0_10u / abs(q0_10u)
+meas tran hold_10u min held from=26387.19n to=27358.75n
+meas tran lose_10u min loser from=26387.19n to=26875.47n
+meas tran c0_10u find bothlow at=26387.19n
+meas tran c1_10u find bothlow at=27358.75n
+let both_10u = (c1_10u - c0_10u) * 1e9
+echo "rep_10u_lose_min_v = $&lose_10u"
+echo "rep_10u_both_low_ns = $&both_10u"
+echo "rep_10u_hold_v = $&hold_10u"
+
+* -1 uV after three clocks of -300 mV
+meas tran q0_1u find qdiff at=30288.44n
+let held = qdiff * q0_1u / abs(q0_1u)
+meas tran hold_1u min held from=30293.44n to=31265n
+meas tran lose_1u min loser from=30293.44n to=30781.72n
+meas tran c0_1u find bothlow at=30293.44n
+meas tran c1_1u find bothlow at=31265n
+let both_1u = (c1_1u - c0_1u) * 1e9
+echo "rep_1u_lose_min_v = $&lose_1u"
+echo "rep_1u_both_low_ns = $&both_1u"
+echo "rep_1u_hold_v = $&hold_1u"
+
+* +0.1 uV after three clocks of +300 mV
+meas tran q0_100n find qdiff at=34194.69n
+let held = qdiff * q0_100n / abs(q0_100n)
+meas tran hold_100n min held from=34199.69n to=35171.25n
+meas tran lose_100n min loser from=34199.69n to=34687.97n
+meas tran c0_100n find bothlow at=34199.69n
+meas tran c1_100n find bothlow at=35171.25n
+let both_100n = (c1_100n - c0_100n) * 1e9
+echo "rep_100n_lose_min_v = $&lose_100n"
+echo "rep_100n_both_low_ns = $&both_100n"
+echo "rep_100n_hold_v = $&hold_100n"
 .endc
 
 .end
