@@ -179,7 +179,9 @@ echo "dac_driver_power_uw = $&pdac"
 * The time with both NAND inputs low comes from the integral of a 0/1 vector,
 * which reads zero where a crossing measure would fail. Hold is the smallest
 * q - qb over the clock, signed by the state held before the edge. A negative
-* hold is a wrong flip of the SR latch.
+* hold is a wrong flip of the SR latch. The 0.1 uV case lies below what
+* reltol 1e-4 resolves: at tt, ln and lp took the wrong bit at 1e-4 and the
+* right one at 1e-5, and the SR latch followed them both times.
 let loser    = (v(xcmp.ln) + v(xcmp.lp) + abs(v(xcmp.ln) - v(xcmp.lp))) / 2
 let nandhigh = (v(xcmp.setb) + v(xcmp.resetb) + abs(v(xcmp.setb) - v(xcmp.resetb))) / 2
 let bothlow  = integ(nandhigh lt vhalf)
