@@ -70,7 +70,7 @@ C {lab_pin.sym} 420 350 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 320 0 0 {name=l30 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 420 290 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 320 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {second stage 15 uA per side, wide for a low VSG at 1.08 V, which lifts o1 over M1 and M2; wider still leaves the loads M3 short of VSD at fast_hot} 440 360 0 0 0.2 0.2 {}
+T {second stage 15 uA per side, W for a VSG that leaves o1 room over M1 and M2 at 1.08 V and M3 room at fast_hot} 440 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M6N w=80u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=17p ad=13.6p ps=23.4u pd=2.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 350 0 0 {name=l33 sig_type=std_logic lab=outn}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 670 0 0 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=ibias_cmfb}
 C {lab_pin.sym} 20 610 0 0 {name=l51 sig_type=std_logic lab=ibias_cmfb}
 C {lab_pin.sym} 20 640 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {diode on the tail sets the cascode gate, so the pair VDS is VGS(MR) - VGS(M2) and follows the NMOS alone; W/L 1.7 leaves equal margins to the pair at ss cold and the cascodes at fs cold} 40 680 0 0 0.2 0.2 {}
+T {diode on the tail sets the cascode gate, so the pair VDS is VGS(MR) - VGS(M2), NMOS against NMOS at every skew; W/L 1.7 evens the pair margin at ss cold with the cascode margin at fs cold} 40 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 640 0 0 {name=CCP model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 610 0 0 {name=l53 sig_type=std_logic lab=cz_p}
 C {lab_pin.sym} 400 670 0 0 {name=l54 sig_type=std_logic lab=outp}
