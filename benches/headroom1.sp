@@ -19,7 +19,9 @@ xdut   inp inn dac1n dac1p dthn dthp outp outn sump sumn sump sumn cm1 cm1 trim 
 * difference, so stepping it to +-0.64 V puts the output there at DC.
 * Margins are VDS less the model's own saturation voltage (PSP vdss), the
 * worse side and sign of each device pair, for the input pair, the cascodes
-* and the PMOS loads. A margin below zero is triode.
+* and the PMOS loads. The bias mirror output that feeds the cascode gate
+* gets the same margin, at the last operating point. A margin below zero is
+* triode.
 .control
 let pair_min  = 10
 let casc_min  = 10
@@ -57,6 +59,9 @@ end
 let pair_margin_mv = pair_min * 1e3
 let casc_margin_mv = casc_min * 1e3
 let load_margin_mv = load_min * 1e3
+let mirror_vsd     = @n.xbias.xm_cmfb1.nsg13_lv_pmos[vds]
+let mirror_vdss    = @n.xbias.xm_cmfb1.nsg13_lv_pmos[vdss]
+let mirror_margin_mv = (abs(mirror_vsd) - abs(mirror_vdss)) * 1e3
 let pair_vds_mv    = pair_vds * 1e3
 let casc_vds_mv    = casc_vds * 1e3
 echo "out_swing_v = $&swing_min"
@@ -65,6 +70,7 @@ echo "casc_vds_mv = $&casc_vds_mv"
 echo "pair_margin_mv = $&pair_margin_mv"
 echo "casc_margin_mv = $&casc_margin_mv"
 echo "load_margin_mv = $&load_margin_mv"
+echo "mirror_margin_mv = $&mirror_margin_mv"
 .endc
 
 .end

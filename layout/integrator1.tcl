@@ -465,7 +465,7 @@ set y [mosrow $y {
     {m6n sg13_lv_pmos  10 0.5 8 outn       o1p        vdd  vdd}
     {mc1 sg13_lv_pmos   4 8   2 cmo        cmo        vdd  vdd}
     {mc2 sg13_lv_pmos   4 8   2 nref       nref       vdd  vdd}
-    {mr  sg13_lv_nmos 3.4 2   1 ibias_cmfb ibias_cmfb tail vss}
+    {mr  sg13_lv_nmos 3.5 2   1 ibias_cmfb ibias_cmfb tail vss}
 }]
 
 # ----------------------------------------------------------------------------

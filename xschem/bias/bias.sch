@@ -28,28 +28,28 @@ C {lab_pin.sym} 340 550 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 520 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {1:1 into the PMOS diode} 360 565 0 0 0.15 0.15 {}
 T {PMOS mirror tree} 0 720 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=M_pdio model=sg13_lv_pmos spiceprefix=X w=16u l=4u ng=2 m=1 as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=M_pdio model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=8 m=1 as=13.6p ad=10.88p ps=83.4u pd=66.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 870 0 0 {name=l16 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 840 0 0 {name=l17 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 810 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 840 0 0 {name=l19 sig_type=std_logic lab=vdd}
-T {long channel for matching and output resistance} 40 885 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 840 0 0 {name=M_ota1 model=sg13_lv_pmos spiceprefix=X w=16u l=4u ng=2 m=1 as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {long channel for matching and output resistance, W/L 16 so that cmfb1 keeps 10 uA near 0.9 V at 1.08 V} 40 885 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 840 0 0 {name=M_ota1 model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=8 m=1 as=13.6p ad=10.88p ps=83.4u pd=66.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 870 0 0 {name=l20 sig_type=std_logic lab=ota1}
 C {lab_pin.sym} 300 840 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 340 810 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 840 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 840 0 0 {name=M_cmfb1 model=sg13_lv_pmos spiceprefix=X w=16u l=4u ng=2 m=1 as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 840 0 0 {name=M_cmfb1 model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=8 m=1 as=13.6p ad=10.88p ps=83.4u pd=66.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 870 0 0 {name=l24 sig_type=std_logic lab=cmfb1}
 C {lab_pin.sym} 620 840 0 0 {name=l25 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 660 810 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 840 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=M_ota2 model=sg13_lv_pmos spiceprefix=X w=16u l=4u ng=2 m=1 as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=M_ota2 model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=8 m=1 as=13.6p ad=10.88p ps=83.4u pd=66.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 870 0 0 {name=l28 sig_type=std_logic lab=ota2}
 C {lab_pin.sym} 940 840 0 0 {name=l29 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 980 810 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 840 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 840 0 0 {name=M_cmfb2 model=sg13_lv_pmos spiceprefix=X w=16u l=4u ng=2 m=1 as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 840 0 0 {name=M_cmfb2 model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=8 m=1 as=13.6p ad=10.88p ps=83.4u pd=66.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 870 0 0 {name=l32 sig_type=std_logic lab=cmfb2}
 C {lab_pin.sym} 1260 840 0 0 {name=l33 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1300 810 0 0 {name=l34 sig_type=std_logic lab=vdd}

@@ -97,13 +97,13 @@ C {lab_pin.sym} 1980 320 0 0 {name=l46 sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 2020 350 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 320 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {bias diode 10 uA} 2040 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MR w=3.4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.156p ad=1.156p ps=7.48u pd=7.48u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MR w=3.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=1.19p ps=7.68u pd=7.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 670 0 0 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=ibias_cmfb}
 C {lab_pin.sym} 20 610 0 0 {name=l51 sig_type=std_logic lab=ibias_cmfb}
 C {lab_pin.sym} 20 640 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {diode on the tail sets the cascode gate, so the pair VDS is VGS(MR) - VGS(M2), NMOS against NMOS at every skew; W/L 1.7 evens the pair margin at ss cold with the cascode margin at fs cold} 40 680 0 0 0.2 0.2 {}
+T {diode on the tail sets the cascode gate, so the pair VDS is VGS(MR) - VGS(M2), NMOS against NMOS at every skew; W/L 1.75 evens the pair margin at ss cold with the cascode margin at fs cold} 40 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 640 0 0 {name=CCP model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 610 0 0 {name=l53 sig_type=std_logic lab=cz_p}
 C {lab_pin.sym} 400 670 0 0 {name=l54 sig_type=std_logic lab=outp}
