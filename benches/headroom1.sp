@@ -56,14 +56,14 @@ foreach swing 0.64 -0.64
   let swing_min = min(swing_min, abs(out))
 end
 
-let pair_margin_mv = pair_min * 1e3
-let casc_margin_mv = casc_min * 1e3
-let load_margin_mv = load_min * 1e3
-let mirror_vsd     = @n.xbias.xm_cmfb1.nsg13_lv_pmos[vds]
-let mirror_vdss    = @n.xbias.xm_cmfb1.nsg13_lv_pmos[vdss]
+let pair_margin_mv   = pair_min * 1e3
+let casc_margin_mv   = casc_min * 1e3
+let load_margin_mv   = load_min * 1e3
+let mirror_vsd       = @n.xbias.xm_cmfb1.nsg13_lv_pmos[vds]
+let mirror_vdss      = @n.xbias.xm_cmfb1.nsg13_lv_pmos[vdss]
 let mirror_margin_mv = (abs(mirror_vsd) - abs(mirror_vdss)) * 1e3
-let pair_vds_mv    = pair_vds * 1e3
-let casc_vds_mv    = casc_vds * 1e3
+let pair_vds_mv      = pair_vds * 1e3
+let casc_vds_mv      = casc_vds * 1e3
 echo "out_swing_v = $&swing_min"
 echo "pair_vds_mv = $&pair_vds_mv"
 echo "casc_vds_mv = $&casc_vds_mv"
