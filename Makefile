@@ -240,8 +240,9 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/markers.py
 	@grep "^integrator1:" build/layout/magic.log
 	$(PYTHON_EXE) layout/markers.py $@
 
-# The fingers are merged from signoff's own extraction, which has the flat
-# x1_n net names and the capacitance that signoff compares the result with.
+# The fingers, series resistor segments and floating nets are reduced from
+# signoff's own extraction, which has the flat x1_n net names and the
+# capacitance that signoff compares the result with.
 build/layout/integrator1_merged.spice: build/layout/integrator1.gds build/layout/integrator1_schematic.spice \
                                        layout/merge.py
 	signoff extract signoff/integrator1.toml integrator1
