@@ -266,12 +266,13 @@ def floating(items, ports):
             held[net] += [] if capacitor(item) else [item]
     lone = sorted(net for net, users in held.items()
                   if net not in ports and net not in ("0", "gnd") and all(leak(user) for user in users))
+    folded = set(lone)
 
     # the capacitors between the remaining nets are exact, as a Schur complement
     coupling = defaultdict(lambda: defaultdict(float))
     out = []
     for item in items:
-        touched = not isinstance(item, (str, list)) and set(item.nodes) & set(lone)
+        touched = not isinstance(item, (str, list)) and folded & set(item.nodes)
         if touched and capacitor(item) and item.nodes[0] != item.nodes[1]:
             one, other = item.nodes
             value = number(item.rest[0], item.where)
@@ -284,7 +285,7 @@ def floating(items, ports):
         total = sum(star.values())
         for other in star:
             del coupling[other][net]
-        pairs = list(star.items())
+        pairs = list(star.items()) if total > 0 else []
         for index, (one, first) in enumerate(pairs):
             for other, second in pairs[index + 1:]:
                 coupling[one][other] += first * second / total
@@ -308,9 +309,9 @@ def join(items, moved):
         value = number(item.rest[0], item.where)
         for one, share_one in moved.get(item.nodes[0], ((item.nodes[0], 1.0),)):
             for other, share_other in moved.get(item.nodes[1], ((item.nodes[1], 1.0),)):
-                pair = tuple(sorted((one, other)))
                 if one == other:
                     continue
+                pair = tuple(sorted((one, other)))
                 if pair not in joined:
                     joined[pair] = [item, 0.0, 0]
                     out.append(pair)
@@ -339,8 +340,10 @@ def shorted(item):
 
 
 def reduce(items, ports, counts):
-    """Series sections and shorted devices, on one subcircuit's elements."""
-    kinds = lambda items: (sum(bool(resistor(item)) for item in items), sum(capacitor(item) for item in items))
+    """Floating nets, series sections, parallel capacitors and shorted devices of one subcircuit."""
+    def kinds(items):
+        return sum(bool(resistor(item)) for item in items), sum(capacitor(item) for item in items)
+
     before = kinds(items)
     items, lone = floating(items, ports)
     items, moved = series(items, ports)
