@@ -350,8 +350,8 @@ def segment_text(deck, circuit, shift, tstop_expr, saves, ics, stop_at=None, den
     else:
         stop = shift_time(tstop_expr, shift) if shift else tstop_expr
     tstep, _, tstart, tmax = deck.tran
-    # KLU, because the extracted integrator 1 couples some 480 nets through
-    # its wiring capacitance, and Sparse spends most of the run factoring
+    # KLU, which factors the extracted integrator 1's wiring capacitance
+    # faster than Sparse on CI's stock ngspice
     lines.append(".options klu")
     lines.append(f".tran {tstep} {stop} {tstart} {tmax}")
     lines += [".save " + " ".join(saves[i:i + 16]) for i in range(0, len(saves), 16)]
