@@ -44,16 +44,13 @@ rinn scm inn 100
 * ----------------------------------------------------------------------------
 * Clock and the logic's outputs
 * ----------------------------------------------------------------------------
-* The stimulus holds each waveform between 0 and 1 and is written out for
-* the whole run, so that every clock edge is a breakpoint. A repeating PWL
-* loses some of them, and the SR latch then changes during the StrongARM's
-* reset. The clock's edges carry a vertex every 0.1 ns, as in tracking.sp.
-* The logic's outputs change with the clock's rising edge, over 1 ns.
-eclk sclk   0 clk_unit 0 {vdd}
-rclk sclk   clk 50
-eexc exc_in 0 excite_unit 0 {vdd}
-edth dth_in 0 dither_unit 0 {vdd}
-een  en_in  0 enable_unit 0 {vdd}
+* The stimulus is written out for the whole run by scripts/clock.py, so
+* that every clock edge is a breakpoint. A repeating PWL loses some of
+* them, and the SR latch then changes during the StrongARM's reset. The
+* clock is vclk on sclk, with a vertex every 0.1 ns on its edges, as in
+* tracking.sp. The logic's outputs (exc_in, dth_in, en_in) change with
+* the clock's rising edge, over 1 ns.
+rclk sclk clk 50
 
 * TRIM holds the code for the whole run
 .param tb0 = {trim_code - 2 * floor(trim_code / 2)}

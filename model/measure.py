@@ -17,13 +17,12 @@ from pathlib import Path
 import numpy as np
 
 from model import coefficients, loop, pnom_study, search
+from scripts import clock
 
 T = coefficients.T
-RAMP_S = 10e-6                     # tramp of benches/measure.sp
+RAMP_S = clock.DELAY               # tramp of benches/measure.sp
 SETTLE = 80                        # clocks before the first block, a multiple of 16
 TAIL = 4                           # clocks after the last block
-EDGE_S = 1e-9
-LADDER = 10                        # vertices of a clock edge, one every 0.1 ns
 MODEL_SEEDS = 16
 SAMPLE_COLUMNS = ("bit", "excite", "dither", "excite_en", "x1p", "x1n", "x2p", "x2n")
 
@@ -51,38 +50,6 @@ def schedule(constants):
     return excite, dither, enable, clocks
 
 
-def _edges(levels, ladder):
-    """PWL points in clocks from the first rising edge: each change starts
-    at its clock's rising edge and takes EDGE_S."""
-    points = [(-RAMP_S / T, 0.0), (0.0, float(levels[0]))]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            start = k * T
-            steps = ladder if ladder else 1
-            points += [((start + EDGE_S * i / steps) / T, levels[k - 1] + (levels[k] - levels[k - 1]) * i / steps)
-                       for i in range(steps + 1)]
-    return points
-
-
-def _clock_points(clocks):
-    points = [(-RAMP_S / T, 0.0)]
-    for k in range(clocks):
-        for edge_start, low, high in ((k * T, 0.0, 1.0), (k * T + T / 2, 1.0, 0.0)):
-            points += [((edge_start + EDGE_S * i / LADDER) / T, low + (high - low) * i / LADDER)
-                       for i in range(LADDER + 1)]
-    return points
-
-
-def _pwl(name, node, points):
-    # Times are written in seconds from 0; the first point is the start of the supply ramp.
-    words = [f"{(clock * T) + RAMP_S:.12g} {level:.6g}" for clock, level in points]
-    lines = [f"{name} {node} 0 pwl("]
-    for i in range(0, len(words), 8):
-        lines.append("+ " + " ".join(words[i:i + 8]))
-    lines[-1] += ")"
-    return "\n".join(lines)
-
-
 def stimulus(constants):
     """Text of build/measure/stimulus.inc for benches/measure.sp."""
     excite, dither, enable, clocks = schedule(constants)
@@ -94,11 +61,10 @@ def stimulus(constants):
              f".param nblock  = {constants.skip + constants.length}",
              f".param nclocks = {clocks}",
              "",
-             _pwl("vclk_unit", "clk_unit", _clock_points(clocks)),
-             _pwl("vexc_unit", "excite_unit", _edges(excite, 0)),
-             _pwl("vdth_unit", "dither_unit", _edges(dither, 0)),
-             _pwl("ven_unit", "enable_unit", _edges(enable, 0)),
-             ""]
+             clock.clock_source(clocks),
+             clock.source("vexc", "exc_in", clock.level_points(excite)),
+             clock.source("vdth", "dth_in", clock.level_points(dither)),
+             clock.source("ven", "en_in", clock.level_points(enable))]
     return "\n".join(lines)
 
 

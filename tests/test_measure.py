@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from model import coefficients, loop, measure, search
+from scripts import clock
 
 SHORT = search.Constants(skip=32, length=160, pairs=2, updates=20, held=4, pnom=1 << 16)
 
@@ -32,19 +33,38 @@ def test_schedule_is_the_search_from_its_start():
     assert excite[measure.SETTLE:measure.SETTLE + 32] == ([0] * 8 + [1] * 8) * 2
 
 
+def source_points(text, name):
+    body = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", text, re.M | re.S).group(1).replace("\n+", " ")
+    pairs = re.findall(r"(\S+) \{(\S+) \* vdd\}", body)
+    assert 4 * len(pairs) == len(body.split())
+    return np.array(pairs, float)
+
+
 def test_stimulus_rises_in_time_and_holds_its_levels():
     text = measure.stimulus(SHORT)
     assert f".param nblock  = {SHORT.skip + SHORT.length}" in text
-    for name in ("vclk_unit", "vexc_unit", "vdth_unit", "ven_unit"):
-        body = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", text, re.M | re.S).group(1).replace("\n+", " ")
-        values = np.array(body.split(), float).reshape(-1, 2)
+    for name in ("vclk", "vexc", "vdth", "ven"):
+        values = source_points(text, name)
         assert np.all(np.diff(values[:, 0]) > 0)
         assert values[:, 1].min() == 0.0 and values[:, 1].max() == 1.0
-    clock = re.search(r"^vclk_unit \S+ 0 pwl\((.*?)\)", text, re.M | re.S).group(1).replace("\n+", " ")
-    times = np.array(clock.split(), float).reshape(-1, 2)
+    times = source_points(text, "vclk")
     rising = times[(times[:, 1] == 0.0) & (np.roll(times[:, 1], -1) > 0.0), 0]
     assert rising.size == measure.schedule(SHORT)[3]
     assert np.allclose((rising - measure.RAMP_S) / coefficients.T, np.arange(rising.size), atol=1e-6)
+
+
+def test_stimulus_clock_is_the_shared_one():
+    clocks = measure.schedule(SHORT)[3]
+    assert clock.clock_source(clocks) in measure.stimulus(SHORT)
+
+
+def test_stimulus_levels_follow_the_schedule():
+    excite, dither, enable, _ = measure.schedule(SHORT)
+    text = measure.stimulus(SHORT)
+    for name, levels in (("vexc", excite), ("vdth", dither), ("ven", enable)):
+        points = source_points(text, name)
+        middle = measure.RAMP_S + (np.arange(len(levels)) + 0.25) * coefficients.T
+        assert list(np.interp(middle, points[:, 0], points[:, 1])) == levels
 
 
 @pytest.mark.parametrize("code", [10, 18])
