@@ -10,6 +10,10 @@ CORNER  ?= tt
 CORNERS := tt slow_cold fast_hot
 PYTHON  ?= python3
 
+# clocks of the swing and overload runs: 10.24 before the window's settling
+# clocks, 64 settling, 2048 in the window, and a few to spare
+RUN_CLOCKS := 2130
+
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists sim main check test signoff extra step-ideal coefficients clean
@@ -33,7 +37,15 @@ build/clock/tracking.inc: scripts/clock.py
 
 build/clock/swing.inc: scripts/clock.py
 	mkdir -p build/clock
-	$(PYTHON) scripts/clock.py 2130 $@
+	$(PYTHON) scripts/clock.py $(RUN_CLOCKS) $@
+
+# the overload run's clock with the search's EXCITE and DITHER
+build/overload/stimulus.inc: scripts/clock.py model/overload.py model/search.py model/pnom.py
+	$(PYTHON) -m model.overload stimulus $(RUN_CLOCKS) $@
+
+# the measure run's clock with two blocks of the search's outputs
+build/measure/stimulus.inc: scripts/clock.py model/measure.py model/search.py model/pnom.py
+	$(PYTHON) -m model.measure stimulus $@
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -161,11 +173,13 @@ OVERLOAD_OUT    ?= build/overload
 .PHONY: swing-run overload-run
 
 # the deck's own lines from each run's log, also when ngspice stopped and
-# signoff voided the run: where it got to and the figures over that part
+# signoff voided the run: where it got to and the figures over that part,
+# then what the post script printed
 deck_lines = for log in $(1)/*/run.log; do \
 	    echo "---- $$log"; \
-	    grep -E '^(trim code|window|INCOMPLETE|[a-z0-9_]+ = |Total (analysis|elapsed) time)|timestep too small' $$log \
+	    grep -E '^(trim code|window|INCOMPLETE|STIMULUS SHORT|[a-z0-9_]+ = |Total (analysis|elapsed) time)|timestep too small' $$log \
 	        | grep -v '^m_'; \
+	    if [ -f $${log%/run.log}/post.log ]; then cat $${log%/run.log}/post.log; fi; \
 	done
 
 # F3: x1 and x2 swing with a -6 dBFS tone for 2048 clocks at slow_cold
@@ -177,7 +191,7 @@ swing-run: netlists build/clock/swing.inc
 
 # F7: x1 peaks and bit runs at fast_hot, trim codes 0 and 2, input shorted,
 # excitation on; the two codes run side by side
-overload-run: netlists
+overload-run: netlists build/overload/stimulus.inc
 	@status=0; \
 	signoff sim $(TRANSISTOR_RUNS) overload --corner fast_hot --at trim_code=0,2 -j 2 --out $(OVERLOAD_OUT) || status=1; \
 	$(call deck_lines,$(OVERLOAD_OUT)/spec/overload); \
@@ -191,9 +205,8 @@ MEASURE_CODES ?= 10,18
 
 .PHONY: measure-run
 
-measure-run: netlists
+measure-run: netlists build/measure/stimulus.inc
 	@test -n "$(FIGURES)" || { echo "measure-run: give FIGURES=<figures.json of a model bench run at tt>"; exit 1; }
-	$(PYTHON) -m model.measure stimulus build/measure/stimulus.inc
 	@status=0; \
 	signoff sim $(TRANSISTOR_RUNS) measure --corner tt --at trim_code=$(MEASURE_CODES) -j 2 --out $(MEASURE_OUT) || status=1; \
 	$(call deck_lines,$(MEASURE_OUT)/spec/measure); \

@@ -5,11 +5,14 @@ regata overload at trim codes far below nominal RC, input shorted, excitation on
 * Outside CI, `make overload-run` runs it at fast_hot (ff, bcs passives,
 * 1.32 V, 70 C) at trim codes 0 and 2, the codes that the search from code 0
 * applies first (c = 1 dithered by one code), where RC is 43% and 40% low.
-* Supplies, bias, clock and the logic-driven pins are those of tracking.sp;
-* the input is shorted at the common mode and the excitation runs as during
-* the search.
+* Supplies, bias and the logic's cells are those of tracking.sp, and the
+* input is shorted at the common mode. The clock, EXCITE and DITHER come
+* from build/overload/stimulus.inc, which model/overload.py writes for
+* nclocks clocks: the excitation and the LFSR dither exactly as the search
+* applies them from its start at the first clock.
 
 .include ../spice/regata.spice
+.include ../build/overload/stimulus.inc
 
 .param tclk    = 976.5625n
 .param vcm_in  = 0.6
@@ -25,6 +28,7 @@ regata overload at trim codes far below nominal RC, input shorted, excitation on
 * that `--at nclk=100` or `--at trim_code=2` changes deck and measures alike.
 .csparam nclk      = {nclk}
 .csparam trim_code = {trim_code}
+.csparam nclocks   = {nclocks}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias from the bench, as tracking.sp
@@ -44,11 +48,10 @@ rinn scm inn 100
 * ----------------------------------------------------------------------------
 * Clock through 50 ohm with 1 ns edges, static controls, as tracking.sp
 * ----------------------------------------------------------------------------
-* Each 1 ns edge is drawn with a vertex every 0.1 ns. Every vertex is a
-* breakpoint, so no time step spans the comparator's decision.
-vclk sclk 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4 * vdd} 0.5n {0.5 * vdd} 0.6n {0.6 * vdd} 0.7n {0.7 * vdd} 0.8n {0.8 * vdd} 0.9n {0.9 * vdd} 1n {1 * vdd}
-+ {tclk / 2} {vdd} {tclk / 2 + 0.1n} {0.9 * vdd} {tclk / 2 + 0.2n} {0.8 * vdd} {tclk / 2 + 0.3n} {0.7 * vdd} {tclk / 2 + 0.4n} {0.6 * vdd} {tclk / 2 + 0.5n} {0.5 * vdd} {tclk / 2 + 0.6n} {0.4 * vdd} {tclk / 2 + 0.7n} {0.3 * vdd} {tclk / 2 + 0.8n} {0.2 * vdd} {tclk / 2 + 0.9n} {0.1 * vdd} {tclk / 2 + 1n} {0 * vdd}
-+ {tclk} 0) r=0 td={tramp}
+* The clock (vclk on sclk) and the logic's outputs are written out for the
+* whole run by scripts/clock.py, so that every clock edge is a breakpoint.
+* A repeating PWL loses some of them, and the SR latch then changes during
+* the StrongARM's reset.
 rclk sclk clk 50
 
 * TRIM, EXCITE, DITHER and EXCITE_EN come from the calibration logic's cells.
@@ -72,21 +75,14 @@ xbt3 trim3     tin3    vdd 0 sg13g2_buf_1
 xbt4 trim4     tin4    vdd 0 sg13g2_buf_1
 xben excite_en code_hi vdd 0 sg13g2_buf_1
 
-* EXCITE as rtl/regata_cal.sv drives it while the search runs: a register
-* on the rising clock edge, excite <= phase_next[3] with phase counting
-* clocks from the start, so 8 clocks low, then 8 high (fs/16). Its edges
-* start with the clock's rising edges and carry the same 0.1 ns vertices,
-* which adds no breakpoint; the cell adds its own delay. EXCITE_EN, which
-* is the logic's running flag, is high throughout.
-vexc exc_in 0 pwl(0 0 0.1n {0.1 * vdd} 0.2n {0.2 * vdd} 0.3n {0.3 * vdd} 0.4n {0.4 * vdd} 0.5n {0.5 * vdd} 0.6n {0.6 * vdd} 0.7n {0.7 * vdd} 0.8n {0.8 * vdd} 0.9n {0.9 * vdd} 1n {1 * vdd}
-+ {8 * tclk} {vdd} {8 * tclk + 0.1n} {0.9 * vdd} {8 * tclk + 0.2n} {0.8 * vdd} {8 * tclk + 0.3n} {0.7 * vdd} {8 * tclk + 0.4n} {0.6 * vdd} {8 * tclk + 0.5n} {0.5 * vdd} {8 * tclk + 0.6n} {0.4 * vdd} {8 * tclk + 0.7n} {0.3 * vdd} {8 * tclk + 0.8n} {0.2 * vdd} {8 * tclk + 0.9n} {0.1 * vdd} {8 * tclk + 1n} {0 * vdd}
-+ {16 * tclk} 0) r=0 td={tramp + 8 * tclk}
+* EXCITE and DITHER as rtl/regata_cal.sv drives them while the search runs:
+* registers on the rising clock edge, excite <= phase_next[3] (8 clocks
+* low, then 8 high, fs/16) and dither <= lfsr_next[0] (x^15 + x^14 + 1,
+* seed 1), both counting from the first clock. They change with the
+* clock's rising edge over 1 ns, and the cells add their own delay.
+* EXCITE_EN, which is the logic's running flag, is high throughout.
 xbex excite    exc_in  vdd 0 sg13g2_buf_1
-
-* DITHER is held low, so while EXCITE_EN is high the dither leg adds a
-* constant -1 at 0.05 of DAC1's weight instead of the search's LFSR bits.
-vcode_lo code_lo 0 0
-xbdt dither    code_lo vdd 0 sg13g2_buf_1
+xbdt dither    dth_in  vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Modulator, loaded by the logic's input, as tracking.sp
@@ -104,7 +100,7 @@ xload_bit  bit  0 cparasitic c=10f
 xload_bitb bitb 0 cparasitic c=10f
 
 .tran 5n {tstop} 0 50n
-.save v(bit) v(bitb) v(vdd) v(excite) v(excite_en)
+.save v(bit) v(bitb) v(vdd) v(excite) v(dither) v(excite_en)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * ----------------------------------------------------------------------------
@@ -123,8 +119,18 @@ xload_bitb bitb 0 cparasitic c=10f
 * ends counts with the part inside. "Long" runs are those of more than 16
 * clocks, which the logic takes as overload (RUN_LIMIT in
 * rtl/regata_cal_pkg.sv).
+*
+* The stimulus holds the clock for nclocks clocks and then stops it. A
+* window that reaches beyond them (`--at nclk=` above 2048) ends the run
+* before it starts, because its bits would be those of a stopped clock.
 
 .control
+let nstim = const.nclocks
+let tneed = 20e-6 + (64 + const.nclk) * 976.5625e-9
+if tneed gt 10e-6 + nstim * 976.5625e-9
+  echo "STIMULUS SHORT: build/overload/stimulus.inc holds $&nstim clocks, the window runs to $&tneed s; no figure"
+  quit 1
+end
 run
 let tclk    = 976.5625e-9
 let tramp   = 10e-6
@@ -148,6 +154,7 @@ else
   let nran = floor((wto - w0) / tclk + 1e-6)
   let bits = (v(bit) - v(bitb)) / vsupply
   let exc  = v(excite) / vsupply
+  let dth  = v(dither) / vsupply
   meas tran m_x1p_lo min v(xdut.x1p) from=$&w0 to=$&wto
   meas tran m_x1p_hi max v(xdut.x1p) from=$&w0 to=$&wto
   meas tran m_x1n_lo min v(xdut.x1n) from=$&w0 to=$&wto
@@ -158,6 +165,7 @@ else
   meas tran m_x2n_hi max v(xdut.x2n) from=$&w0 to=$&wto
   meas tran m_bitmean avg bits from=$&w0 to=$&wto
   meas tran m_excmean avg exc from=$&w0 to=$&wto
+  meas tran m_dthmean avg dth from=$&w0 to=$&wto
   meas tran m_en_lo min v(excite_en) from=$&w0 to=$&wto
 
 * one sample a clock, clocks k0 to k1 counted from the first rising edge
@@ -222,6 +230,7 @@ else
     echo "bit_mean = $&m_bitmean"
     echo "excite_mean = $&m_excmean"
     echo "excite_toggles_per_clock = $&exc_rate"
+    echo "dither_mean = $&m_dthmean"
     echo "excite_en_min_v = $&m_en_lo"
     echo "x1p_min_v = $&m_x1p_lo"
     echo "x1p_max_v = $&m_x1p_hi"
@@ -242,6 +251,7 @@ else
     echo "bit_mean_incomplete = $&m_bitmean"
     echo "excite_mean_incomplete = $&m_excmean"
     echo "excite_toggles_per_clock_incomplete = $&exc_rate"
+    echo "dither_mean_incomplete = $&m_dthmean"
     echo "excite_en_min_v_incomplete = $&m_en_lo"
     echo "x1p_min_v_incomplete = $&m_x1p_lo"
     echo "x1p_max_v_incomplete = $&m_x1p_hi"
@@ -257,20 +267,22 @@ else
   end
 
 * the samples a clock, written to clocks.txt in the run folder (time, bit,
-* excite, x1p, x1n, x2p, x2n), to see when the states went where; after the
-* figures, so that nothing here can keep them from printing
+* excite, dither, x1p, x1n, x2p, x2n), to see when the states went where
+* and for model/overload.py to check EXCITE and DITHER; after the figures,
+* so that nothing here can keep them from printing
   let x1p_t = v(xdut.x1p)
   let x1n_t = v(xdut.x1n)
   let x2p_t = v(xdut.x2p)
   let x2n_t = v(xdut.x2n)
   setplot $sampplot
+  let ds  = interpolate({$tranplot}.dth)
   let x1p = interpolate({$tranplot}.x1p_t)
   let x1n = interpolate({$tranplot}.x1n_t)
   let x2p = interpolate({$tranplot}.x2p_t)
   let x2n = interpolate({$tranplot}.x2n_t)
   set wr_singlescale
   set wr_vecnames
-  wrdata clocks.txt bs es x1p x1n x2p x2n
+  wrdata clocks.txt bs es ds x1p x1n x2p x2n
   setplot $tranplot
 end
 rusage all
