@@ -47,9 +47,9 @@ rinn scm inn 100
 * The stimulus is written out for the whole run by scripts/clock.py, so
 * that every clock edge is a breakpoint. A repeating PWL loses some of
 * them, and the SR latch then changes during the StrongARM's reset. The
-* clock is vclk on sclk, with a vertex every 0.1 ns on its edges, as in
-* tracking.sp. The logic's outputs (exc_in, dth_in, en_in) change with
-* the clock's rising edge, over 1 ns.
+* clock is vclk on sclk, with 2 ns edges as in tracking.sp. The logic's
+* outputs (exc_in, dth_in, en_in) change with the clock's rising edge, over
+* 2 ns.
 rclk sclk clk 50
 
 * TRIM holds the code for the whole run

@@ -46,7 +46,7 @@ rinp scm inp 100
 rinn scm inn 100
 
 * ----------------------------------------------------------------------------
-* Clock through 50 ohm with 1 ns edges, static controls, as tracking.sp
+* Clock through 50 ohm with 2 ns edges, static controls, as tracking.sp
 * ----------------------------------------------------------------------------
 * The clock (vclk on sclk) and the logic's outputs are written out for the
 * whole run by scripts/clock.py, so that every clock edge is a breakpoint.

@@ -55,11 +55,10 @@ rinp sinp inp 100
 rinn sinn inn 100
 
 * ----------------------------------------------------------------------------
-* Clock through 50 ohm with 1 ns edges, static controls, as tracking.sp
+* Clock through 50 ohm with 2 ns edges, static controls, as tracking.sp
 * ----------------------------------------------------------------------------
-* Each 1 ns edge is drawn with a vertex every 0.1 ns, and every vertex of
-* the run is written out (scripts/clock.py, built by make swing-run), so that
-* no time step spans the comparator's decision.
+* Every vertex of the run is written out (scripts/clock.py, built by make
+* swing-run), so that every clock edge is a breakpoint.
 .include ../build/clock/swing.inc
 rclk sclk clk 50
 

@@ -17,8 +17,8 @@ import sys
 
 PERIOD = 976.5625e-9
 DELAY = 10e-6                      # the supply ramp of the decks
-EDGE = 1e-9
-VERTICES = 10                      # clock edge, one every 0.1 ns
+EDGE = 2e-9
+VERTICES = 2                       # clock edge: start, middle and end
 PER_LINE = 6
 
 

@@ -35,9 +35,9 @@ def test_edges_sit_on_the_period_and_rise_first():
     points = clock.clock_points(2)
     fall = 1 + clock.VERTICES + 1
     assert points[1] == (pytest.approx(10e-6), 0.0)
-    assert points[fall - 1] == (pytest.approx(10e-6 + 1e-9), 1.0)
+    assert points[fall - 1] == (pytest.approx(10e-6 + clock.EDGE), 1.0)
     assert points[fall] == (pytest.approx(10e-6 + 976.5625e-9 / 2), 1.0)
-    assert points[EDGE_POINTS] == (pytest.approx(10e-6 + 976.5625e-9 / 2 + 1e-9), 0.0)
+    assert points[EDGE_POINTS] == (pytest.approx(10e-6 + 976.5625e-9 / 2 + clock.EDGE), 0.0)
     assert points[EDGE_POINTS + 1][0] == pytest.approx(10e-6 + 976.5625e-9)
 
 
@@ -52,9 +52,9 @@ def test_levels_change_on_the_rising_edges_only():
     points = clock.level_points([1, 1, 0, 0, 0, 1])
     assert points == [(0.0, 0.0), (10e-6, 1.0),
                       (pytest.approx(10e-6 + 2 * clock.PERIOD), 1.0),
-                      (pytest.approx(10e-6 + 2 * clock.PERIOD + 1e-9), 0.0),
+                      (pytest.approx(10e-6 + 2 * clock.PERIOD + clock.EDGE), 0.0),
                       (pytest.approx(10e-6 + 5 * clock.PERIOD), 0.0),
-                      (pytest.approx(10e-6 + 5 * clock.PERIOD + 1e-9), 1.0)]
+                      (pytest.approx(10e-6 + 5 * clock.PERIOD + clock.EDGE), 1.0)]
 
 
 def test_level_edges_start_exactly_on_clock_vertices():
