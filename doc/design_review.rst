@@ -317,6 +317,20 @@ raised five more cases. Each row names what now covers it.
        both integrators.
      - ``make off-plates``: every off plate of both banks over 2 ms at each
        corner, worst 2.65 mV from vcm at slow_cold.
+   * - H2
+     - The tracking run stopped with "timestep too small" at slow_cold and
+       fast_hot. ngspice retries a failed step from the failed iterate, an
+       OSDI device reads that iterate, and the kit's PSP103 has no voltage
+       limiting, so one NaN iterate is fatal.
+     - high
+     - ``scripts/tracking.py`` runs each DC level from power-up and restarts
+       a stopped level from the accepted point nearest the middle of the last
+       low clock phase, with ``.ic`` on every named node, every PWL shifted
+       and the edges around the stop given denser collinear vertices. It
+       prints the restarts, and no figure after ten in one level.
+     - ``function`` at every corner in CI, with its restarts printed.
+       ``make restart-check``: a forced restart at tt beside the unbroken
+       run.
    * - H4
      - The clock was a repeating PWL, and ngspice's period arithmetic dropped
        the vertices of some edges from the breakpoints, so a step could span
@@ -325,8 +339,9 @@ raised five more cases. Each row names what now covers it.
      - medium
      - The tracking bench's clock is written out vertex by vertex for the
        whole run (``scripts/clock.py``).
-     - ``tracking`` completes at every corner. The count of clocks at which the
-       SR latch changes during reset is not printed yet.
+     - ``tracking`` prints ``latch_reset_clocks``, the clocks at which the SR
+       latch changed while the StrongARM was in reset, and gives no figure
+       unless it is 0.
    * - H5
      - A freeze that compared the codes around each reversal also froze a
        swing between two distant codes (30, 26, 22, ..., 4, 7, 3, 7 froze at
@@ -359,3 +374,14 @@ raised five more cases. Each row names what now covers it.
      - None yet: no coarse phase is built, and the stretch row is printed as
        unmet with its figure.
      - ``cal_settle_stretch``, printed by the model bench.
+   * - H9
+     - The tracking bench was one single-threaded run on CI's critical path,
+       about 60 CPU-minutes a corner on CI's stock ngspice with integrator 1
+       extracted one instance a finger.
+     - medium
+     - Integrator 1's extracted netlist with each drawn device's fingers
+       merged into one instance (``layout/merge.py``, the ``extracted`` key),
+       the three DC levels as three runs side by side, clock edges of 2 ns
+       with three vertices, and static logic inputs from sources.
+     - CI's wall time on the stock build and the tracking bench's printed
+       ``analysis_s``, in the README.

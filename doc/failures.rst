@@ -111,6 +111,30 @@ corner that made them.
    noise gain from 2.0 to 2.05, so the leg still floats. The figure stays listed
    in ``signoff/pending``.
 
+1.11 OTA1's cascode bias tracked PMOS against NMOS
+   The cascode gate was a PMOS follower (MF) one VSG above the tail, so the
+   input pair's VDS was VSG(MF) - VGS(M2) and moved with the skew of the
+   two device types. At ±0.64 V of output the cascode sat 38 mV into
+   triode at fs, 1.08 V, -10 C, and the pair 9 and 18 mV into triode at sf
+   cold and sf hot (``benches/headroom1.sp``). The cascode gate now comes
+   from MR, an NMOS diode on the tail, which makes the pair's VDS the
+   difference of two NMOS gate voltages. MR's 10 uA joins the tail, so MT
+   grew to 30 uA and the pair keeps its 20 uA. M6 grew from 60 to 80 um to
+   leave o1 some 10 mV more. Every locked corner and skew crossing then
+   keeps the pair and cascodes at least 15 mV in saturation (``make
+   crossings`` on commit d28c57b).
+
+1.12 CMFB1 phase margin fell with the cmfb1 mirror in triode
+   With MR, the cmfb1 mirror current sets the pair's share of the tail. At
+   1.08 V and 70 C that mirror output sat 62 to 78 mV into triode, so its
+   current followed the tail voltage and put a low-frequency doublet into
+   the common-mode loop. int1_cm_pm fell to 38.0 deg at ss, bcs, 1.08 V,
+   70 C and 42.7 deg at ff, bcs, 1.08 V, 70 C (``make crossings`` on commit
+   1199fb7). A 1.5 pF bypass on cmfb1 did not help. The bias block's five
+   PMOS mirror devices went from W/L 4 to 16 (64/4 um), which restored
+   54.8 and 57.2 deg (commit d28c57b). Those two crossings stay the worst
+   of every corner run and are listed in ``signoff/pending``.
+
 2. Benches and simulation
 =========================
 
@@ -278,6 +302,31 @@ corner that made them.
    ngspice that restarts a failed step from the last accepted solution,
    and neither is the project's to change.
 
+   The cause was then read in ngspice 45's source. After a failed step
+   ``DCtran`` cuts the step and restores nothing, ``NIiter`` leaves its last
+   iterate in ``CKTrhsOld``, and ``OSDIload`` reads the OSDI device's terminal
+   voltages from ``CKTrhsOld`` in every mode, while the kit's PSP103 has no
+   ``$limit`` and its compiled model exports no limiting table. One NaN
+   iterate therefore makes every retry NaN. No option of ngspice 45
+   restores the last accepted solution.
+
+   The fix is in the bench. ``scripts/tracking.py`` runs each DC level of
+   ``benches/tracking.sp`` as its own run from power-up, and after a
+   "timestep too small" stop it restarts the level from the accepted point
+   nearest the middle of the last low clock phase before the stop. Every
+   named node gets an ``.ic`` (no ``uic``, so the operating point solves the
+   devices' inner nodes), and every PWL time and the stop time are shifted
+   by the restart time. A plain restart met the same NaN at the same instant
+   in 9 of 12 tries at fast_hot, because the breakpoints of every clock
+   edge bring the time steps back to the same sequence within a clock. The
+   clock edges within one period of the stop therefore get a vertex every
+   0.1 ns on the same straight line (every 25 ps if the same clock stops
+   again, one clock further back), which leaves the waveform as it was and
+   moves only the steps. With that, every level at fast_hot completed, with
+   4, 0 and 2 restarts (``signoff sim signoff/regata.toml tracking --corner
+   fast_hot`` on commit 786e85e, extracted integrator 1), and slow_cold and
+   tt ran without a stop. After ten restarts a level prints no figure.
+
 2.6 Tracking bench CPU time
    The whole modulator took about 80 CPU-minutes at tt at reltol 1e-4.
    Device evaluation was 90% of it, and the trim banks held 140 of the 290
@@ -362,6 +411,16 @@ corner that made them.
    drive within 0.01% (0.532343, 0.373218 and 0.291471 against 0.532386,
    0.373231 and 0.291500 at codes 0, 16 and 31, model bench at tt on the
    side-branch commit 1c7403e).
+
+2.13 Latch check read the latch half a nanosecond late
+   The tracking bench counts the clocks in which the SR latch changes
+   while the StrongARM is in reset, and its first version counted 69 to 96
+   of 586 clocks at tt, with the clock of 0.1 ns vertices as well. It took
+   the times of the buffered clock's crossings from ``meas`` and passed them
+   back through ``$&``, which prints six digits, so at about 100 us a time
+   moved by up to 0.5 ns and often landed after the decision. The latch is
+   now read with ``find ... when`` at the crossing itself, and the same
+   records give 0 at tt and fast_hot.
 
 3. Model and calibration
 ========================

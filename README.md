@@ -75,6 +75,20 @@ The decks below feed no locked row yet. `make extra` runs them at reltol 1e-4 (`
 | x1 step at codes 0, 16, 31 | 0.290, 0.203, 0.158 V | 0.242, 0.169, 0.132 V | 0.349, 0.246, 0.193 V |
 | CM recovery from VDD / from VSS | 4.6 / 2.8 us | 4.3 / 4.2 us | 4.5 / 5.5 us |
 
+`benches/loop_delay.sp` also repeats the bit: after three clocks of 300 mV of one sign it applies 10 uV, 1 uV and 0.1 uV of the same sign and prints the losing output's lowest voltage and the time both SR-latch NAND inputs are low together. The figures below come from `make extra` at tt and fast_hot and `make crossings` at the other corners, on commit d28c57b (the comparator is unchanged since d2ed82d).
+
+| Corner | Losing output lowest, 10 / 1 / 0.1 uV | Both NAND inputs low, 10 / 1 / 0.1 uV |
+|---|---|---|
+| tt | 0.566 / 0.564 / 0.562 V | 0 / 0 / 0 ns |
+| slow_cold | 0.511 / 0.511 / 0.511 V | 0 / 0 / 0 ns |
+| fast_hot | 0.627 / 0.620 / 0.616 V | 0 / 0 / 0 ns |
+| sf, 1.08 V, -10 C | 0.543 / 0.542 / 0.542 V | 0 / 0 / 0 ns |
+| fs, 1.08 V, -10 C | 0.480 / 0.480 / 0.479 V | 0 / 0 / 0 ns |
+| ff, bcs, 1.08 V, 70 C | 0.502 / 0.499 / 0.498 V | 0 / 0.063 / 0.168 ns |
+| ff, wcs, 1.08 V, 70 C | 0.502 / 0.499 / 0.498 V | 0 / 0.078 / 0.174 ns |
+
+At 0.1 uV the StrongARM decides the wrong sign at tt, fs cold and sf cold, and the SR latch follows it correctly. At tt the same case decides the right sign at reltol 1e-5, so 0.1 uV lies below what the deck's reltol 1e-4 resolves. At the two hot 1.08 V ff crossings both NAND inputs are low together at 1 and 0.1 uV, and at 0.1 uV q - qb dips to 32 to 58 mV for about 0.2 ns before it recovers, so a near-flip reaches the DAC drivers without a lasting wrong bit. The comparator was not changed.
+
 Every off switch of both trim banks is a transmission gate of two 0.5/1 um devices, and integrator 1's on switches are 22/44 um a unit, which gives Ron Cu of 0.81 ns at slow_cold (0.958 ns in integrator 2), below T/1000. `make off-plates` (`studies/off_plates.toml`) swings both banks of both integrators at code 0 with 0.6 ± 0.32 V at 2 kHz through 1 kOhm for 2 ms, with the summing nodes held at 0.6 V, and prints every off plate's range. The worst off plate stays within the distances from VCM below, against ±20 mV. The earlier single 0.5/0.13 um device is in the first row, from the same deck on a copy of commit 136f531.
 
 | Worst off plate from VCM | tt | slow_cold | fast_hot |
@@ -92,15 +106,17 @@ Every off switch of both trim banks is a transmission gate of two 0.5/1 um devic
 
 The figures of `make off-plates`, `make legs` and the schematic benches with the new switches (int1_noise at 70 C 8.80, 9.22 and 8.39 uVrms, int1_pm 107.1, 119.0 and 93.0 deg, int2_pm 93.6, 105.9 and 86.5 deg at tt, slow_cold and fast_hot) come from `signoff sim` runs on commits 16dbf6a and d7ad90f, whose circuits equal this tree's.
 
-`make swing-run`, `make overload-run` and `make measure-run` run the whole modulator on transistors (`studies/transistor_runs.toml`, reltol 1e-3). The swing run applies -6 dBFS at 1 kHz at slow_cold with code 6 (RC 0.5% from nominal there) for 2048 clocks, with the clock written out edge by edge as in the tracking bench. The overload run holds the input shorted at fast_hot with the excitation on, at codes 0 and 2, which the search applies from code 1. It was run before the dither leg and the off switches, with a repeating clock that stopped it at code 2, and it holds DITHER low while EXCITE_EN is high, so its figures describe the earlier circuit only.
+`make swing-run`, `make overload-run` and `make measure-run` run the whole modulator on transistors (`studies/transistor_runs.toml`, reltol 1e-3, schematic netlists), with the clock and the logic's outputs written out edge by edge by `scripts/clock.py`. The swing run applies -6 dBFS at 1 kHz at slow_cold with code 6 (RC 0.5% from nominal there) for 2048 clocks. The overload run holds the input shorted at fast_hot at codes 0 and 2, which the search applies from code 1, with EXCITE and the LFSR DITHER exactly as the search drives them from its start (`build/overload/stimulus.inc`, checked clock by clock after the run by `python3 -m model.overload post`). The swing and overload runs below used the earlier clock of 1 ns edges with a vertex every 0.1 ns, and predate OTA1's MR bias.
 
 | Run | Clocks run | x1 per side | Longest bit run | Note |
 |---|---|---|---|---|
 | swing, slow_cold, code 6 (commit 4356bcb) | 2048 of 2048 | 0.323 to 0.874 V | | x1 peak 0.268 V per side, inside the 0.3 to 0.9 V budget |
-| overload, fast_hot, code 0 (earlier circuit) | 2048 of 2048 | 0.002 to 1.316 V | 8 clocks | bitstream locked to the excitation from clock 270 |
-| overload, fast_hot, code 2 (earlier circuit) | 924 of 2048 | 0.005 to 1.315 V | 8 clocks | the same lock from clock 255 |
+| overload, fast_hot, code 0 (commit 35c4a05) | 2048 of 2048 | 0.009 to 1.314 V | 8 clocks | runs of 1 to 8 clocks, no lock to the excitation, 1967 s of analysis |
+| overload, fast_hot, code 2 (commit 35c4a05) | 2048 of 2048 | 0.005 to 1.317 V | 8 clocks | the same, 1936 s of analysis |
 
-The measure run holds the input shorted at tt, runs EXCITE and DITHER exactly as the search drives them from its start, and holds the code at 10 and at 18 (nominal RC is at code 14.2) for two blocks each (S 256, L 2048). It computes P from the transistor bitstream with the search's own arithmetic and prints it beside the model's P at the same codes, from the block figures of a model bench run on the same circuit (`build/model_tt`, commit 812ed21). The run below (`make measure-run` on commit d9e384e) took 2517 s of ngspice analysis time a code on the design machine's ngspice. P rises with the code on transistors as in the model, so the slopes agree. The transistor levels lie 9% and 2% above the model's, which would put the transistors' Pnom crossing near code 11.6, and the figure is listed in `signoff/pending`. Two blocks a code are few, and the transistor blocks at code 10 differ by 6.6% of Pnom from each other. The same measure on the circuit before the trim-bank switches changed (commit 7d47e9c of a side branch, 2200 s of CPU time a code, model figures from that circuit) gave levels within 2% of the model's, shown in the last row, so the off switches or the run's few blocks move P at code 10 by 7%, which was not separated further.
+x1 and x2 swing from rail to rail at both codes, yet no bit run passes 8 clocks, so the 16-clock overload rule never fires on transistors. With DITHER held low, the earlier deck locked into a square wave at fs/16 with runs of exactly 8 clocks. This is listed in `signoff/pending`.
+
+The measure run holds the input shorted at tt, runs EXCITE and DITHER exactly as the search drives them from its start, and holds the code at 10 and at 18 (nominal RC is at code 14.2) for two blocks each (S 256, L 2048). It computes P from the transistor bitstream with the search's own arithmetic and prints it beside the model's P at the same codes, from the block figures of a model bench run on the same circuit (`build/model_tt`, commit 812ed21). The run below (`make measure-run` on commit d9e384e) took 2517 s of ngspice analysis time a code on the design machine's ngspice, and a rerun on commit 35c4a05, with the stimulus from `scripts/clock.py`, gave the same figures to four digits. P rises with the code on transistors as in the model, so the slopes agree. The transistor levels lie 9% and 2% above the model's, which would put the transistors' Pnom crossing near code 11.6, and the figure is listed in `signoff/pending`. Two blocks a code are few, and the transistor blocks at code 10 differ by 6.6% of Pnom from each other. The same measure on the circuit before the trim-bank switches changed (commit 7d47e9c of a side branch, 2200 s of CPU time a code, model figures from that circuit) gave levels within 2% of the model's, shown in the last row, so the off switches or the run's few blocks move P at code 10 by 7%, which was not separated further.
 
 | P/Pnom at tt, Pnom 1521816 | code 10 (-8.4% RC) | code 18 (+7.5% RC) |
 |---|---|---|
@@ -110,21 +126,27 @@ The measure run holds the input shorted at tt, runs EXCITE and DITHER exactly as
 
 ### 1.3 Crossings
 
-Each block's short benches ran once at the crossings that the supply and temperature ranges allow (`make crossings`, on commit d2ed82d at reltol 1e-4, schematic netlists), before the trim-bank switches changed, and were not rerun since. Every crossing runs at 1.08 V, which gave lower gain, more noise and a longer loop delay than 1.32 V in a screen of both ends. Every figure meets its row.
+Each block's short benches ran once at the crossings that the supply and temperature ranges allow, and at the NMOS/PMOS skew corners (`make crossings` on commit d28c57b at reltol 1e-4, schematic netlists, OTA1's cascode bias from the NMOS diode MR). The six crossings of ss and ff against the passives run at 1.08 V, which gave lower gain, more noise and a longer loop delay than 1.32 V in a screen of both ends. The skew corners take the passives of the locked corner at the same supply end. Every figure meets its row.
 
-| Figure | Limit | slow_cold | ff, bcs, 70 C | ss, bcs, -10 C | ss, bcs, 70 C | ff, wcs, -10 C | ff, wcs, 70 C |
-|---|---|---|---|---|---|---|---|
-| int1_noise, uVrms | ≤ 10 | 7.71 | 8.51 | 7.36 | 8.83 | 7.45 | 8.92 |
-| ota1_gain, dB | ≥ 60 | 85.2 | 73.0 | 84.3 | 76.4 | 84.2 | 74.2 |
-| int1_pm, deg | ≥ 60 | 122.5 | 100.3 | 113.5 | 100.3 | 116.3 | 114.5 |
-| int1_cm_pm, deg | ≥ 45 | 71.0 | 63.3 | 64.5 | 65.2 | 69.9 | 69.7 |
-| int2_pm, deg | ≥ 60 | 111.5 | 96.6 | 103.5 | 99.2 | 112.6 | 101.5 |
-| int2_cm_pm, deg | ≥ 45 | 91.0 | 84.6 | 86.0 | 84.3 | 91.9 | 89.3 |
-| Loop delay, worst, ns | | 2.05 | 0.96 | 2.02 | 1.67 | 1.08 | 0.98 |
-| Delay change, ns | | 0.301 | 0.088 | 0.301 | 0.202 | 0.109 | 0.089 |
-| x1 step at code 16, V | | 0.169 | 0.246 | 0.251 | 0.245 | 0.170 | 0.167 |
+| Figure | Limit | slow_cold | ff, bcs, 70 C | ss, bcs, -10 C | ss, bcs, 70 C | ff, wcs, -10 C | ff, wcs, 70 C | sf, -10 C | fs, -10 C | sf, 1.32 V, 70 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| int1_noise, uVrms | ≤ 10 | 7.72 | 8.34 | 7.37 | 8.72 | 7.43 | 8.75 | 7.60 | 7.55 | 8.50 |
+| ota1_gain, dB | ≥ 60 | 81.5 | 68.1 | 80.3 | 73.1 | 80.4 | 69.3 | 80.9 | 81.3 | 72.3 |
+| int1_pm / int1_cm_pm, deg | ≥ 60 / 45 | 116.0 / 67.3 | 99.7 / 57.2 | 113.5 / 61.0 | 101.5 / 54.8 | 109.9 / 67.0 | 113.2 / 63.6 | 113.8 / 66.8 | 112.3 / 67.8 | 97.5 / 59.9 |
+| int2_pm / int2_cm_pm, deg | ≥ 60 / 45 | 106.5 / 91.3 | 92.0 / 84.8 | 100.6 / 86.2 | 95.9 / 84.4 | 101.3 / 92.2 | 96.5 / 89.6 | 104.4 / 91.4 | 102.9 / 92.0 | 88.2 / 84.4 |
 
-The crossing of ff transistors, bcs passives, 1.08 V and 70 C gave the lowest OTA1 gain and integrator 1 CM margin of every corner run, so it is listed in `signoff/pending` as a corner that the lock should hold.
+`benches/headroom1.sp` drives OTA1's output to ±0.64 V differential in the DC fixture and prints how far each device sits above its saturation voltage (VDS - vdss). With the PMOS follower MF that set the cascode gate before, the input pair sat 9 mV into triode at sf cold and 18 mV at sf hot, and the cascode 38 mV at fs cold (`doc/failures.rst`, 1.11). With MR every locked corner and skew corner keeps at least 15 mV. The figures below are in mV, MF before the arrow (commit 697929c) and MR after it (commit d28c57b).
+
+| Corner | Input pair | Cascode | PMOS load |
+|---|---|---|---|
+| tt | 26.1 → 34.6 | 127.6 → 132.0 | 142.6 → 129.2 |
+| slow_cold | 29.1 → 16.0 | 25.9 → 51.4 | 231.9 → 220.4 |
+| fast_hot | 15.0 → 55.4 | 240.1 → 212.8 | 41.6 → 26.1 |
+| sf, 1.08 V, -10 C | -9.3 → 21.6 | 117.9 → 97.7 | 162.8 → 151.0 |
+| fs, 1.08 V, -10 C | 61.1 → 21.3 | -38.4 → 15.3 | 207.5 → 195.0 |
+| sf, 1.32 V, 70 C | -17.9 → 50.3 | 302.1 → 245.2 | 66.3 → 51.7 |
+
+At the three hot crossings at 1.08 V the cascode still sits 11 to 26 mV into triode (ff bcs -12.2, ss bcs -25.9, ff wcs -11.2 mV), because o1 less the tail leaves about 253 mV for two saturation voltages of about 256 mV there, whatever the split. Every row still holds at those crossings, and the two with bcs passives, which give the lowest OTA1 gain (68.1 dB) and the lowest integrator 1 CM margin (54.8 deg) of every corner run, are listed in `signoff/pending` as corners that the lock should hold.
 
 ### 1.4 Trim-bank mismatch
 
@@ -272,10 +294,10 @@ Other targets are listed below. Only `cal-rtl` and `cal-flow` run in CI, as benc
 | Target | Runs |
 |---|---|
 | `make sim BENCH=noise CORNER=slow_cold` | One bench at one corner |
-| `make layout` | Integrator 1's GDS and its LVS schematic, in `build/layout/` |
+| `make layout` | Integrator 1's GDS, its LVS schematic and its extracted netlist with merged fingers and resistor sections, in `build/layout/` |
 | `make extra` | Step, loop-delay and CM-recovery decks at every corner, reltol 1e-4 |
 | `make step-ideal` | Step deck at slow_cold with real and with 1 Ohm trim switches in integrator 1 |
-| `make crossings` | Short benches at the six corner crossings |
+| `make crossings` | Short benches and OTA1's headroom at the nine corner crossings |
 | `make trim-mismatch` | 40 mismatch samples of the integrator 1 bank's carry step |
 | `make layout-picture` | `doc/integrator1_layout.png` from the GDS |
 | `make coefficients` | Loop coefficients and component values |
@@ -288,6 +310,7 @@ Other targets are listed below. Only `cal-rtl` and `cal-flow` run in CI, as benc
 | `make legs` | x1's step when the excitation and dither legs connect and float |
 | `make swing-run`, `make overload-run` | The whole modulator with a -6 dBFS tone at slow_cold, and at low codes with the excitation on at fast_hot |
 | `make measure-run FIGURES=F` | The search's block power on transistors at tt at codes 10 and 18, beside the model's from the block figures in F |
+| `make restart-check` | The tracking bench's middle level stopped at 300 us and restarted, beside the same level unbroken, at tt |
 
 ## 4. Files
 
@@ -296,13 +319,13 @@ Other targets are listed below. Only `cal-rtl` and `cal-flow` run in CI, as benc
 | `xschem/` | Leaf schematics, one folder per block |
 | `spice/` | Hand-written integrators and the top |
 | `benches/` | ngspice decks, one per bench, the fixture they share, and the model's block decks in `benches/model/` |
-| `layout/` | Magic script for integrator 1 and its GDS post-step |
+| `layout/` | Magic script for integrator 1, its GDS post-step and the reduction of its extracted netlist |
 | `model/` | Coefficient script, block runs, loop model, search, SNDR measurement and model bench |
 | `rtl/`, `tb/`, `flow/` | Calibration logic, its testbenches and its OpenROAD flow script |
 | `tests/` | pytest, planted faults in `tests/faults/` |
 | `signoff/` | Configurations, locked limits and the pending list |
 | `crossings/`, `studies/` | Configurations for the runs outside CI, and the reports that `make search-study` writes |
 | `doc/` | Datasheet, design review table, design failures and plots |
-| `scripts/` | Netlist builder and datasheet plots |
+| `scripts/` | Netlist builder, bench clock writer, tracking bench driver and datasheet plots |
 
 Block netlists are generated into `build/netlist/` by `scripts/netlist.sh` from the schematics and the hand-written SPICE, and are never committed. The GDS, extraction and waveforms stay in `build/` too.
