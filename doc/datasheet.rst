@@ -170,19 +170,18 @@ decoupling on the pins.
 4. Performance
 ==============
 
-Every figure below names the kind of netlist that made it. Schematic
-figures come from the transistor netlists with junction areas and estimated
-wire loads, extracted figures from integrator 1's drawn layout, and model
-figures from the loop model, whose parameters are simulated at the same
-corner by the model bench. The corners are tt (1.2 V, 27 C), slow_cold (ss
-devices, wcs passives, 1.08 V, -10 C) and fast_hot (ff devices, bcs
-passives, 1.32 V, 70 C).
+Every figure below names the kind of netlist that made it. Transistor
+figures come from integrator 1's drawn layout, extracted and reduced, with
+every other block from its schematic netlist (junction areas and estimated
+wire loads), and model figures from the loop model, whose parameters are
+simulated on the same netlists at the same corner by the model bench. The
+corners are tt (1.2 V, 27 C), slow_cold (ss devices, wcs passives, 1.08 V,
+-10 C) and fast_hot (ff devices, bcs passives, 1.32 V, 70 C).
 
 The rows of the specification are listed below, one column per corner. Two
 figures in a cell are at -10 C and 70 C. Every figure comes from a
-clean-clone CI run of commit e081438, which simulates every block's
-schematic except where the source says extracted. The offset row is the
-sign-off's mismatch run at tt.
+clean-clone CI run of commit 2204b84. The offset row is the sign-off's
+mismatch run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -196,69 +195,69 @@ sign-off's mismatch run at tt.
      - Source
    * - Bitstream mean against DC input
      - ≤ 1.0 %FS
-     - 0.294 %FS
-     - 0.282 %FS
-     - 0.302 %FS
-     - schematic
+     - 0.298 %FS
+     - 0.389 %FS
+     - 0.008 %FS
+     - transistors
    * - Power, analog blocks and DAC
      - ≤ 300 µW
-     - 185.0 µW
+     - 189.2 µW
      -
      -
-     - schematic
+     - transistors
    * - Input noise, 1 Hz to 4 kHz, estimate from .noise
      - ≤ 10 µVrms
-     - 7.39 / 8.81
-     - 7.72 / 9.23
-     - 7.06 / 8.40
-     - extracted
+     - 7.39 / 8.73
+     - 7.73 / 9.12
+     - 7.04 / 8.30
+     - transistors
    * - OTA1 DC gain, loaded by integrator 2
      - ≥ 60 dB
-     - 81.1 / 74.1
-     - 80.9 / 73.4
-     - 80.7 / 70.6
-     - schematic
+     - 81.7 / 74.2
+     - 81.5 / 74.4
+     - 81.0 / 69.3
+     - transistors
    * - OTA1 input offset sigma, 40 samples
      - ≤ 3 mV
-     - 0.164 mV
+     - 0.209 mV
      -
      -
-     - schematic
+     - transistors
    * - Integrator 1 phase margin, differential / CM
      - ≥ 60 / 45 deg
-     - 107.1 / 66.2
-     - 119.0 / 69.8
-     - 93.0 / 61.9
-     - schematic
+     - 106.2 / 63.1
+     - 110.2 / 66.2
+     - 92.7 / 59.0
+     - transistors
    * - Integrator 2 phase margin, differential / CM
      - ≥ 60 / 45 deg
-     - 93.6 / 87.8
-     - 105.9 / 91.0
-     - 86.5 / 84.7
-     - schematic
+     - 94.1 / 88.0
+     - 106.6 / 91.3
+     - 86.9 / 84.9
+     - transistors
    * - SNDR at -6 dBFS, 500 Hz, after calibration
      - ≥ 76 dB
-     - 83.01 dB
-     - 82.38 dB
-     - 71.49 dB (not met)
+     - 82.81 dB
+     - 83.38 dB
+     - 82.11 dB
      - model
    * - Residual RC error after calibration, either end
      - ± 4 %
-     - -4.44 % (not met)
-     - +0.98 %
-     - -38.19 % (not met)
+     - -2.00 %
+     - -1.43 %
+     - +0.43 %
      - model
    * - Integrator 1 step per clock, model against transistors
      - ± 3 %
-     - -0.31 %
-     - +0.13 %
-     - +0.32 %
-     - model, schematic
+     - -0.20 %
+     - +1.26 %
+     - +0.11 %
+     - model, transistors
    * - Calibration settled, either end (stretch)
      - ≤ 65536 clocks
      - 460802
      - 350210
-     - 331778
+     - 423938
      - model
 
 5. Calibration
@@ -365,9 +364,10 @@ flat stretch cannot freeze there. The status codes are listed below.
 6. Power, noise and area
 ========================
 
-The analog blocks and the DAC draw 185.0 µW at tt (whole-modulator tracking
-run, schematic). Integrator 1's input-referred noise from 1 Hz to 4 kHz is at
-most 9.23 µVrms, at slow_cold and 70 C, on the extracted netlist. This is an
+The analog blocks and the DAC draw 189.2 µW at tt (whole-modulator tracking
+run, integrator 1 extracted). Integrator 1's input-referred noise from 1 Hz
+to 4 kHz is at most 9.12 µVrms, at slow_cold and 70 C, on the extracted
+netlist. This is an
 estimate from .noise, because ngspice has no periodic noise analysis. The
 areas are listed below.
 
@@ -378,7 +378,7 @@ areas are listed below.
    * - Block
      - Area
    * - Integrator 1, drawn (OTA1, CMFB1, R1in, R1dac, R1x, both banks)
-     - 0.513 mm²
+     - 0.509 mm²
    * - regata_cal, routed (5903 cells)
      - 64676 µm²
 
@@ -392,7 +392,7 @@ areas are listed below.
 ``regata_cal`` goes through the stock OpenROAD flow for ihp-sg13g2 with a
 1.024 MHz clock. OpenSTA then times it at the slow (1.08 V, 125 C) and the
 fast (1.32 V, -40 C) Liberty corner, each alone, with a 5% derate. The
-results of the CI run of commit e081438 are listed below.
+results of the CI run of commit 2204b84 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -417,21 +417,20 @@ results of the CI run of commit e081438 are listed below.
 The items below are not met, and each stays listed in ``signoff/pending``
 with its reason.
 
-* The residual RC error is not met at tt and fast_hot, and the SNDR not at
-  fast_hot. At fast_hot the mean block power rises above Pnom at codes 3
-  and 4, where x1 sits at OTA1's rails, so a search from code 0 can settle
-  on that false crossing (code 2, -38.2% RC, 71.5 dB). In the search study
-  6 of 40 searches from code 0 at fast_hot do so, and every other search of
-  the 240 freezes within ±4%. At tt the search from code 0 held at code 12
-  (-4.4%) in the model bench.
-* The block power is not monotonic over the whole applied span, and 8.5% of
-  the search decisions step away from the crossing, against 0.1%.
+* The search study, made before OTA1's bias changed, showed the block
+  power not monotonic over the whole applied span at tt and fast_hot, and
+  8.5% of the search decisions stepping away from the crossing, against
+  0.1%. It was not rerun on the present circuit.
 * On transistors at tt the block power lies 9% (code 10) and 2% (code 18)
   above the model's, from two blocks a code.
 * When both calibration legs float at done, x1 moves by 1.2 to 1.5 times
   one code's change of the DAC1 step per clock.
-* The modulator benches still simulate integrator 1's schematic, and the
-  tracking run takes more CPU time than its budget.
+* At fast_hot the transistor loop at codes 0 and 2 never makes a bit run
+  longer than 8 clocks, so the overload rule of the search never fires
+  there.
+* Two crossings at 1.08 V and 70 C with bcs passives (ss and ff devices)
+  hold the lowest integrator 1 CM margin and OTA1 gain of every corner
+  run, and should join the locked corners.
 * Calibration does not settle within 65536 clocks, the stretch figure.
 
 9. Plots
@@ -439,7 +438,7 @@ with its reason.
 
 The plots below are written by ``scripts/plots.py`` (``make plots``) from
 the model bench at every corner. These were drawn from the model bench's
-runs in the CI run of commit e081438.
+runs in the CI run of commit 2204b84.
 
 .. figure:: spectrum.png
 

@@ -100,9 +100,10 @@ stands in ``signoff/pending`` with its best figure.
        is in ``model/search.py`` and ``rtl/regata_cal.sv``, and ``cal_rtl``
        holds an overload case from each end. The model run at fast_hot from
        codes 0 and 2 is in ``make search-study``. ``make overload-run``
-       runs the transistors at fast_hot with TRIM = 0 and 2. Both integrators
-       swing rail to rail there, but the bitstream locks to the excitation
-       with runs of 8 clocks, so the overload rule never fires. At tt the
+       runs the transistors at fast_hot with TRIM = 0 and 2, with EXCITE and
+       the LFSR DITHER as the search drives them. Both integrators swing rail
+       to rail there, but bit runs stay at 8 clocks or fewer, so the
+       overload rule never fires. At tt the
        model's P folds below code 4 for the same reason
        (``doc/failures.rst``, 3.3). Open (``signoff/pending``).
    * - F8
@@ -135,13 +136,12 @@ later or the interface, and each row names the run that now covers it.
      - OTA1 gain and the whole modulator are judged only on the schematic, so
        a drawn first integrator that loses gain in wiring would pass.
      - high
-     - Partly built. Integrator 1 is drawn, and its own configuration judges
-       ``int1_noise`` on the extracted netlist. On the extracted cell every
-       short bench of ``signoff/regata.toml`` meets its row at every corner,
-       but the tracking run at tt stops with "timestep too small" at
-       1.441 ms, so the configuration still simulates the schematic.
-     - ``signoff run signoff/integrator1.toml``. ``signoff/pending``:
-       ``integrator1_extracted_rows``.
+     - Integrator 1 is drawn, and ``signoff/regata.toml`` simulates it from
+       its extracted netlist, reduced by ``layout/merge.py``, in every bench,
+       the tracking bench and the model's block runs included. Its own
+       configuration judges ``int1_noise`` on Magic's extraction.
+     - ``signoff run`` of both configurations in CI (run of commit 2204b84,
+       README section 1.8).
    * - R2
      - Starting from code 1 at fast_hot, both dither blocks overload, both
        count as the largest P, the difference is zero and the code freezes at

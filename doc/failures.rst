@@ -195,9 +195,10 @@ corner that made them.
    The committed bench is the third attempt with 0.1 ns vertices at reltol
    1e-3. ``function`` stays pending at slow_cold and fast_hot.
 
-   The extracted integrator 1 moves the stop to tt as well: the tracking run
-   stopped at 1.441 ms after 4018 s of CPU time, so ``signoff/regata.toml``
-   keeps integrator 1's schematic.
+   The extracted integrator 1 moved the stop to tt as well: the tracking run
+   stopped at 1.441 ms after 4018 s of CPU time (a run of an earlier session
+   whose commit was not recorded), so ``signoff/regata.toml`` kept
+   integrator 1's schematic until the restart below.
 
    A later bisect ran the comparator alone at fast_hot, with a 2 mV sine
    between its inputs, an ideal 1 ns clock edge and reltol 1e-3, for
@@ -346,6 +347,30 @@ corner that made them.
       stopped with "timestep too small" at 1.646 ms, at tt.
 
    Neither cut is kept. The vertices and the 50 ns step stay as in 2.5.
+
+   With integrator 1 extracted one instance a finger, the first 30 us of
+   the deck took 65 s of CPU time on CI's stock ngspice, about 60
+   CPU-minutes a corner. Four cuts then brought the bench within its
+   30 CPU-minutes a corner:
+
+   1. KLU. Sparse spent 205 of 251 s factoring the extracted cell's wiring
+      capacitance, and KLU took 26 s for the same 30 us. On CI's stock build
+      KLU also runs about as fast as the design machine's build.
+   2. The extracted netlist reduced by ``layout/merge.py``: fingers merged
+      into one instance with ``m``, resistor segments joined into sections,
+      floating fill nets folded and shorted dummies dropped (14 s for the same
+      30 us, against 13 s for the schematic, on the design machine's build).
+   3. Clock edges of 2 ns with a vertex at start, middle and end, in place
+      of 1 ns edges with a vertex every 0.1 ns. Newton iterations fell by a
+      fifth (275000 against 358000 for the middle level at tt on the
+      schematic netlists), and the
+      latch-in-reset count stayed 0. Stops became more frequent at
+      fast_hot, which the restart of 2.5 absorbs.
+   4. The three levels as three runs side by side, and the bench's static
+      logic inputs from sources behind 1 kOhm in place of eight buffer cells.
+
+   The CI run of commit 2204b84 gave 23.4, 25.3 and 24.5 CPU-minutes at
+   tt, slow_cold and fast_hot (``cpu_min``, the ngspice runs' ``getrusage``).
 
 2.7 Complete tracking run printed no figure
    The guard that keeps a stopped run from printing compared the last time

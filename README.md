@@ -21,48 +21,44 @@ The tables below hold every figure measured so far. Each says whether it comes f
 
 ### 1.1 Locked rows
 
-The rows of the specification are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. Every figure comes from the CI run of commit e081438 (`.ci/run` on a clean clone with an empty HOME and the stock ngspice, section 1.8). `signoff/regata.toml` simulates every block's schematic, and `signoff/integrator1.toml` the drawn integrator 1.
+The rows of the specification are listed below, one column per corner. Two figures in a cell are at -10 C and 70 C. Every figure comes from the CI run of commit 2204b84 (`.ci/run` on a clean clone with an empty HOME and the stock ngspice, section 1.8). `signoff/regata.toml` simulates integrator 1 as drawn, from its extracted netlist (section 1.5), and every other block from its schematic. `signoff/integrator1.toml` judges the drawn integrator 1 alone, on Magic's extraction.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.294 %FS | | | schematic |
-| function: the same at every corner | ≤ 1.0 %FS | 0.294 %FS | 0.282 %FS | 0.302 %FS | schematic |
-| power: analog blocks and DAC | ≤ 300 uW | 185.0 uW | | | schematic |
-| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 | extracted (`signoff/integrator1.toml`) |
-| int1_noise on the schematic, the same | ≤ 10 uVrms | 7.38 / 8.80 | 7.71 / 9.22 | 7.05 / 8.39 | schematic |
-| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 81.1 / 74.1 | 80.9 / 73.4 | 80.7 / 70.6 | schematic |
-| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.164 mV | | | schematic, the sign-off's mismatch run at tt |
-| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 107.1 / 66.2 | 119.0 / 69.8 | 93.0 / 61.9 | schematic |
-| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 93.6 / 87.8 | 105.9 / 91.0 | 86.5 / 84.7 | schematic |
-| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 83.01 dB | 82.38 dB | 71.49 dB (not met) | model |
-| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -4.44 % (not met) | +0.98 % | -38.19 % (not met) | model |
-| model_step: model against the transistor step deck, worst code | ± 3 % | -0.31 % | +0.13 % | +0.32 % | model and schematic |
-| sndr_tt_stretch (stretch): SNDR at tt | ≥ 80 dB | 83.01 dB | | | model |
-| cal_settle_stretch (stretch): calibration settled, either end | ≤ 65536 clocks | 460802 (not met) | 350210 (not met) | 331778 (not met) | model |
+| function_tt: bitstream mean against DC input | ≤ 1.0 %FS | 0.298 %FS | | | transistors |
+| function: the same at every corner | ≤ 1.0 %FS | 0.298 %FS | 0.389 %FS | 0.008 %FS | transistors |
+| power: analog blocks and DAC | ≤ 300 uW | 189.2 uW | | | transistors |
+| int1_noise: integrator 1 input noise, 1 Hz to 4 kHz, estimate from .noise | ≤ 10 uVrms | 7.39 / 8.73 | 7.73 / 9.12 | 7.04 / 8.30 | transistors |
+| ota1_gain: OTA1 DC gain loaded by integrator 2 | ≥ 60 dB | 81.7 / 74.2 | 81.5 / 74.4 | 81.0 / 69.3 | transistors |
+| ota1_offset: OTA1 input offset sigma, 40 samples | ≤ 3 mV | 0.209 mV | | | transistors, the sign-off's mismatch run at tt |
+| int1_pm / int1_cm_pm | ≥ 60 / 45 deg | 106.2 / 63.1 | 110.2 / 66.2 | 92.7 / 59.0 | transistors |
+| int2_pm / int2_cm_pm | ≥ 60 / 45 deg | 94.1 / 88.0 | 106.6 / 91.3 | 86.9 / 84.9 | transistors |
+| sndr: SNDR at -6 dBFS, 500 Hz, after calibration | ≥ 76 dB | 82.81 dB | 83.38 dB | 82.11 dB | model |
+| rc_residual: RC error after calibration, worse start and integrator | ± 4 % | -2.00 % | -1.43 % | +0.43 % | model |
+| model_step: model against the transistor step deck, worst code | ± 3 % | -0.20 % | +1.26 % | +0.11 % | model and transistors |
+| sndr_tt_stretch (stretch): SNDR at tt | ≥ 80 dB | 82.81 dB | | | model |
+| cal_settle_stretch (stretch): calibration settled, either end | ≤ 65536 clocks | 460802 (not met) | 350210 (not met) | 423938 (not met) | model |
 | cal_bench, cal_reset: logic against the model's search, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | cal_route, cal_setup, cal_hold: routing violations, worst slack at the slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 776.6 ns, 0.127 ns | | | OpenROAD, OpenSTA |
 
-With integrator 1 extracted (`studies/extracted.toml`, which gives it its layout key, run as `signoff sim studies/extracted.toml BENCH --corner C` after `make layout`) on the layout of commit dca99a5, the short benches below gave these figures, every one met. `ota1_offset`, the model and the tracking bench were not rerun on the redrawn cell, and `signoff/regata.toml` still simulates integrator 1's schematic, which `signoff/pending` lists.
-
-| Row, extracted integrator 1 (commit dca99a5) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| int1_noise, uVrms (-10 / 70 C) | 7.39 / 8.81 | 7.72 / 9.23 | 7.06 / 8.40 |
-| ota1_gain at 70 C, dB | 74.1 | 73.4 | 70.6 |
-| int1_pm / int1_cm_pm, deg | 102.0 / 65.0 | 110.6 / 68.7 | 89.3 / 60.6 |
-
-The tracking bench also prints the figures below, from the same CI run.
+The tracking bench (`benches/tracking.sp`) holds one DC level a run, from power-up: a 10 us supply ramp, 64 clocks to settle and a 512-clock window. `scripts/tracking.py` runs it for -0.4, 0 and +0.4 V side by side, one ngspice process each, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and applies the deck's own measures to each level's record in a second ngspice run. When ngspice stops with "timestep too small", the driver restarts that level from the accepted point nearest the middle of the last low clock phase before the stop, with `.ic` on every named node, every PWL source and the stop time shifted by the restart time, and the clock edges within one period of the stop drawn with a vertex every 0.1 ns on the same lines (`doc/failures.rst`, 2.5). The restarted records are stitched, and after ten restarts a level prints no figure. The bench also counts the clocks at which the SR latch changed while the StrongARM was in reset, and prints no figure unless the count is 0. The clock has 2 ns edges with a vertex at their start, middle and end, and it is written out for the whole run (`scripts/clock.py`), so that every edge is a breakpoint. VREFP and VREFN come through 100 Ohm each, the largest source impedance that the datasheet allows. The static logic inputs come from sources behind 1 kOhm. The figures below come from the same CI run.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Bit means at -0.4, 0 and +0.4 V | -0.49714, 0.00101, 0.49706 | -0.49718, 0.00100, 0.49998 | -0.49997, 0.00302, 0.49902 |
-| Window truncation term, worst level | 0.271 %FS | 0.238 %FS | 0.389 %FS |
-| Output common modes settled to 10 mV, from the end of the supply ramp | 9.8 us | 14.6 us | 69.3 us |
-| x1 range per side | 0.327 to 0.871 V | 0.360 to 0.841 V | 0.260 to 0.953 V |
-| x2 range per side | 0.417 to 0.784 V | 0.464 to 0.740 V | 0.297 to 0.913 V |
-| Power | 185.0 uW | 158.5 uW | 211.6 uW |
-| CPU time (ngspice `rusage`), accepted timepoints, Newton iterations a timepoint | 3122 s, 300622, 3.4 | 3179 s, 302492, 3.4 | 3283 s, 301801, 3.5 |
+| Bit means at -0.4, 0 and +0.4 V | -0.49702, -0.00010, 0.50018 | -0.50389, 0.00010, 0.49994 | -0.49995, 0.00008, 0.49996 |
+| Window truncation term, worst level | 0.386 %FS | 0.249 %FS | 0.030 %FS |
+| Output common modes settled to 10 mV, from the end of the supply ramp, worst level | 12.7 us | 15.6 us | 71.3 us |
+| x1 range per side | 0.317 to 0.885 V | 0.365 to 0.834 V | 0.292 to 0.940 V |
+| x2 range per side | 0.400 to 0.806 V | 0.467 to 0.737 V | 0.339 to 0.871 V |
+| Power | 189.2 uW | 162.6 uW | 216.2 uW |
+| Restarts (low, mid, high level) | 0, 0, 0 | 0, 0, 0 | 4, 0, 2 |
+| Clocks with an SR latch change during reset | 0 | 0 | 0 |
+| CPU time of the bench's ngspice runs (`cpu_min`, from `getrusage`) | 23.4 min | 25.3 min | 24.5 min |
+| ngspice's own analysis time, summed over the three levels (`analysis_s`, elapsed) | 2178 s | 2272 s | 2211 s |
 
-The clock of the tracking bench is written out vertex by vertex for the whole run (`scripts/clock.py`, built by `make netlists`). With the repeating clock of earlier commits, ngspice dropped the vertices of some periods from its breakpoints, a time step could span the comparator's decision, and one Newton step there could diverge to NaN, from which ngspice retries every shorter step (`doc/failures.rst`, 2.5 and 2.11). The run then stopped with "timestep too small" at slow_cold and fast_hot, and at tt once the trim-bank switches changed. Every corner now runs to its end. The error is now led by the window truncation term, the change of x1 across a window. At tt it was 0.047 %FS before the dither leg, and 0.341 %FS on the netlists of commit 3a63515 with the leg and the repeating clock (`signoff sim`). It stays well inside the 1 %FS limit.
+The CPU time stays within the budget of 30 CPU-minutes a corner, on CI's stock ngspice with integrator 1 extracted. The three levels of a corner ran side by side with the other benches on the 8 cores, so ngspice's own analysis time, which counts elapsed time, reads above the CPU time. The error is led by the window truncation term, the change of x1 across a window, and by the 100 Ohm reference impedance, which takes 0.12 %FS at ±0.4 V.
+
+`make restart-check` (`studies/restart.toml`, the netlists of `signoff/regata.toml`) stops the middle level at 300 us as if ngspice had stopped there, restarts it as above, and runs the same level unbroken beside it. On commit 2204b84 at tt the restart began at 298.808 us. Up to the next clock edge x1 and x2 differ from the unbroken run by at most 15.0 uV, and the largest difference of any named node is 299.5 uV, at the comparator's tail while its clock is low. All 290 clocks after the restart give the same bits in both runs. The restarted run prints 0.00921 %FS and the unbroken one 0.00957 %FS.
 
 ### 1.2 Decks outside CI
 
@@ -154,7 +150,9 @@ At the three hot crossings at 1.08 V the cascode still sits 11 to 26 mV into tri
 
 ### 1.5 Layout
 
-Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors, the two 2 MOhm R1x and both trim banks) is drawn by `layout/integrator1.tcl`, a Magic script on the kit's device generators, and `make layout` writes `build/layout/integrator1.gds`. `signoff run signoff/integrator1.toml` passes DRC and LVS on it (CI run named in section 1.8), with an area of 0.5134 mm2 and 14.27 pF of extracted wiring capacitance. The input pair is common-centroid (ABBA) with dummies, R1in and R1dac of both sides are interleaved with end dummies, and both banks share one 12 by 12 unit array inside a dummy ring, with each bit spread over the array. Both sides of the differential path see the same neighbours, because the rails and bands are placed in mirrored order, and vss sheets under the bank's bottom plates shield the tracks that run there. The summing node couples 15.7 fF to the opposite output on the P side and 19.9 fF on the N side, against 37 and 102 fF before. The sheets add about 1.4 pF from each output to ground. The Miller and CMFB capacitors are plain arrays so far. The area, wiring and couplings come from the extraction of `signoff run signoff/integrator1.toml` on commit dca99a5.
+Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors, the two 2 MOhm R1x and both trim banks) is drawn by `layout/integrator1.tcl`, a Magic script on the kit's device generators, and `make layout` writes `build/layout/integrator1.gds`. `signoff run signoff/integrator1.toml` passes DRC and LVS on it, with an area of 0.5093 mm2 and 14.29 pF of extracted wiring capacitance (CI run of commit 2204b84). The input pair is common-centroid (ABBA) with dummies, R1in and R1dac of both sides are interleaved with end dummies, and both banks share one 12 by 12 unit array inside a dummy ring, with each bit spread over the array. Both sides of the differential path see the same neighbours, because the rails and bands are placed in mirrored order, and vss sheets under the bank's bottom plates shield the tracks that run there. The summing node couples 15.7 fF to the opposite output on the P side and 19.9 fF on the N side. The sheets add about 1.4 pF from each output to ground. The Miller and CMFB capacitors are plain arrays so far. MR, the NMOS diode that sets OTA1's cascode gate (section 1.3), is drawn where the PMOS follower MF was, and the cell kept its size. The couplings come from the extraction of `signoff run signoff/integrator1.toml` on commit dca99a5.
+
+`signoff/regata.toml` simulates the drawn cell from a reduced copy of signoff's own extraction (`layout/merge.py`, run by `make layout`, the configuration's `extracted` key). Each drawn device's parallel fingers become one instance with `m`, which keeps their mismatch because the kit scales it with m·w·l. Each chain of resistor segments becomes sections of at most 1 ns RC/6, with the contact resistance of the removed joints added to their length and the inner nodes' capacitors moved to the section ends, so R1x keeps the tenth of a clock of delay that its own capacitance gives it. Floating fill nets are folded into the capacitors between their neighbours, and shorted dummies are dropped. On commit 2204b84 that turns 500 MOS fingers into 58 devices, 222 resistor segments into 49 sections and 2351 capacitors into 773, with 12.87 pF of wiring capacitance against Magic's 14.29 pF, and netgen still matches the result to the schematic. On the first 30 us of the tracking deck at tt with KLU the reduced netlist took 13.7 to 15.0 s of analysis against 19.7 to 22.2 s for the fingers merged alone and 13.0 s for the schematic, and int1_noise, both integrator 1 margins and the model's RC errors moved by 0.03% or less (runs on commit 8c010b5, before OTA1's MR bias). The tracking segments and the model's step decks solve with KLU, which factors the extracted cell's wiring capacitance several times faster than Sparse on CI's stock ngspice.
 
 ![Integrator 1 layout](doc/integrator1_layout.png)
 
@@ -164,32 +162,33 @@ Integrator 1 (OTA1 with CMFB1, the four 100 kOhm resistors, the two 2 MOhm R1x a
 
 The model bench (`python3 -m model.bench`, bench `model` in `signoff/regata.toml`) simulates its block figures at the corner of the run, every time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the resistors (R1x included), switch resistance and each code's capacitance of both banks (`benches/model/passives.sp`), OTA1's gain, bandwidth, offset, noise and static transfer from rail to rail (`ota1.sp`), OTA2's gain, bandwidth and static transfer from rail to rail (`ota2.sp`), the loop delay against overdrive (`benches/loop_delay.sp`) and integrator 2's per-clock weights at codes 0, 16 and 31 with x1 driven by integrator 1 itself (`step2.sp`). Integrator 1's transistor step (`benches/step.sp`) is read only for the comparison. `model/loop.py` then runs the loop clock by clock with those figures, the excitation into integrator 2 and the LFSR dither into integrator 1 while the search runs, and clips x1 and x2 at OTA1's and OTA2's rails. `model/search.py` runs the search exactly as the logic does, from code 0 (seed 1) and from code 31 (seed 32), and `model/sndr.py` measures a 65536-point record at -6 dBFS after calibration, with the bins left out around the tone filled with the band mean.
 
-The block figures that the model read are listed below, from the model bench's runs in the CI run of commit e081438.
+The block figures that the model read are listed below, from the model bench's runs in the CI run of commit 2204b84 (integrator 1 extracted).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| R1in = R1dac, kOhm; R1x, MOhm | 99.42, 1.988 | 108.73, 2.175 | 90.20, 1.804 |
-| C1 at codes 0, 16, 31, pF | 26.07, 37.66, 48.52 | 28.66, 41.40, 53.35 | 23.48, 33.92, 43.70 |
-| OTA1 DC gain with R2a into a virtual ground, dB | 78.3 | 80.9 | 70.6 |
-| OTA1 and OTA2 gain-bandwidth, MHz | 3.04, 3.13 | 2.97, 2.89 | 3.03, 3.33 |
-| Integrator 1 input noise, 1 Hz to 4 kHz, uVrms | 8.03 | 7.71 | 8.39 |
-| k2 at codes 0, 16, 31 | 0.532, 0.373, 0.291 | 0.445, 0.311, 0.243 | 0.647, 0.455, 0.355 |
+| R1in = R1dac, kOhm; R1x, MOhm | 99.92, 1.999 | 109.27, 2.186 | 90.65, 1.813 |
+| C1 at codes 0, 16, 31, pF | 26.18, 37.84, 48.86 | 28.78, 41.59, 53.68 | 23.59, 34.10, 44.04 |
+| OTA1 DC gain with R2a into a virtual ground, dB | 78.7 | 81.5 | 69.3 |
+| OTA1 and OTA2 gain-bandwidth, MHz | 3.11, 3.19 | 3.02, 2.95 | 3.11, 3.38 |
+| Integrator 1 input noise, 1 Hz to 4 kHz, uVrms | 8.01 | 7.73 | 8.30 |
+| k2 at codes 0, 16, 31 | 0.533, 0.373, 0.292 | 0.445, 0.312, 0.243 | 0.648, 0.455, 0.356 |
 | Loop delay at 10 uV and 300 mV overdrive, ns | 1.08, 0.83 | 2.05, 1.35 | 0.71, 0.57 |
-| x1 and x2 clip, differential, V | 1.18, 1.19 | 1.06, 1.07 | 1.29, 1.31 |
+| x1 and x2 clip, differential, V | 1.18, 1.20 | 1.06, 1.08 | 1.29, 1.32 |
 
 The search results from both ends and the SNDR after calibration are listed below, from the same CI run. The residual is the RC error of each integrator at the frozen code against the nominal T/k1, and the SNDR is the lower of the two frozen codes' records at -6 dBFS and 500 Hz. Status 1 is settled and 3 is held.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Frozen code from 0, status, clocks | 12, 3, 294914 | 6, 3, 276482 | 2, 1, 92162 |
-| Frozen code from 31, status, clocks | 15, 3, 460802 | 6, 3, 350210 | 26, 1, 331778 |
-| RC error from 0 / from 31, integrator 1 | -4.44 / +1.53 % | +0.53 / +0.53 % | -38.19 / +0.86 % |
-| RC error from 0 / from 31, integrator 2 | -4.00 / +2.00 % | +0.98 / +0.98 % | -37.88 / +1.34 % |
-| SNDR after calibration, lower code | 83.01 dB | 82.38 dB | 71.49 dB |
-| Model step against transistors, codes 0, 16, 31 | -0.31, +0.05, +0.15 % | -0.11, -0.13, +0.13 % | +0.20, +0.32, +0.22 % |
-| Pnom constant / fresh from this run's figures | 1521816 / 1524504 | | |
+| Frozen code from 0, status, clocks | 14, 3, 423938 | 5, 3, 221186 | 25, 3, 423938 |
+| Frozen code from 31, status, clocks | 13, 3, 460802 | 5, 3, 350210 | 25, 1, 313346 |
+| RC error from 0 / from 31, integrator 1 | +0.70 / -1.31 % | -0.89 / -0.89 % | +0.43 / +0.43 % |
+| RC error from 0 / from 31, integrator 2 | +0.00 / -2.00 % | -1.43 / -1.43 % | -0.29 / -0.29 % |
+| SNDR after calibration, lower code | 82.81 dB | 83.38 dB | 82.11 dB |
+| Model step against transistors, codes 0, 16, 31 | -0.20, -0.16, -0.05 % | +1.26, -0.06, -0.04 % | -0.00, +0.11, +0.03 % |
+| Pnom constant / fresh from this run's figures | 1521816 / 1519402 | | |
 
-`rc_residual` is met at slow_cold, and `sndr` at tt and slow_cold. At tt the search from code 0 held at code 12, two codes below the crossing, after eight decisions whose sums stayed inside the rounding band, and at fast_hot the search from code 0 settled at code 2 on a false crossing of Pnom. Both rows stay in `signoff/pending`, and five attempts are recorded in `doc/failures.rst` (3.1 and 3.4).
+`rc_residual` and `sndr` are met at every corner. On the CI run of commit e081438 the search from code 0 at fast_hot settled at code 2 on a false crossing of Pnom (-38.19 %, 71.49 dB), where x1 sat at OTA1's rails. With OTA1's cascode bias from MR, its wider second stage and the wider bias mirrors (section 1.3), the same search from code 0 at fast_hot climbs to code 25, on the schematic (model bench on commit c3d9de7) as on the extracted cell in this CI run. Which of the changed block figures removed the false crossing was not separated. The many-seed study below was made before that change and was not rerun.
+
 
 `make search-study` runs the search over 40 seeds from each end at each corner, P against code over the whole applied span, the Pnom crossing under input offsets, the wrong-step rate and the clocks to done, and writes `studies/search_study.txt` (about 95 minutes on 2 cores). The report committed there was made from the block figures of commit ea03dc9, before the off switches changed, with Pnom 1524704 from the same figures. Its summary is below.
 
@@ -202,7 +201,7 @@ The search results from both ends and the SNDR after calibration are listed belo
 
 With the dither, P rises steadily over the whole span at slow_cold and from code 1 up at tt, and the held scatter falls to a standard error of 0.1 to 0.3 % of Pnom. At fast_hot P rises from about 0.70 Pnom at code 2 to 1.03 and 1.08 Pnom at codes 3 and 4, where x1 sits at OTA1's rails, and falls back to 0.73 Pnom at code 7, so a second crossing of Pnom lies near code 2.5. The six misses of the study are searches from code 0 at fast_hot that settle there. 8.53 % of all decisions stepped away from the crossing (1.80 % within -20 % to +30 % RC), against the 0.1 % aim. The Pnom crossing moves by at most 0.24 code for input offsets of ±9 and ±18 mV, inside the one-code aim. Clocks to done have a median of 350210 and a worst of 940034, so `cal_settle_stretch` is not met. The coefficient script (`make coefficients`) prints the RC span that the search applies, from code 0 at fast_hot to code 31 at slow_cold.
 
-`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit e081438.
+`make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit 2204b84.
 
 ![Spectrum at -6 dBFS](doc/spectrum.png)
 
@@ -212,7 +211,7 @@ The search constants and the nominal block power Pnom are constants of the logic
 
 ### 1.7 Calibration logic
 
-`rtl/regata_cal.sv` is the search in synthesisable SystemVerilog, with the 15-bit LFSR and its DITHER output, the proportional step from a per-code table of half thresholds, the overload step of 4 and the freeze on single-code reversals. `make -s cal-rtl` (bench `cal_rtl`) compiles it in Icarus against 17 cases that `tb/cases.py` writes from the model's own search, closed around `model/loop.py` or a small stand-in plant, and each case states what the model run must show: both ends, each freeze exit, an overload pair at and below the clamp, a step clipped at code 1, a flat stretch at the clamp that must not freeze held, a wide swing that must not settle, an input offset, floating legs, three pairs a decision, saturation, a reset in mid-search and repeated starts. Every clock of every output is compared, and a second testbench counts X or Z on any output after reset. `make -s cal-flow` (bench `cal_flow`) runs the stock OpenROAD flow for ihp-sg13g2 and then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate. The figures below come from the CI run of commit e081438.
+`rtl/regata_cal.sv` is the search in synthesisable SystemVerilog, with the 15-bit LFSR and its DITHER output, the proportional step from a per-code table of half thresholds, the overload step of 4 and the freeze on single-code reversals. `make -s cal-rtl` (bench `cal_rtl`) compiles it in Icarus against 17 cases that `tb/cases.py` writes from the model's own search, closed around `model/loop.py` or a small stand-in plant, and each case states what the model run must show: both ends, each freeze exit, an overload pair at and below the clamp, a step clipped at code 1, a flat stretch at the clamp that must not freeze held, a wide swing that must not settle, an input offset, floating legs, three pairs a decision, saturation, a reset in mid-search and repeated starts. Every clock of every output is compared, and a second testbench counts X or Z on any output after reset. `make -s cal-flow` (bench `cal_flow`) runs the stock OpenROAD flow for ihp-sg13g2 and then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate. The figures below come from the CI run of commit 2204b84.
 
 | Figure | Value |
 |---|---|
@@ -227,16 +226,18 @@ The area grew by about a quarter with the four 40-bit bounds and comparators of 
 
 ### 1.8 CI
 
-`.ci/run` on a clean clone of commit e081438 with an empty HOME, CI=true and the stock ngspice (FARM_NGSPICE=0) took 83.6 minutes (5013 s) on 8 cores, with two other ngspice runs beside it for its first half hour. The spec runs took 3307 s, led by the three tracking runs (3122 to 3283 s of ngspice analysis time each, side by side), and the five faults of regata 1177 s. Regata's spec check ended `OPEN` (its two failures are in `signoff/pending`), but the configuration ended `SIGNOFF FAIL`, because the fault on integrator 2's bank moves `rc_residual`, which fails without it too, and the sign-off asks for such a fault to be listed as pending. The row was added after this run, and the whole of CI was not rerun on it. Integrator1 ended `SIGNOFF PASS`, and pytest gave 256 tests passed, and `make check` exited 1 because of the regata fault item. The faults gave the figures below.
+`.ci/run` on a clean clone of commit 2204b84 with an empty HOME, CI=true and the stock ngspice (FARM_NGSPICE=0) took 30.1 minutes (1805 s) on 8 cores, with nothing else running. Regata's spec runs took 796 s, led by the three tracking benches (23.4 to 25.3 CPU-minutes each, nine ngspice runs side by side), and its five faults 815 s. Both configurations ended `SIGNOFF PASS`, and pytest gave 311 tests passed. The faults gave the figures below.
 
 | Fault | Caught by |
 |---|---|
 | `no_dc_fixture.patch` | ota1_gain, no figure printed |
-| `miller_cap_short.patch` | int1_pm, 29.1 to 43.8 deg |
-| `dac1_switch_length.patch` | model_step, +3.9 to +5.7 % |
+| `int2_miller_cap_short.patch` | int2_pm, 38.9 to 46.8 deg |
+| `dac1_switch_length.patch` | model_step, +4.4 to +5.4 % |
 | `dither_sign_inverted.patch` | cal_bench, 520838 mismatching clocks |
-| `int2_bank_bits_swapped.patch` | rc_residual, +16.0 % at tt (integrator 2); the sign-off cannot count it while rc_residual fails without it, so it is listed in `signoff/pending` |
-| `vcm_label_on_vcmt.patch` (integrator1) | LVS |
+| `int2_bank_bits_swapped.patch` | rc_residual, +16.0 % at tt (integrator 2) |
+| `vcm_label_on_vcmt.patch` (integrator1) | LVS, the ports vcm and vcmt shorted |
+
+The Miller-capacitor fault moved from OTA1 to OTA2, because `signoff/regata.toml` now simulates integrator 1 from its extraction, which a schematic-only patch does not reach.
 
 The coefficient script (`make coefficients`) gives the component values, the peak states of the ideal loop and the RC span that the search applies. x1 peaks at 0.260 V per side at -6 dBFS and 0.297 V at -2 dBFS.
 
@@ -252,7 +253,7 @@ The top cell is `regata` in `spice/regata.spice`. Its ports are listed below.
 | EXCITE | in | fs/16 square wave from the calibration logic, into integrator 2 through R2x |
 | DITHER | in | One bit a clock from the calibration logic's LFSR, into integrator 1 through R1x (20 R1dac, 0.05 of DAC1's weight) |
 | EXCITE_EN | in | Connects the excitation and dither legs to the references. Low in normal operation, when both legs float |
-| VREFP, VREFN | in | DAC references, 1.0 V and 0.2 V |
+| VREFP, VREFN | in | DAC references, 1.0 V and 0.2 V, each from at most 100 Ohm (9.4 uA of DC current at tt) |
 | IBIAS | in | 10 uA bias current into the chip |
 | BIT, BITB | out | Bitstream and its complement; BIT high means the input was above the loop's estimate |
 | VDD, VSS | supply | 1.08 to 1.32 V |
