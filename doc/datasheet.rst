@@ -158,11 +158,13 @@ below.
      - 10 µA
      -
 
-The references carry 9.4 µA of DC current each at tt, almost all of it the
-DAC1 and DAC2 legs, and every DAC transition draws about 162 fC from VREFP
-besides. Through 100 Ω the DC current shrinks the full scale by 1.9 mV
-(0.24%), which adds 0.12 %FS to the error at ±0.4 V, and the 1 pF pad
-capacitance settles each transition within 0.1 ns. The tracking bench drives
+The references carry 9.4 µA of DC current each at tt (tracking record of
+the CI run of commit 2204b84), almost all of it the DAC1 and DAC2 legs, and
+each DAC transition draws about 162 fC from VREFP besides (a tracking run
+on commit 136f531). Through 100 Ω the DC current shrinks the full scale by
+1.9 mV (0.24%), which adds 0.12 %FS to the error at ±0.4 V, and the 1 pF
+pad capacitance recovers from each transition with a time constant of
+0.1 ns. The tracking bench drives
 both references through 100 Ω, so ``function`` holds with the largest
 impedance allowed. A reference source with more impedance needs its own
 decoupling on the pins.
