@@ -96,11 +96,13 @@ Every off switch of both trim banks is a transmission gate of two 0.5/1 um devic
 
 | Figure, differential x1 | tt, code 14 | slow_cold, code 6 | fast_hot, code 25 |
 |---|---|---|---|
-| Legs connect | -0.74 mV | -0.76 mV | -0.71 mV |
-| Legs float | +5.49 mV | +5.97 mV | +4.90 mV |
-| One LSB | 4.21 mV | 4.95 mV | 3.45 mV |
+| Legs connect | -0.72 mV | -0.74 mV | -0.67 mV |
+| Legs float | +5.47 mV | +5.95 mV | +4.85 mV |
+| One LSB | 4.21 mV | 4.96 mV | 3.45 mV |
 
-The figures of `make off-plates`, `make legs` and the schematic benches with the new switches (int1_noise at 70 C 8.80, 9.22 and 8.39 uVrms, int1_pm 107.1, 119.0 and 93.0 deg, int2_pm 93.6, 105.9 and 86.5 deg at tt, slow_cold and fast_hot) come from `signoff sim` runs on commits 16dbf6a and d7ad90f, whose circuits equal this tree's.
+The legs figures above come from `make legs` on commit 60b6ee4, whose circuit equals that of the CI run of section 1.8 (integrator 1's schematic, OTA1 with MR).
+
+The figures of `make off-plates` and the schematic benches with the new switches (int1_noise at 70 C 8.80, 9.22 and 8.39 uVrms, int1_pm 107.1, 119.0 and 93.0 deg, int2_pm 93.6, 105.9 and 86.5 deg at tt, slow_cold and fast_hot) come from `signoff sim` runs on commits 16dbf6a and d7ad90f, whose circuits equal this tree's but for OTA1's MR bias, its wider second stage and the wider bias mirrors (section 1.3).
 
 `make swing-run`, `make overload-run` and `make measure-run` run the whole modulator on transistors (`studies/transistor_runs.toml`, reltol 1e-3, schematic netlists), with the clock and the logic's outputs written out edge by edge by `scripts/clock.py`. The swing run applies -6 dBFS at 1 kHz at slow_cold with code 6 (RC 0.5% from nominal there) for 2048 clocks. The overload run holds the input shorted at fast_hot at codes 0 and 2, which the search applies from code 1, with EXCITE and the LFSR DITHER exactly as the search drives them from its start (`build/overload/stimulus.inc`, checked clock by clock after the run by `python3 -m model.overload post`). The swing and overload runs below used the earlier clock of 1 ns edges with a vertex every 0.1 ns, and predate OTA1's MR bias.
 
