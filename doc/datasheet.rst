@@ -419,10 +419,10 @@ results of the CI run of commit 2204b84 are listed below.
 The items below are not met, and each stays listed in ``signoff/pending``
 with its reason.
 
-* The search study, made before OTA1's bias changed, showed the block
-  power not monotonic over the whole applied span at tt and fast_hot, and
-  8.5% of the search decisions stepping away from the crossing, against
-  0.1%. It was not rerun on the present circuit.
+* The block power is not monotonic over the whole applied span at tt and
+  fast_hot (a peak of 1.03 Pnom at code 3 at fast_hot), and 8.0% of the
+  search decisions step away from the crossing, against 0.1%. All 240
+  searches of the study still freeze within ±4%.
 * On transistors at tt the block power lies 9% (code 10) and 2% (code 18)
   above the model's, from two blocks a code.
 * When both calibration legs float at done, x1 moves by 1.2 to 1.5 times

@@ -189,19 +189,19 @@ The search results from both ends and the SNDR after calibration are listed belo
 | Model step against transistors, codes 0, 16, 31 | -0.20, -0.16, -0.05 % | +1.26, -0.06, -0.04 % | -0.00, +0.11, +0.03 % |
 | Pnom constant / fresh from this run's figures | 1521816 / 1519402 | | |
 
-`rc_residual` and `sndr` are met at every corner. On the CI run of commit e081438 the search from code 0 at fast_hot settled at code 2 on a false crossing of Pnom (-38.19 %, 71.49 dB), where x1 sat at OTA1's rails. With OTA1's cascode bias from MR, its wider second stage and the wider bias mirrors (section 1.3), the same search from code 0 at fast_hot climbs to code 25, on the schematic (model bench on commit c3d9de7) as on the extracted cell in this CI run. Which of the changed block figures removed the false crossing was not separated. The many-seed study below was made before that change and was not rerun.
+`rc_residual` and `sndr` are met at every corner. On the CI run of commit e081438 the search from code 0 at fast_hot settled at code 2 on a false crossing of Pnom (-38.19 %, 71.49 dB), where x1 sat at OTA1's rails. With OTA1's cascode bias from MR, its wider second stage and the wider bias mirrors (section 1.3), the same search from code 0 at fast_hot climbs to code 25, on the schematic (model bench on commit c3d9de7) as on the extracted cell in this CI run. Which of the changed block figures freed the search from the false crossing was not separated.
 
 
-`make search-study` runs the search over 40 seeds from each end at each corner, P against code over the whole applied span, the Pnom crossing under input offsets, the wrong-step rate and the clocks to done, and writes `studies/search_study.txt` (about 95 minutes on 2 cores). The report committed there was made from the block figures of commit ea03dc9, before the off switches changed, with Pnom 1524704 from the same figures. Its summary is below.
+`make search-study` runs the search over 40 seeds from each end at each corner, P against code over the whole applied span, the Pnom crossing under input offsets, the wrong-step rate and the clocks to done, and writes `studies/search_study.txt` (about 65 minutes on 3 cores). The report committed there was made on commit 60b6ee4 from the block figures of the model bench runs of the CI run of commit 2204b84, whose circuit equals this tree's. Its summary is below.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Largest fall of mean P against code, % of Pnom | 3.56 (code 0 to 1) | none | 22.3 (code 4 to 5) |
-| Pnom crossing / code of nominal RC | 14.24 / 14.23 | 5.75 / 5.78 | 25.57 / 25.47 |
-| From 0: worst and mean RC error, searches within ±4 % | -2.5, -0.3 %, 40 of 40 | -1.9, -0.8 %, 40 of 40 | -39.8, -6.3 %, 34 of 40 |
-| From 31: worst and mean RC error, searches within ±4 % | +1.5, -0.3 %, 40 of 40 | -1.9, 0.0 %, 40 of 40 | +0.9, +0.1 %, 40 of 40 |
+| Largest fall of mean P against code, % of Pnom | 2.19 (code 0 to 1) | none | 13.06 (code 4 to 5) |
+| Pnom crossing / code of nominal RC | 13.62 / 13.65 | 5.27 / 5.37 | 24.79 / 24.75 |
+| From 0: worst and mean RC error, searches within ±4 % | -1.3, -0.3 %, 40 of 40 | -3.4, -1.1 %, 40 of 40 | -1.3, -0.4 %, 40 of 40 |
+| From 31: worst and mean RC error, searches within ±4 % | -1.3, +0.2 %, 40 of 40 | +1.5, -0.5 %, 40 of 40 | +2.1, +0.3 %, 40 of 40 |
 
-With the dither, P rises steadily over the whole span at slow_cold and from code 1 up at tt, and the held scatter falls to a standard error of 0.1 to 0.3 % of Pnom. At fast_hot P rises from about 0.70 Pnom at code 2 to 1.03 and 1.08 Pnom at codes 3 and 4, where x1 sits at OTA1's rails, and falls back to 0.73 Pnom at code 7, so a second crossing of Pnom lies near code 2.5. The six misses of the study are searches from code 0 at fast_hot that settle there. 8.53 % of all decisions stepped away from the crossing (1.80 % within -20 % to +30 % RC), against the 0.1 % aim. The Pnom crossing moves by at most 0.24 code for input offsets of ±9 and ±18 mV, inside the one-code aim. Clocks to done have a median of 350210 and a worst of 940034, so `cal_settle_stretch` is not met. The coefficient script (`make coefficients`) prints the RC span that the search applies, from code 0 at fast_hot to code 31 at slow_cold.
+Every one of the 240 searches froze within ±4 %. P rises steadily over the whole span at slow_cold and from code 1 up at tt. At fast_hot P still peaks at 1.03 Pnom at code 3 (-35.8 % RC), where x1 sits at OTA1's rails, and falls back to 0.72 Pnom at code 7, so a second crossing of Pnom remains near code 2.9. No search from code 0 stayed there: their steps of up to 4 codes pass it before a single-code reversal can freeze them. 7.98 % of all decisions stepped away from the crossing (1.82 % within -20 % to +30 % RC), against the 0.1 % aim. The Pnom crossing moves by at most 0.23 code for input offsets of ±9 and ±18 mV, inside the one-code aim. Clocks to done have a median of 350210 and a worst of 1087490, so `cal_settle_stretch` is not met. The coefficient script (`make coefficients`) prints the RC span that the search applies, from code 0 at fast_hot to code 31 at slow_cold.
 
 `make plots` writes the datasheet plots from the model bench at every corner, and `scripts/plots.py` can also read a whole CI run's folder. The plots below were drawn from the CI run of commit 2204b84.
 
