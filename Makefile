@@ -51,12 +51,13 @@ build/measure/stimulus.inc: scripts/clock.py model/measure.py model/search.py mo
 # Benches
 # ----------------------------------------------------------------------------
 
-# one bench at one corner while designing
-sim: netlists
+# one bench at one corner while designing; regata.toml simulates integrator
+# 1 from its extracted netlist, which make layout writes
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole modulator at typical
-main: netlists
+main: netlists layout
 	signoff sim signoff/regata.toml tracking --corner tt
 
 # decks that no locked row uses yet, at every corner
