@@ -228,7 +228,7 @@ The area grew by about a quarter with the four 40-bit bounds and comparators of 
 
 ### 1.8 CI
 
-`.ci/run` on a clean clone of commit 2204b84 with an empty HOME, CI=true and the stock ngspice (FARM_NGSPICE=0) took 30.1 minutes (1805 s) on 8 cores, with nothing else running. Regata's spec runs took 796 s, led by the three tracking benches (23.4 to 25.3 CPU-minutes each, nine ngspice runs side by side), and its five faults 815 s. Both configurations ended `SIGNOFF PASS`, and pytest gave 311 tests passed. The faults gave the figures below.
+`.ci/run` on a clean clone of commit 2204b84 with an empty HOME, CI=true and the stock ngspice (FARM_NGSPICE=0) took 30.1 minutes (1805 s) on 8 cores, with nothing else running. Regata's spec runs took 796 s, led by the three tracking benches (23.4 to 25.3 CPU-minutes each, nine ngspice runs side by side), and its five faults 815 s. Both configurations ended `SIGNOFF PASS`, and pytest gave 311 tests passed. A second run of `.ci/run` the same way on commit cf302a7, which changed only documents, the plots and the search-study report, took 26.0 minutes (1559 s) with every figure of section 1.1 the same, and the tracking benches took 19.0, 20.7 and 20.1 CPU-minutes there. The faults gave the figures below.
 
 | Fault | Caught by |
 |---|---|
