@@ -87,24 +87,31 @@ class HeldBlocks(search.Search):
         self.decisions += 1
 
 
-def read_samples(path):
-    """Columns of clocks.txt, one row a clock from the first rising edge."""
+def load_samples(path, columns, error):
+    """The named columns of a run's clocks.txt, one row a clock, and each
+    row's clock counted from the first rising edge. Any fault raises error."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path} is missing: the run did not finish or wrote no samples")
+        raise error(f"{path} is missing: the run did not finish or wrote no samples")
     try:
         # an empty file is refused below by its shape, so numpy's warning adds nothing
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", UserWarning)
             table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if table.shape[1] != 1 + len(SAMPLE_COLUMNS) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} must hold time and {len(SAMPLE_COLUMNS)} finite columns")
+    except ValueError as failure:
+        raise error(f"{path}: {failure}") from None
+    if table.shape[1] != 1 + len(columns) or not np.all(np.isfinite(table)):
+        raise error(f"{path} must hold time and {len(columns)} finite columns")
     clocks = np.rint((table[:, 0] - RAMP_S) / T - 0.25).astype(int)
+    return {name: table[:, 1 + i] for i, name in enumerate(columns)}, clocks
+
+
+def read_samples(path):
+    """Columns of clocks.txt, one row a clock from the first rising edge."""
+    samples, clocks = load_samples(path, SAMPLE_COLUMNS, MeasureError)
     if not np.array_equal(clocks, np.arange(clocks.size)):
         raise MeasureError(f"{path}: samples are not one a clock from clock 0")
-    return {name: table[:, 1 + i] for i, name in enumerate(SAMPLE_COLUMNS)}
+    return samples
 
 
 def block_powers(samples, constants):

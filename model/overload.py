@@ -7,12 +7,11 @@
 import argparse
 import os
 import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
 
-from model import search
+from model import measure, search
 from scripts import clock
 
 SAMPLE_COLUMNS = ("bit", "excite", "dither", "x1p", "x1n", "x2p", "x2n")
@@ -60,21 +59,12 @@ def stimulus(clocks):
 def read_samples(path):
     """Columns of clocks.txt, one row a clock from the first clock of the
     window, and the index of that clock."""
-    path = Path(path)
-    if not path.is_file():
-        raise OverloadError(f"{path} is missing: the run wrote no samples")
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise OverloadError(f"{path}: {error}") from None
-    if table.shape[0] < 1 or table.shape[1] != 1 + len(SAMPLE_COLUMNS) or not np.all(np.isfinite(table)):
+    samples, clocks = measure.load_samples(path, SAMPLE_COLUMNS, OverloadError)
+    if clocks.size < 1:
         raise OverloadError(f"{path} must hold time and {len(SAMPLE_COLUMNS)} finite columns")
-    clocks = np.rint((table[:, 0] - clock.DELAY) / clock.PERIOD - 0.25).astype(int)
     if not np.array_equal(clocks, clocks[0] + np.arange(clocks.size)):
         raise OverloadError(f"{path}: samples are not one a clock")
-    return {name: table[:, 1 + i] for i, name in enumerate(SAMPLE_COLUMNS)}, int(clocks[0])
+    return samples, int(clocks[0])
 
 
 def mismatches(samples, first):
