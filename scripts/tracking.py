@@ -203,37 +203,33 @@ def _pwl(line):
     return line[:match.end()], words, f"){tail}"
 
 
-def shift_sources(lines, shift):
-    """Every PWL source moved earlier by shift."""
+def _edit_pwls(lines, edit):
+    """Each PWL source line replaced by edit(line, head, words, tail)."""
     out = []
     for line in lines:
         parts = _pwl(line)
-        if parts is None:
-            out.append(line)
-            continue
-        head, words, tail = parts
+        out.append(line if parts is None else edit(line, *parts))
+    return out
+
+
+def shift_sources(lines, shift):
+    """Every PWL source moved earlier by shift."""
+    def shifted(line, head, words, tail):
         for i in range(0, len(words), 2):
             words[i] = shift_time(words[i], shift)
-        out.append(head + " ".join(words) + tail)
-    return out
+        return head + " ".join(words) + tail
+    return _edit_pwls(lines, shifted)
 
 
 def densify(lines, start, end, step):
     """Vertices every step added on the sloped pieces of numeric PWLs that lie
     within start to end. They sit on the same straight lines, so the waveform
     is unchanged and only the breakpoints, and with them the time steps, move."""
-    out = []
-    for line in lines:
-        parts = _pwl(line)
-        if parts is None:
-            out.append(line)
-            continue
-        head, words, tail = parts
+    def denser(line, head, words, tail):
         try:
             times = [spice_number(word) for word in words[0::2]]
         except TrackingError:
-            out.append(line)
-            continue
+            return line
         values = words[1::2]
         new = [words[0], words[1]]
         for k in range(1, len(times)):
@@ -245,8 +241,8 @@ def densify(lines, start, end, step):
                     fraction = j / count
                     new += [repr(t1 + fraction * (t2 - t1)), f"{{({a}) + (({b}) - ({a})) * {fraction!r}}}"]
             new += [words[2 * k], words[2 * k + 1]]
-        out.append(head + " ".join(new) + tail)
-    return out
+        return head + " ".join(new) + tail
+    return _edit_pwls(lines, denser)
 
 
 def driven_nodes(lines):
