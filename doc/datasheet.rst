@@ -185,8 +185,8 @@ figures in a cell are at -10 C and 70 C. Every figure comes from a
 clean-clone CI run of commit 2204b84. The offset row is the sign-off's
 mismatch run at tt. The residual RC error is taken against the nominal
 products R1in C1 = T/k1 = 3.617 µs and R2a C2 = T/k2 = 2.441 µs
-(k1 = 0.27, k2 = 0.40, T = 976.5625 ns), which the design values give at
-C = 0.967 C0.
+(k1 = 0.27, k2 = 0.40, clock period T = 976.5625 ns), which the design
+values give at C = 0.967 C0.
 
 .. list-table::
    :header-rows: 1
